@@ -1,0 +1,64 @@
+delay law of ludel_delay: t_d against the replica current at three forced V_D
+* V_D is set at each corner for a Q4 current of 180 nA, 1.8 nA and 180 pA, which
+* gives t_d near 1 us, 100 us and 1 ms with Ca = 100 fF. P1 is high for 10 % of
+* the period, so DP1 fires long after P1 has fallen.
+
+.param tt=1u
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vvd VD 0 1.0
+Ibias VDD IBIAS 50n
+Viq IQ4 0 0.5
+Vp1 P1 0 PULSE(0 {vdd} 2u 10n 10n {0.2*tt} {2*tt})
+* a reset after power-up, then one 1.3 t_d after each P1 edge, as the discriminator would give
+Vr0 R0 0 PULSE(0 {vdd} 0.5u 10n 10n 20n 1)
+Vr1 R1 0 PULSE(0 {vdd} {2u+1.3*tt} 10n 10n 20n {2*tt})
+Brst RST 0 V=max(v(R0), v(R1))
+Xdut VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM ludel_delay
+
+.control
+set num_threads=1
+set wr_singlescale
+shell rm -f delay_law.dat
+
+* V_D FOR EACH TARGET CURRENT
+dc Vvd 0.3 1.7 0.002
+let iq4 = i(viq)
+meas dc vd_1u when iq4=180n
+meas dc vd_100u when iq4=1.8n
+meas dc vd_1m when iq4=180p
+set vd_1u = $&vd_1u
+set vd_100u = $&vd_100u
+set vd_1m = $&vd_1m
+
+* ONE TRANSIENT PER POINT
+foreach point 1u 100u 1m
+  if $point = 1u
+    set vd = $vd_1u
+  end
+  if $point = 100u
+    set vd = $vd_100u
+  end
+  if $point = 1m
+    set vd = $vd_1m
+  end
+  alterparam tt = $point
+  reset
+  alter vvd dc = $vd
+  let target = $point
+  let step = target/200
+  let stop = 2u + 3.29*target
+  tran $&step $&stop 0 $&step
+  * vectors made before a run stay in the old plot, so the window is set here
+  let target = $point
+  let window = 2u + 1.9*target
+  meas tran supply find v(vdd) at=1u
+  let half = supply/2
+  meas tran p1_rise when v(p1)=$&half rise=1 td=$&window
+  meas tran p1_fall when v(p1)=$&half fall=1 td=$&window
+  meas tran dp1_rise when v(dp1)=$&half rise=1 td=$&window
+  meas tran iq4_mean avg i(viq) from=$&p1_rise to=$&dp1_rise
+  echo "point $point vdd $&supply vd $vd p1_rise $&p1_rise p1_fall $&p1_fall dp1_rise $&dp1_rise iq4 $&iq4_mean" >> delay_law.dat
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+namespace eval ludel::bench {
+    variable delay_points {1u 100u 1m}
+    variable delay_keys {vdd vd p1_rise p1_fall dp1_rise iq4}
+}
+
+# DELAY LAW
+# Reads the lines that benches/delay_law.sp writes, one per point, and returns
+# a dict point -> {kd fires_late td} with kd = t_d I_Q4 / (Ca Vdd).
+proc ludel::bench::delay_law {path ca_ff} {
+    variable delay_points
+    variable delay_keys
+    if {![file readable $path]} {
+        ludel::fail "$path: cannot read the delay-law data"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "point" || [llength $words] != 2 + 2 * [llength $delay_keys]} {
+            ludel::fail "$path:$number: not a point line: $line"
+        }
+        set point [lindex $words 1]
+        if {$point ni $delay_points} {
+            ludel::fail "$path:$number: unknown point '$point' (known: $delay_points)"
+        }
+        if {[dict exists $result $point]} {
+            ludel::fail "$path:$number: point $point given twice"
+        }
+        set values [lrange $words 2 end]
+        foreach {key value} $values expected $delay_keys {
+            if {$key ne $expected} {
+                ludel::fail "$path:$number: expected '$expected', found '$key'"
+            }
+            if {![string is double -strict $value]} {
+                ludel::fail "$path:$number: $key '$value' is not a number"
+            }
+        }
+        dict with values {}
+        set td [expr {$dp1_rise - $p1_rise}]
+        if {$td <= 0} {
+            ludel::fail "$path:$number: DP1 rose [expr {-$td}] s before P1, so no delay was measured"
+        }
+        if {$iq4 <= 0 || $vdd <= 0} {
+            ludel::fail "$path:$number: iq4 and vdd must be above zero"
+        }
+        set kd [expr {$td * $iq4 / ($ca_ff * 1e-15 * $vdd)}]
+        dict set result $point [dict create kd $kd td $td fires_late [expr {$dp1_rise > $p1_fall ? 1 : 0}]]
+    }
+    foreach point $delay_points {
+        if {![dict exists $result $point]} {
+            ludel::fail "$path: point $point is missing"
+        }
+    }
+    return $result
+}
+
+proc ludel::bench::delaylaw {path} {
+    global env
+    if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    set ca_ff [dict get $spec derived ca_ff]
+    set result [delay_law $path $ca_ff]
+    set late 1
+    dict for {point figures} $result {
+        puts "kd = [ludel::files::round4 [dict get $figures kd]]"
+        set late [expr {min($late, [dict get $figures fires_late])}]
+    }
+    puts "fires_late = $late"
+}

@@ -1,0 +1,81 @@
+namespace eval ludel::files {}
+
+# READING
+# A spec is a Tcl dict with # comment lines. The schema maps each key to a
+# type: number, positive, nonnegative, string, or {dict SCHEMA}.
+proc ludel::files::read_dict {path schema} {
+    if {![file readable $path]} {
+        ludel::fail "$path: cannot read the file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        ludel::fail "$path: not a dict of key and value (unbalanced braces or an odd number of words)"
+    }
+    return [check_dict $path "" $body $schema]
+}
+
+proc ludel::files::check_dict {path prefix value schema} {
+    if {[catch {dict size $value}]} {
+        ludel::fail "$path: $prefix: expected a dict of key and value"
+    }
+    dict for {key item} $value {
+        if {![dict exists $schema $key]} {
+            ludel::fail "$path: [join [concat $prefix $key] .]: unknown key"
+        }
+    }
+    dict for {key type} $schema {
+        set name [join [concat $prefix $key] .]
+        if {![dict exists $value $key]} {
+            ludel::fail "$path: $name: missing value"
+        }
+        set item [dict get $value $key]
+        switch -- [lindex $type 0] {
+            number - positive - nonnegative {
+                if {![string is double -strict $item]} {
+                    ludel::fail "$path: $name: '$item' is not a number"
+                }
+                if {$type eq "positive" && $item <= 0} {
+                    ludel::fail "$path: $name: $item must be above zero"
+                }
+                if {$type eq "nonnegative" && $item < 0} {
+                    ludel::fail "$path: $name: $item must not be negative"
+                }
+            }
+            string {
+                if {[string trim $item] eq ""} {
+                    ludel::fail "$path: $name: missing value"
+                }
+            }
+            dict {
+                dict set value $key [check_dict $path [concat $prefix $key] $item [lindex $type 1]]
+            }
+            default {
+                error "unknown schema type $type"
+            }
+        }
+    }
+    return $value
+}
+
+# WRITING
+# Outputs go to a temporary name first, so an interrupted run keeps the old file.
+proc ludel::files::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ludel::files::round4 {value} {
+    return [format %.4g $value]
+}

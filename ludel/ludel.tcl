@@ -1,0 +1,54 @@
+namespace eval ludel {
+    variable root ""
+    variable usage {usage: bin/ludel COMMAND ...
+  schematic CELL     write the spec's sizes into xschem/CELL.sch (as build/xschem/CELL.sch) and netlist it
+  layout CELL        draw CELL with Magic from its netlist into build/mag and build/gds
+  figures CELL       print the design figures of CELL from its spec
+  delaylaw FILE      turn the raw data of the delay-law bench into its figures
+  install CELL       copy the sized schematic from build/xschem over the committed one}
+}
+
+proc ludel::fail {message} {
+    return -code error -errorcode LUDEL $message
+}
+
+proc ludel::progress {message} {
+    puts stderr "ludel: $message"
+    flush stderr
+}
+
+proc ludel::main {root argv} {
+    variable usage
+    set ludel::root $root
+    set command [lindex $argv 0]
+    set args [lrange $argv 1 end]
+    set table {
+        schematic {1 ludel::schematic::run}
+        layout    {1 ludel::layout::run}
+        figures   {1 ludel::delay::figures}
+        delaylaw  {1 ludel::bench::delaylaw}
+        install   {1 ludel::schematic::install}
+    }
+    if {$command in {"" help -h --help}} {
+        puts $usage
+        return [expr {$command eq "" ? 2 : 0}]
+    }
+    if {![dict exists $table $command]} {
+        puts stderr "ludel: unknown command '$command'\n$usage"
+        return 2
+    }
+    lassign [dict get $table $command] count handler
+    if {[llength $args] != $count} {
+        puts stderr "ludel: $command takes $count argument(s)\n$usage"
+        return 2
+    }
+    if {[catch {{*}$handler {*}$args} result options]} {
+        if {[dict get $options -errorcode] eq "LUDEL"} {
+            puts stderr "ludel: $result"
+            return 1
+        }
+        puts stderr "ludel: internal error: [dict get $options -errorinfo]"
+        return 3
+    }
+    return 0
+}

@@ -1,0 +1,6 @@
+package ifneeded ludel 0.1 [list apply {{dir} {
+    foreach file {ludel files spec schematic layout delay bench} {
+        source [file join $dir $file.tcl]
+    }
+    package provide ludel 0.1
+}} $dir]

@@ -1,0 +1,95 @@
+namespace eval ludel::spec {
+    variable device {w positive l positive}
+    variable delay_schema [dict create \
+        kit string vdd positive ca_ff positive c1_ff positive ibias_na positive \
+        devices [list dict [dict create \
+            source [list dict $device] watch_p [list dict $device] watch_n [list dict $device] \
+            tail [list dict $device] switch_n [list dict $device] steer_p [list dict $device] \
+            logic_p [list dict $device] logic_n [list dict $device] \
+            delay_p [list dict $device] delay_n [list dict $device]]]]
+
+    # Kit limits of the 1.8 V devices and of the MIM generator, in um
+    variable min_w 0.42
+    variable min_l 0.15
+    variable mim_min 2.0
+    variable mim_max 30.0
+    # MIM model: C = ca (w + dw) (l + dw), nominal corner, plus the fringe from
+    # the top plate's edge to the bottom plate that Magic's extraction adds
+    variable mim_ca_ff_um2 2.0
+    variable mim_dw_um 0.15
+    variable mim_fringe_ff_um 0.237
+    # Weak-inversion budget of the current source, total W/L
+    variable source_min_wl 16.0
+    variable source_units 2
+}
+
+proc ludel::spec::read_delay {path} {
+    variable delay_schema
+    set spec [ludel::files::read_dict $path $delay_schema]
+    check_kit $path [dict get $spec kit]
+    check_devices $path [dict get $spec devices]
+
+    # CAPACITORS
+    foreach name {ca c1} {
+        set side [mim_side $path ${name}_ff [dict get $spec ${name}_ff]]
+        dict set spec derived ${name}_side $side
+        dict set spec derived ${name}_ff [mim_ff $side]
+    }
+    return $spec
+}
+
+proc ludel::spec::check_kit {path kit} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        ludel::fail "$path: kit: PDK_ROOT is not set, so kit '$kit' cannot be found"
+    }
+    if {![file isdirectory [file join $env(PDK_ROOT) $kit libs.tech]]} {
+        ludel::fail "$path: kit: '$kit' is not installed under PDK_ROOT ($env(PDK_ROOT))"
+    }
+}
+
+proc ludel::spec::check_devices {path devices} {
+    variable min_w
+    variable min_l
+    variable source_min_wl
+    variable source_units
+    dict for {role size} $devices {
+        if {[dict get $size w] < $min_w} {
+            ludel::fail "$path: devices.$role.w: [dict get $size w] um is below the kit's $min_w um"
+        }
+        if {[dict get $size l] < $min_l} {
+            ludel::fail "$path: devices.$role.l: [dict get $size l] um is below the kit's $min_l um"
+        }
+    }
+    set source [dict get $devices source]
+    set ratio [expr {$source_units * [dict get $source w] / [dict get $source l]}]
+    if {$ratio < $source_min_wl} {
+        ludel::fail "$path: devices.source: total W/L of $source_units units is [ludel::files::round4 $ratio],\
+            below the weak-inversion budget of $source_min_wl"
+    }
+}
+
+# Square MIM side for a capacitance, on a 0.01 um grid
+proc ludel::spec::mim_side {path key farads_ff} {
+    variable mim_ca_ff_um2
+    variable mim_dw_um
+    variable mim_fringe_ff_um
+    variable mim_min
+    variable mim_max
+    set a $mim_ca_ff_um2
+    set b [expr {2 * $a * $mim_dw_um + 4 * $mim_fringe_ff_um}]
+    set c [expr {$a * $mim_dw_um ** 2 - $farads_ff}]
+    set side [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    set side [expr {round($side * 100) / 100.0}]
+    if {$side < $mim_min || $side > $mim_max} {
+        ludel::fail "$path: $key: $farads_ff fF needs a MIM side of $side um, outside $mim_min to $mim_max um"
+    }
+    return $side
+}
+
+proc ludel::spec::mim_ff {side} {
+    variable mim_ca_ff_um2
+    variable mim_dw_um
+    variable mim_fringe_ff_um
+    return [expr {$mim_ca_ff_um2 * ($side + $mim_dw_um) ** 2 + 4 * $mim_fringe_ff_um * $side}]
+}

@@ -1,0 +1,19 @@
+# Edge-triggered delay element with its Q4 replica.
+# Ca gives t_d = Ca Vdd / I_in; C1 sets the swing of V_I to Ca Vdd / (Ca + C1).
+kit sky130A
+vdd 1.8
+ca_ff 100
+c1_ff 250
+ibias_na 50
+devices {
+    source   {w 8 l 1}
+    watch_p  {w 0.42 l 1}
+    watch_n  {w 0.42 l 1}
+    tail     {w 1 l 4}
+    switch_n {w 0.42 l 0.5}
+    steer_p  {w 0.42 l 0.15}
+    logic_p  {w 0.84 l 0.15}
+    logic_n  {w 0.42 l 0.15}
+    delay_p  {w 0.84 l 2}
+    delay_n  {w 0.42 l 2}
+}
