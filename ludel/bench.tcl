@@ -35,7 +35,7 @@ proc ludel::bench::delay_law {path ca_ff} {
             if {$key ne $expected} {
                 ludel::fail "$path:$number: expected '$expected', found '$key'"
             }
-            if {![string is double -strict $value]} {
+            if {![ludel::files::is_number $value]} {
                 ludel::fail "$path:$number: $key '$value' is not a number"
             }
         }
@@ -63,13 +63,16 @@ proc ludel::bench::delaylaw {path} {
     if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
         set path [file join $env(SIGNOFF_DIR) $path]
     }
+    # Ca is taken at the corner's MIM setting, so kd holds only the residue
     set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
-    set ca_ff [dict get $spec derived ca_ff]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    set ca_ff [ludel::spec::mim_ff [dict get $spec derived ca_side] $corner]
     set result [delay_law $path $ca_ff]
     set late 1
-    dict for {point figures} $result {
-        puts "kd = [ludel::files::round4 [dict get $figures kd]]"
-        set late [expr {min($late, [dict get $figures fires_late])}]
+    variable delay_points
+    foreach point $delay_points {
+        puts "kd = [ludel::files::round4 [dict get $result $point kd]]"
+        set late [expr {min($late, [dict get $result $point fires_late])}]
     }
     puts "fires_late = $late"
 }

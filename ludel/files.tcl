@@ -39,7 +39,7 @@ proc ludel::files::check_dict {path prefix value schema} {
         set item [dict get $value $key]
         switch -- [lindex $type 0] {
             number - positive - nonnegative {
-                if {![string is double -strict $item]} {
+                if {![ludel::files::is_number $item]} {
                     ludel::fail "$path: $name: '$item' is not a number"
                 }
                 if {$type eq "positive" && $item <= 0} {
@@ -74,6 +74,11 @@ proc ludel::files::write_atomic {path text} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $path
+}
+
+# A finite decimal number; Tcl's own test also takes nan and inf
+proc ludel::files::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 proc ludel::files::round4 {value} {

@@ -1,1 +1,35 @@
 namespace eval ludel::layout {}
+
+proc ludel::layout::run {cell} {
+    global env
+    set root $ludel::root
+    set script [file join layout $cell.tcl]
+    set netlist [file join build spice $cell.spice]
+    foreach path [list $script $netlist] {
+        if {![file exists [file join $root $path]]} {
+            ludel::fail "$path: missing; the layout of $cell needs its script and its netlist (bin/ludel schematic $cell)"
+        }
+    }
+    if {[auto_execok magic] eq ""} {
+        ludel::fail "magic is not on PATH"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        ludel::fail "PDK_ROOT is not set"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set gds [file join $root build gds $cell.gds]
+    file delete $gds
+    ludel::progress "layout $cell: running Magic"
+    set here [pwd]
+    cd $root
+    set status [catch {exec timeout 600 magic -dnull -noconsole -rcfile $rcfile $script 2>@1} output]
+    cd $here
+    set log [file join $root build run layout_$cell.out]
+    ludel::files::write_atomic $log $output\n
+    if {$status || ![file exists $gds]} {
+        set last [lindex [split [string trim $output] \n] end]
+        ludel::fail "layout of $cell failed: $last (log in $log)"
+    }
+    set summary [lsearch -inline -regexp [split $output \n] "^$cell: .* um x .* um"]
+    puts "layout $cell: $summary"
+}

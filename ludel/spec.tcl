@@ -87,9 +87,86 @@ proc ludel::spec::mim_side {path key farads_ff} {
     return $side
 }
 
-proc ludel::spec::mim_ff {side} {
+# MIM capacitance of a square side. Without a corner it is the nominal model;
+# with one, the kit's area and edge terms at that corner's cap setting.
+proc ludel::spec::mim_ff {side {corner ""}} {
     variable mim_ca_ff_um2
     variable mim_dw_um
     variable mim_fringe_ff_um
-    return [expr {$mim_ca_ff_um2 * ($side + $mim_dw_um) ** 2 + 4 * $mim_fringe_ff_um * $side}]
+    set area $mim_ca_ff_um2
+    set dw $mim_dw_um
+    if {$corner ne ""} {
+        lassign [mim_corner [corner_cap $corner]] area dw
+    }
+    return [expr {$area * ($side + $dw) ** 2 + 4 * $mim_fringe_ff_um * $side}]
+}
+
+# CORNERS
+# The cap setting of a corner, from the locked limits file (nom where none is given)
+proc ludel::spec::corner_cap {corner} {
+    set path [file join $ludel::root signoff ludel.limits.toml]
+    if {![file readable $path]} {
+        ludel::fail "$path: cannot read the corners"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set current [expr {$line eq {[[corner]]} ? "new" : ""}]
+            continue
+        }
+        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            ludel::fail "$path:$number: not a key = value line in a corner: $line"
+        }
+        set value [string trim $value \"]
+        if {$key eq "name"} {
+            set current $value
+            dict set corners $current cap nom
+        } elseif {$key eq "cap" && $current ne "new"} {
+            dict set corners $current cap $value
+        }
+    }
+    if {![dict exists $corners $corner]} {
+        ludel::fail "$path: no corner named '$corner'"
+    }
+    set cap [dict get $corners $corner cap]
+    if {$cap ni {nom high low}} {
+        ludel::fail "$path: corner $corner: cap '$cap' is not nom, high or low"
+    }
+    return $cap
+}
+
+# The MIM area capacitance (fF/um2) and width bias (um) of the kit at a cap setting
+proc ludel::spec::mim_corner {cap} {
+    global env
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$cap.spice]
+    if {![file readable $path]} {
+        ludel::fail "$path: cannot read the kit's MIM parameters"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)(?:\\+corner_factor\\*(\[-+0-9.eE\]+))?\\}"
+        if {![regexp $pattern $text -> base step]} {
+            ludel::fail "$path: no value of $name in the form {BASE+corner_factor*STEP}"
+        }
+        if {$step eq ""} {
+            set step 0
+        }
+        # the kit's corner files set corner_factor to 1
+        lappend values [expr {$base + $step}]
+    }
+    lassign $values area dw
+    return [list [expr {$area * 1e15}] [expr {$dw * 1e6}]]
 }

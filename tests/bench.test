@@ -1,0 +1,102 @@
+# DELAY-LAW FIGURES
+
+proc point_line {point p1_rise p1_fall dp1_rise iq4 {vdd 1.8}} {
+    return "point $point vdd $vdd vd 1.0 p1_rise $p1_rise p1_fall $p1_fall dp1_rise $dp1_rise iq4 $iq4"
+}
+
+proc data_file {name lines} {
+    return [makeFile [join $lines \n] $name]
+}
+
+proc delaylaw_output {path} {
+    global env
+    set saved [array get env SIGNOFF_CORNER]
+    unset -nocomplain env(SIGNOFF_CORNER)
+    set channel [open |[list tclsh [file join $ludel::root bin ludel] delaylaw $path] r]
+    set output [read $channel]
+    close $channel
+    array set env $saved
+    return [string map {\n " "} [string trim $output]]
+}
+
+# Three points whose t_d is exactly Ca Vdd / I_Q4 for Ca = 100 fF, so kd = 1
+set exact [list \
+    [point_line 1u 4e-6 4.2e-6 5e-6 1.8e-7] \
+    [point_line 100u 2e-4 2.2e-4 3e-4 1.8e-9] \
+    [point_line 1m 2e-3 2.2e-3 3e-3 1.8e-10]]
+
+test bench-kd-hand {kd is t_d I_Q4 / (Ca Vdd): 1 us x 180 nA / (100 fF x 1.8 V) = 1} -body {
+    set result [ludel::bench::delay_law [data_file exact.dat $exact] 100.0]
+    lmap point {1u 100u 1m} {format %.6f [dict get $result $point kd]}
+} -result {1.000000 1.000000 1.000000}
+
+test bench-kd-double {twice the delay reads twice the kd} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 6e-6 1.8e-7]]
+    format %.6f [dict get [ludel::bench::delay_law [data_file double.dat $lines] 100.0] 1u kd]
+} -result 2.000000
+
+test bench-late-just-after {DP1 one picosecond after P1 falls fires late} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 [expr {4.2e-6 + 1e-12}] 1.8e-7]]
+    dict get [ludel::bench::delay_law [data_file late.dat $lines] 100.0] 1u fires_late
+} -result 1
+
+test bench-late-just-before {DP1 one picosecond before P1 falls does not fire late} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 [expr {4.2e-6 - 1e-12}] 1.8e-7]]
+    dict get [ludel::bench::delay_law [data_file early.dat $lines] 100.0] 1u fires_late
+} -result 0
+
+test bench-late-least-first {the printed fires_late is the least of the points, early point first} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 5.5e-6 5e-6 1.8e-7]]
+    set path [data_file least_first.dat $lines]
+    delaylaw_output $path
+} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0}
+
+test bench-late-least-last {the printed fires_late is the least of the points, early point last} -body {
+    set lines [lreplace $exact 2 2 [point_line 1m 2e-3 3.5e-3 3e-3 1.8e-10]]
+    set path [data_file least_last.dat $lines]
+    delaylaw_output $path
+} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0}
+
+test bench-corner-ca {at a high-cap corner kd is taken against the larger Ca} -body {
+    set path [data_file corner.dat $exact]
+    set env(SIGNOFF_CORNER) ss_27
+    set channel [open |[list tclsh [file join $ludel::root bin ludel] delaylaw $path] r]
+    set output [read $channel]
+    close $channel
+    unset env(SIGNOFF_CORNER)
+    regexp {kd = (\S+)} $output -> kd
+    format %.3f [expr {$kd * [ludel::spec::mim_ff 6.69 ss_27] / 100.0}]
+} -result 1.000
+
+# BAD DATA
+test bench-no-file {a missing data file is an error} -body {
+    ludel::bench::delay_law [file join [temporaryDirectory] none.dat] 100.0
+} -returnCodes error -match glob -result "*none.dat: cannot read the delay-law data"
+
+test bench-missing-point {a missing point is an error} -body {
+    ludel::bench::delay_law [data_file two.dat [lrange $exact 0 1]] 100.0
+} -returnCodes error -match glob -result "*two.dat: point 1m is missing"
+
+test bench-twice {a point given twice is an error} -body {
+    ludel::bench::delay_law [data_file twice.dat [concat $exact [lrange $exact 0 0]]] 100.0
+} -returnCodes error -match glob -result "*twice.dat:4: point 1u given twice"
+
+test bench-empty-measure {a measure that found nothing leaves an empty field, which is an error} -body {
+    set lines [lreplace $exact 1 1 "point 100u vdd 1.8 vd 1.13 p1_rise 2e-4 p1_fall 2.2e-4 dp1_rise  iq4 "]
+    ludel::bench::delay_law [data_file empty.dat $lines] 100.0
+} -returnCodes error -match glob -result "*empty.dat:2: not a point line*"
+
+test bench-not-number {a word where a time belongs is an error} -body {
+    set lines [lreplace $exact 2 2 [point_line 1m 2e-3 2.2e-3 nan 1.8e-10]]
+    ludel::bench::delay_law [data_file word.dat $lines] 100.0
+} -returnCodes error -match glob -result "*word.dat:3: dp1_rise 'nan' is not a number"
+
+test bench-dp1-first {DP1 before P1 gives no delay and is an error} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 3.9e-6 1.8e-7]]
+    ludel::bench::delay_law [data_file first.dat $lines] 100.0
+} -returnCodes error -match glob -result "*first.dat:1: DP1 rose * s before P1*"
+
+test bench-zero-current {a zero replica current is an error} -body {
+    set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 5e-6 0]]
+    ludel::bench::delay_law [data_file zero.dat $lines] 100.0
+} -returnCodes error -match glob -result "*zero.dat:1: iq4 and vdd must be above zero"

@@ -1,0 +1,90 @@
+# DELAY ELEMENT SPEC
+
+set spec_text [viewFile [file join $ludel::root specs ludel_delay.tcl]]
+
+proc spec_variant {name pattern replacement} {
+    set text [regsub -line $pattern $::spec_text $replacement]
+    if {$text eq $::spec_text} {
+        error "spec_variant $name: pattern '$pattern' matched nothing"
+    }
+    return [makeFile $text $name]
+}
+
+test spec-project {the project's spec is read and its MIM sides derived} -body {
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    list [dict get $spec derived ca_side] [format %.1f [dict get $spec derived ca_ff]]
+} -result {6.69 99.9}
+
+test spec-nokit {a kit that is not installed is refused} -body {
+    ludel::spec::read_delay [spec_variant nokit.tcl {^kit .*$} {kit nokit}]
+} -returnCodes error -match glob -result "*nokit.tcl: kit: 'nokit' is not installed under PDK_ROOT*"
+
+test spec-source-below {a current source of total W/L just under 16 is refused} -body {
+    ludel::spec::read_delay [spec_variant wl_low.tcl {^(\s*source\s+.w) 8 } {\1 7.99 }]
+} -returnCodes error -match glob -result "*devices.source: total W/L of 2 units is 15.98, below*"
+
+test spec-source-at {a current source of total W/L 16 is accepted} -body {
+    set spec [ludel::spec::read_delay [spec_variant wl_at.tcl {^(\s*source\s+.w) 8 l 1} {\1 4 l 0.5}]]
+    dict get $spec devices source
+} -result {w 4 l 0.5}
+
+test spec-width-below {a width just under the kit's 0.42 um is refused} -body {
+    ludel::spec::read_delay [spec_variant w_low.tcl {^(\s*logic_n\s+.w) 0.42} {\1 0.419}]
+} -returnCodes error -match glob -result "*devices.logic_n.w: 0.419 um is below the kit's 0.42 um"
+
+test spec-length-below {a length just under the kit's 0.15 um is refused} -body {
+    ludel::spec::read_delay [spec_variant l_low.tcl {^(\s*logic_p\s+.w 0.84 l) 0.15} {\1 0.149}]
+} -returnCodes error -match glob -result "*devices.logic_p.l: 0.149 um is below the kit's 0.15 um"
+
+test spec-mim-small {a capacitor too small for the MIM generator is refused} -body {
+    ludel::spec::read_delay [spec_variant ca_small.tcl {^ca_ff .*$} {ca_ff 10}]
+} -returnCodes error -match glob -result "*ca_ff: 10 fF needs a MIM side of * um, outside 2.0 to 30.0 um"
+
+test spec-mim-large {a capacitor too large for one MIM is refused} -body {
+    ludel::spec::read_delay [spec_variant c1_large.tcl {^c1_ff .*$} {c1_ff 2000}]
+} -returnCodes error -match glob -result "*c1_ff: 2000 fF needs a MIM side of * um, outside 2.0 to 30.0 um"
+
+test spec-missing-role {a device role left out is a missing value} -body {
+    ludel::spec::read_delay [spec_variant no_tail.tcl {^\s*tail\s+.*$} {}]
+} -returnCodes error -match glob -result "*no_tail.tcl: devices.tail: missing value"
+
+# MIM CAPACITANCE
+test spec-mim-roundtrip {the side found for 100 fF and 250 fF gives them back within 0.5 %} -body {
+    lmap farads {100 250} {
+        set side [ludel::spec::mim_side test ca_ff $farads]
+        expr {abs([ludel::spec::mim_ff $side] / $farads - 1) < 0.005}
+    }
+} -result {1 1}
+
+test spec-mim-hand {the MIM model against a hand value: 2 fF/um2 x 7.15^2 + 4 x 7 x 0.237 fF} -body {
+    format %.2f [ludel::spec::mim_ff 7.0]
+} -result 108.88
+
+test spec-corner-caps {corners take the cap setting of the limits file} -body {
+    lmap corner {tt_27 ss_m40 ff_85 fs_27} {ludel::spec::corner_cap $corner}
+} -result {nom high low nom}
+
+test spec-corner-order {high and low corners bracket the nominal MIM, in either order of asking} -body {
+    set high [ludel::spec::mim_ff 6.69 ss_27]
+    set low [ludel::spec::mim_ff 6.69 ff_27]
+    set nominal [ludel::spec::mim_ff 6.69 tt_27]
+    list [expr {$high > $nominal && $nominal > $low}] [format %.3f [expr {$high / $nominal}]] \
+        [format %.3f [expr {$low / $nominal}]]
+} -result {1 1.137 0.874}
+
+test spec-corner-unknown {an unknown corner is an error} -body {
+    ludel::spec::corner_cap nokit_27
+} -returnCodes error -match glob -result "*no corner named 'nokit_27'"
+
+test spec-corner-garbled {a garbled corner line in the limits file is an error} -setup {
+    set saved $ludel::root
+    set ludel::root [file join [temporaryDirectory] garbled_root]
+    file mkdir [file join $ludel::root signoff]
+    set channel [open [file join $ludel::root signoff ludel.limits.toml] w]
+    puts $channel "\[\[corner\]\]\nname = \"tt_27\"\ncap high\n"
+    close $channel
+} -body {
+    ludel::spec::corner_cap tt_27
+} -cleanup {
+    set ludel::root $saved
+} -returnCodes error -match glob -result "*ludel.limits.toml:3: not a key = value line in a corner: cap high"
