@@ -27,8 +27,11 @@ proc ludel::layout::run {cell} {
     set log [file join $root build run layout_$cell.out]
     ludel::files::write_atomic $log $output\n
     if {$status || ![file exists $gds]} {
-        set last [lindex [split [string trim $output] \n] end]
-        ludel::fail "layout of $cell failed: $last (log in $log)"
+        set reason [lsearch -inline -glob [split $output \n] "$cell layout failed: *"]
+        if {$reason eq ""} {
+            set reason "Magic wrote no GDS"
+        }
+        ludel::fail "$reason (log in $log)"
     }
     set summary [lsearch -inline -regexp [split $output \n] "^$cell: .* um x .* um"]
     puts "layout $cell: $summary"

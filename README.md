@@ -1,0 +1,65 @@
+# LUDEL
+
+LUDEL is a sizing tool for slow, clockless delay-matching loops on SKY130, with
+delays t_d from 1 us to 1 ms and beyond. It is written in Tcl and drives ngspice,
+xschem and Magic. The loop follows the adaptive delay system of Liu and Mead; its
+blocks, `ludel_loop` and the PTAT bias `ludel_ptat`, are built cell by cell. The
+first cell is the loop's delay element, `ludel_delay`.
+
+## Tools
+
+LUDEL needs these tools on PATH, with the SKY130 kit (`sky130A`) under `PDK_ROOT`:
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | benches and, later, device extraction |
+| xschem | 3.4 | schematics and their netlists |
+| Magic | 8.3 | layout, with the kit's device generators |
+| Netgen | 1.5 | LVS, inside signoff |
+| KLayout | 0.30 | DRC, inside signoff |
+| Icarus Verilog | 13 | the behavioural model check (later) |
+| tclsh, tcllib | 8.6, 2.0 | LUDEL itself and its tests (tcltest) |
+| signoff | 1.6 | the sign-off command |
+
+`signoff run signoff/ludel.toml` is the project's sign-off. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+on the list in `signoff/pending`, which holds every row, part and check not yet
+met or built.
+
+## Use
+
+From the project root:
+
+    make          # size, draw and netlist the cells, then print their design figures
+    make test     # unit tests, the build and the whole sign-off run
+
+`make` writes into `build/` and copies the sized schematics over `xschem/*.sch`,
+so a changed spec shows up in the diff. `make test` leaves the committed files
+alone, and signoff holds them to the fresh build.
+
+The commands behind `make` can be run one at a time:
+
+    bin/ludel schematic ludel_delay   # spec sizes into build/xschem, netlist into build/spice
+    bin/ludel layout ludel_delay      # Magic layout into build/mag and build/gds
+    bin/ludel figures ludel_delay     # design figures, with signed-off ones beside them
+    bin/ludel install ludel_delay     # sized schematic over xschem/ludel_delay.sch
+
+`.ci/run` installs the Debian packages LUDEL uses (tcl8.6, tcllib, make), checks
+the versions of the tools above and runs `make test` with an empty HOME.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `bin/`, `ludel/` | the entry point and the Tcl package |
+| `specs/` | the targets and sizes of each cell |
+| `xschem/` | the schematics, with sizes written by `bin/ludel schematic` |
+| `layout/` | the Magic script and placement of each cell |
+| `benches/` | ngspice decks |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes |
+| `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
+
+Notes on the design are in `doc/`: the delay element in `doc/ludel_delay.rst`,
+the cost of a bench run and the projected sign-off time in `doc/ci_budget.rst`,
+and the findings of the design review in `doc/design_review.rst`.
