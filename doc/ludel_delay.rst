@@ -176,6 +176,14 @@ netlist of this issue's final layout, at all 15 corners.
      - 1.001 to 1.084
      - 0.9 to 1.1 (stretch)
 
+The supply current was measured in a probe run at tt_27 on the extracted netlist,
+with the delay-law deck's header, P1 every 20 us, RST 10 us after each P1 edge (as
+the loop would give at t_i = 10 us) and V_D set for 18 nA. The element drew
+0.38 uA from VDD, the 50 nA bias included. Most of it is the first stage's tail
+while V_I is autozeroed, which row 5 (1 uA for the loop and its bias at 10 us)
+will have to carry, so the tail is the first place to look when the loop's
+current budget is closed.
+
 kd is taken against Ca at each corner's MIM setting, which moves Ca by +14 % at
 the high-cap corners and -13 % at the low ones. At 1 us kd misses the stretch
 band at ff_85 (1.124), sf_m40 (1.119), ss_m40 (1.111), fs_85 (1.108) and tt_m40

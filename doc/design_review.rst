@@ -1,0 +1,190 @@
+Review findings and their coverage
+==================================
+
+The design review of the plan found ten failing cases in the LUDEL
+architecture, and the plan was changed for each of them. The second review of
+the plan, raised in an issue, added four more cases that also apply to the
+plan. This note gives each case with its fix and the test or run that covers
+it, and names the pending row in ``signoff/pending`` where that test waits on
+a part not built yet.
+
+The delay element as built
+--------------------------
+
+The delay element ``ludel_delay`` is built, and its schematic, layout, DRC, LVS
+and extraction are clean in sign-off. It is edge-triggered. The rising edge of
+P1 sets a static latch with an asynchronous reset (RST), and V_I keeps charging
+until DP1 fires, whatever P1 does in the meantime. While the element is reset,
+V_I is autozeroed to the trip point of the first stage. The output ARM is high
+from an accepted P1 edge until RST.
+
+Its delay-law bench ``benches/delay_law.sp`` runs on the extracted netlist at
+all 15 corners. P1 runs at 10 % duty with t_d much longer than the P1 pulse.
+The bench reports two figures:
+
+- ``fires_late``, which feeds the binding row ``delay_fires_late``, met at all
+  15 corners
+- ``kd`` = t_d I_Q4 / (Ca Vdd), which feeds the stretch row ``delay_law``
+  (0.9 to 1.1)
+
+Every other block of the loop is still to be built, so most of the tests below
+wait on a pending row.
+
+Findings and coverage
+---------------------
+
+Rows R1 to R10 are the findings of the design review of the plan, with the
+severity it gave. Rows S1 to S4 are the cases of the second review of the
+plan, graded here on the same scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - R1
+     - P1 falls as P2 rises. An element that charged only while P1 was high
+       could not fire DP1 for t_d > t_i, so LAG never came, and the
+       missing-edge pull-down overshot.
+     - serious
+     - The delay element is edge-triggered and charges until DP1 fires. The
+       discriminator resets after both DP1 and P2, not on the fall of P1. The
+       missing-edge pull-down acts only for t_d > 2 t_i.
+     - The element is covered now by row ``delay_fires_late``. The
+       discriminator's reset and its bench at P1 duty of 10 %, 50 % and 90 %
+       wait on ``unbuilt:cell:ludel_disc``. Lock runs from the lag side wait
+       on ``ludel:spec:row1_lock_error``.
+   * - R2
+     - Gmin and floating off switches leak onto V_D. At ff_85 and
+       t_i = 1 ms this gives a lock error of about 13 %.
+     - serious
+     - The pump has one NMOS and one PMOS drain on V_D, pulls its off branches
+       to the opposite rail and uses Q_loop = 180 fC. In the delay element,
+       minimum-length switches on V_I pulled kd at 1 ms down to 0.18 (ff_85,
+       schematic). The V_I switches are therefore NMOS only with L = 0.5 um,
+       and the reset pull-down is stacked.
+     - The delay-law bench at 1 ms covers V_I now (kd of 1.001 to 1.084 over
+       the 15 corners in the sign-off run of this issue). The leakage budget
+       and a pump bench of the off-state current wait on
+       ``unbuilt:cell:ludel_pump`` and ``unbuilt:step:loop_sizing``.
+   * - R3
+     - A plain deck cannot start V_D at the corner's prediction, and a 20 mV
+       start error still leaves 5 % to 12 % after 10 periods. The loop cell
+       alone also lacks the PTAT that row 5 counts.
+     - serious
+     - Lock benches are ``command`` benches on ``ludel_top`` (loop and PTAT).
+       Each run trims V_D open-loop, settles below 0.05 % and averages the
+       last 10 periods.
+     - Waits on ``ludel:spec:row1_lock_error`` and
+       ``unbuilt:cell:ludel_top``.
+   * - R4
+     - The build had no ``noise`` step, so the injected noise was missing or
+       stale. A 20-period window spreads the rms by 16 %, and the prediction
+       left out the loop factor.
+     - serious
+     - ``noise`` is part of the build order. Windows are at least 200 periods
+       at tt_27 and 100 elsewhere. The loop factor is part of the prediction.
+     - Waits on ``unbuilt:step:noise_budget`` and
+       ``ludel:spec:row4_jitter``.
+   * - R5
+     - The CI budget counted only model loads. With the transients, about 300
+       runs take 40 to 80 minutes on two cores.
+     - serious
+     - Bench lengths follow a measured run cost. The time step is tied to
+       t_i, the trim shortens settling, the Monte Carlo runs at tt_27 only and
+       the faults use the step row.
+     - The first issue timed one extracted run. ``doc/ci_budget.rst`` gives
+       the measured cost and the projection of the sign-off run for two
+       cores.
+   * - R6
+     - With a long ``pfet_01v8`` mirror the PTAT stack needs about 1.77 V at
+       ss_m40. The core then settles at a few nA, and a start-up that waits
+       only for conduction accepts it.
+     - serious
+     - The mirror uses ``pfet_01v8_lvt``. LUDEL prints the stack at every
+       corner at 1.62 V with 100 mV of margin, and the start-up releases only
+       at the operating point.
+     - The stack print waits on ``unbuilt:cell:ludel_ptat`` and
+       ``unbuilt:step:ptat_sizing``. The PTAT run at ss_m40 and 1.62 V waits
+       on ``unbuilt:study:crossings``.
+   * - R7
+     - The element keeps integrating during LAG, so the LAG error shrinks by
+       about (1 - gamma) a period, not 1/(1 + gamma). A model built on the
+       paper's law drifts from ngspice.
+     - moderate
+     - LUDEL implements both laws and uses the element's law in its
+       predictions and in the Verilog model. Gamma is fitted for each
+       direction, and rows 2a and 2b use the LEAD fit.
+     - Waits on ``unbuilt:step:loop_sizing`` and
+       ``unbuilt:check:verilog_model``.
+   * - R8
+     - The gamma floor assumed a 30 % start error, but the down step starts at
+       42.9 %. A sizing with gamma = 0.07 would pass and leave 2.9 %.
+     - moderate
+     - The floor comes from the true start error of each direction at every
+       corner, which gives 0.082.
+     - Tcltest cases at gamma = 0.075 (refused) and 0.09 (accepted) wait on
+       ``unbuilt:step:loop_sizing``.
+   * - R9
+     - At 1 us on the fast and hot corners the current leaves weak inversion.
+       A single exponential then puts V_D at least 21 mV off, beyond the 20 mV
+       limit.
+     - moderate
+     - V_D and the local gain are predicted from the swept Id(Vsg) table of
+       the chosen device at each corner.
+     - Waits on ``unbuilt:step:device_extraction`` and
+       ``ludel:spec:acc_lock_vd``.
+   * - R10
+     - A tool that uses UT in place of UT/kappa predicts gamma = 0.2 while the
+       loop has 0.14. Row 2a then reads about 0.70, which is its limit, so the
+       row cannot be relied on to catch the fault.
+     - moderate
+     - A test of our own holds the predicted gamma, step trajectory and lock
+       V_D against a schematic run at tt within 10 %.
+     - Waits on ``unbuilt:fault:ut_for_ut_over_kappa``, whose command is that
+       test.
+   * - S1
+     - A P2 edge with no P1 before it (P2 first at power-up, or a swallowed
+       P1) pairs each P2 with the DP1 of the next period. LAG then holds V_D
+       low and the loop does not lock.
+     - serious
+     - The discriminator counts P2 only once the element has accepted a P1
+       edge (ARM, built now) and disarms at each reset.
+     - Waits on ``unbuilt:cell:ludel_disc``, with start-up cases for P2 first
+       and for a swallowed P1.
+   * - S2
+     - The lock bench trims V_D to the answer before it closes the loop. A pump
+       with an 80 ns dead zone (8 % at 1 us), or no pump at all, would then
+       pass row 1 at 1 us and 10 us.
+     - serious
+     - Each lock run starts 10 % off the trimmed V_D, once on each side,
+       settles until successive windows agree and reports the worse error.
+       The Monte Carlo samples start the same way.
+     - Waits on ``ludel:spec:row1_lock_error`` and
+       ``ludel:spec:row1_lock_error_mc``.
+   * - S3
+     - The loop can power up with DP1 high. No rising DP1 edge follows, so the
+       missing-edge flag pulls V_D to VSS and stays set. A 10 us supply ramp
+       at tt_27 on the schematic of ``ludel_delay`` (RST low, P1 running)
+       left DP1 high through nine P1 edges.
+     - serious
+     - A power-on reset in the loop clears the P1 latch, V_I, the
+       discriminator and the flag. The element's RST already clears the first
+       two.
+     - Waits on ``unbuilt:cell:ludel_loop``, with supply ramps from each latch
+       state.
+   * - S4
+     - Ngspice adds no device noise in a transient, so a jitter bench that
+       injects only the predicted terms cannot show a missing one. A starved
+       first stage with 1 mV rms on the 0.9 V ramp would raise the figure to
+       about 0.16 % against 0.11 % predicted (ratio 1.46).
+     - moderate
+     - The injected noise is set from the ``.noise`` share of each transistor
+       of the extracted loop and bias, independent of the terms kept in the
+       prediction.
+     - Waits on ``unbuilt:step:noise_budget`` and
+       ``ludel:spec:row4_jitter``.
