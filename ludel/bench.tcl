@@ -9,12 +9,7 @@ namespace eval ludel::bench {
 proc ludel::bench::delay_law {path ca_ff} {
     variable delay_points
     variable delay_keys
-    if {![file readable $path]} {
-        ludel::fail "$path: cannot read the delay-law data"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [ludel::files::read_text $path "the delay-law data"]] \n]
     set result {}
     set number 0
     foreach line $lines {

@@ -43,12 +43,7 @@ proc ludel::delay::row {label value unit} {
 # Number of tail units on the first stage, read from the sized netlist
 proc ludel::delay::tail_units {} {
     set path [file join $ludel::root build spice ludel_delay.spice]
-    if {![file readable $path]} {
-        ludel::fail "$path: missing; run bin/ludel schematic ludel_delay first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ludel::files::read_text $path "the sized netlist (run bin/ludel schematic ludel_delay first)"]
     return [llength [regexp -all -inline -line {^XTAIL\d+ } $text]]
 }
 
@@ -59,9 +54,7 @@ proc ludel::delay::measured_kd {} {
     if {![file readable $path]} {
         return {}
     }
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
+    set lines [lrange [split [string trim [ludel::files::read_text $path]] \n] 1 end]
     set values {}
     foreach line $lines {
         lassign [split $line ,] row where value

@@ -3,13 +3,18 @@ namespace eval ludel::files {}
 # READING
 # A spec is a Tcl dict with # comment lines. The schema maps each key to a
 # type: number, positive, nonnegative, string, or {dict SCHEMA}.
-proc ludel::files::read_dict {path schema} {
+proc ludel::files::read_text {path {what "the file"}} {
     if {![file readable $path]} {
-        ludel::fail "$path: cannot read the file"
+        ludel::fail "$path: cannot read $what"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc ludel::files::read_dict {path schema} {
+    set text [read_text $path]
     set body {}
     foreach line [split $text \n] {
         if {[string index [string trimleft $line] 0] ne "#"} {

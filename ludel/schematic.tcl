@@ -57,9 +57,7 @@ exit 0
     if {![file exists $dump]} {
         ludel::fail "$source: xschem did not list the instances ($message); see [file join $run xschem.out]"
     }
-    set channel [open $dump r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [ludel::files::read_text $dump]] \n]
     return $lines
 }
 
@@ -146,15 +144,11 @@ proc ludel::schematic::check_netlist {cell path log} {
     if {![file exists $path]} {
         ludel::fail "xschem wrote no netlist for $cell; see $log"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ludel::files::read_text $path]
     if {![regexp -line "^\\.subckt $cell " $text] || ![regexp -line {^\.ends} $text]} {
         ludel::fail "$path: no .subckt $cell ... .ends; see $log"
     }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [ludel::files::read_text $log]
     if {[regexp -nocase -line {^.*error.*$} $output line]} {
         ludel::fail "xschem reported an error for $cell: $line"
     }

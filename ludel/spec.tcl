@@ -105,12 +105,7 @@ proc ludel::spec::mim_ff {side {corner ""}} {
 # The cap setting of a corner, from the locked limits file (nom where none is given)
 proc ludel::spec::corner_cap {corner} {
     set path [file join $ludel::root signoff ludel.limits.toml]
-    if {![file readable $path]} {
-        ludel::fail "$path: cannot read the corners"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [ludel::files::read_text $path "the corners"] \n]
     set corners {}
     set current ""
     set number 0
@@ -149,12 +144,7 @@ proc ludel::spec::corner_cap {corner} {
 proc ludel::spec::mim_corner {cap} {
     global env
     set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$cap.spice]
-    if {![file readable $path]} {
-        ludel::fail "$path: cannot read the kit's MIM parameters"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ludel::files::read_text $path "the kit's MIM parameters"]
     set values {}
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
         set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)(?:\\+corner_factor\\*(\[-+0-9.eE\]+))?\\}"
