@@ -1,11 +1,13 @@
 namespace eval ludel::bench {
     variable delay_points {1u 100u 1m}
     variable delay_keys {vdd vd p1_rise p1_fall dp1_rise iq4}
+    variable duty_keys {rises p1_first p1_second dp1_first dp1_second}
 }
 
 # DELAY LAW
 # Reads the lines that benches/delay_law.sp writes, one per point, and returns
-# a dict point -> {kd fires_late td} with kd = t_d I_Q4 / (Ca Vdd).
+# a dict point -> {kd fires_late td} with kd = t_d I_Q4 / (Ca Vdd), and
+# duty90 -> {rises first second single_fire} from two P1 periods at 90 % duty.
 proc ludel::bench::delay_law {path ca_ff} {
     variable delay_points
     variable delay_keys
@@ -15,6 +17,13 @@ proc ludel::bench::delay_law {path ca_ff} {
     foreach line $lines {
         incr number
         set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "duty90"} {
+            if {[dict exists $result duty90]} {
+                ludel::fail "$path:$number: duty90 given twice"
+            }
+            dict set result duty90 [duty_line $path $number $line $words]
+            continue
+        }
         if {[lindex $words 0] ne "point" || [llength $words] != 2 + 2 * [llength $delay_keys]} {
             ludel::fail "$path:$number: not a point line: $line"
         }
@@ -45,12 +54,31 @@ proc ludel::bench::delay_law {path ca_ff} {
         set kd [expr {$td * $iq4 / ($ca_ff * 1e-15 * $vdd)}]
         dict set result $point [dict create kd $kd td $td fires_late [expr {$dp1_rise > $p1_fall ? 1 : 0}]]
     }
-    foreach point $delay_points {
+    foreach point [concat $delay_points duty90] {
         if {![dict exists $result $point]} {
             ludel::fail "$path: point $point is missing"
         }
     }
     return $result
+}
+
+# The 90 % duty run: DP1 must rise once for each P1 edge, the second time as
+# late after its P1 edge as the first, within 20 %.
+proc ludel::bench::duty_line {path number line words} {
+    variable duty_keys
+    if {[lindex $words 1] ne "100u" || [llength $words] != 2 + 2 * [llength $duty_keys]} {
+        ludel::fail "$path:$number: not a duty90 line: $line"
+    }
+    foreach {key value} [lrange $words 2 end] expected $duty_keys {
+        if {$key ne $expected || ![ludel::files::is_number $value]} {
+            ludel::fail "$path:$number: not a duty90 line: $line"
+        }
+        set $key $value
+    }
+    set first [expr {$dp1_first - $p1_first}]
+    set second [expr {$dp1_second - $p1_second}]
+    set single [expr {round($rises) == 2 && $first > 0 && $second > 0 && abs($second / $first - 1) < 0.2}]
+    return [dict create rises [expr {round($rises)}] first $first second $second single_fire $single]
 }
 
 proc ludel::bench::delaylaw {path} {
@@ -70,4 +98,5 @@ proc ludel::bench::delaylaw {path} {
         set late [expr {min($late, [dict get $result $point fires_late])}]
     }
     puts "fires_late = $late"
+    puts "single_fire = [dict get $result duty90 single_fire]"
 }

@@ -4,6 +4,10 @@ proc point_line {point p1_rise p1_fall dp1_rise iq4 {vdd 1.8}} {
     return "point $point vdd $vdd vd 1.0 p1_rise $p1_rise p1_fall $p1_fall dp1_rise $dp1_rise iq4 $iq4"
 }
 
+proc duty_line {rises p1_first p1_second dp1_first dp1_second} {
+    return "duty90 100u rises $rises p1_first $p1_first p1_second $p1_second dp1_first $dp1_first dp1_second $dp1_second"
+}
+
 proc data_file {name lines} {
     return [makeFile [join $lines \n] $name]
 }
@@ -23,7 +27,8 @@ proc delaylaw_output {path} {
 set exact [list \
     [point_line 1u 4e-6 4.2e-6 5e-6 1.8e-7] \
     [point_line 100u 2e-4 2.2e-4 3e-4 1.8e-9] \
-    [point_line 1m 2e-3 2.2e-3 3e-3 1.8e-10]]
+    [point_line 1m 2e-3 2.2e-3 3e-3 1.8e-10] \
+    [duty_line 2 2e-6 2.02e-4 1.02e-4 3.02e-4]]
 
 test bench-kd-hand {kd is t_d I_Q4 / (Ca Vdd): 1 us x 180 nA / (100 fF x 1.8 V) = 1} -body {
     set result [ludel::bench::delay_law [data_file exact.dat $exact] 100.0]
@@ -49,13 +54,13 @@ test bench-late-least-first {the printed fires_late is the least of the points, 
     set lines [lreplace $exact 0 0 [point_line 1u 4e-6 5.5e-6 5e-6 1.8e-7]]
     set path [data_file least_first.dat $lines]
     delaylaw_output $path
-} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0}
+} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0 single_fire = 1}
 
 test bench-late-least-last {the printed fires_late is the least of the points, early point last} -body {
     set lines [lreplace $exact 2 2 [point_line 1m 2e-3 3.5e-3 3e-3 1.8e-10]]
     set path [data_file least_last.dat $lines]
     delaylaw_output $path
-} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0}
+} -match glob -result {kd = 1.00* kd = 1.00* kd = 1.00* fires_late = 0 single_fire = 1}
 
 test bench-corner-ca {at a high-cap corner kd is taken against the larger Ca} -body {
     set path [data_file corner.dat $exact]
@@ -74,12 +79,12 @@ test bench-no-file {a missing data file is an error} -body {
 } -returnCodes error -match glob -result "*none.dat: cannot read the delay-law data"
 
 test bench-missing-point {a missing point is an error} -body {
-    ludel::bench::delay_law [data_file two.dat [lrange $exact 0 1]] 100.0
+    ludel::bench::delay_law [data_file two.dat [lreplace $exact 2 2]] 100.0
 } -returnCodes error -match glob -result "*two.dat: point 1m is missing"
 
 test bench-twice {a point given twice is an error} -body {
     ludel::bench::delay_law [data_file twice.dat [concat $exact [lrange $exact 0 0]]] 100.0
-} -returnCodes error -match glob -result "*twice.dat:4: point 1u given twice"
+} -returnCodes error -match glob -result "*twice.dat:5: point 1u given twice"
 
 test bench-empty-measure {a measure that found nothing leaves an empty field, which is an error} -body {
     set lines [lreplace $exact 1 1 "point 100u vdd 1.8 vd 1.13 p1_rise 2e-4 p1_fall 2.2e-4 dp1_rise  iq4 "]
@@ -100,3 +105,42 @@ test bench-zero-current {a zero replica current is an error} -body {
     set lines [lreplace $exact 0 0 [point_line 1u 4e-6 4.2e-6 5e-6 0]]
     ludel::bench::delay_law [data_file zero.dat $lines] 100.0
 } -returnCodes error -match glob -result "*zero.dat:1: iq4 and vdd must be above zero"
+
+# P1 AT 90 % DUTY
+test bench-single-fire {two DP1 edges, each 100 us after its P1 edge, read single_fire = 1} -body {
+    delaylaw_output [data_file two_rises.dat $exact]
+} -match glob -result {* single_fire = 1}
+
+test bench-refire {a DP1 edge 20 us after the second P1 edge, against 100 us after the first, reads 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 2.22e-4]]
+    delaylaw_output [data_file refire.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-second-late {a second delay 19 % longer than the first still reads 1} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 3.21e-4]]
+    delaylaw_output [data_file late19.dat $lines]
+} -match glob -result {* single_fire = 1}
+
+test bench-second-later {a second delay 21 % longer than the first reads 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 3.23e-4]]
+    delaylaw_output [data_file late21.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-second-shorter {a second delay 21 % shorter than the first reads 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 2.81e-4]]
+    delaylaw_output [data_file short21.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-third-rise {three DP1 edges for two P1 edges read 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 3.000000e+00 2e-6 2.02e-4 1.02e-4 3.02e-4]]
+    delaylaw_output [data_file three_rises.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-duty-missing {a missing 90 % duty line is an error} -body {
+    ludel::bench::delay_law [data_file no_duty.dat [lrange $exact 0 2]] 100.0
+} -returnCodes error -match glob -result "*no_duty.dat: point duty90 is missing"
+
+test bench-duty-garbled {a 90 % duty line with a field missing is an error} -body {
+    set lines [lreplace $exact 3 3 "duty90 100u rises 2 p1_first 2e-6 p1_second 2.02e-4 dp1_first 1.02e-4 dp1_second"]
+    ludel::bench::delay_law [data_file duty_garbled.dat $lines] 100.0
+} -returnCodes error -match glob -result "*duty_garbled.dat:4: not a duty90 line: *"
