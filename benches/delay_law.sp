@@ -64,7 +64,7 @@ end
 
 * P1 AT 90 % DUTY
 * RST comes while P1 is still high, so a latch that is not edge-triggered would
-* start again at once and fire early or a third time.
+* start again as RST ends, and ARM would rise then instead of at the next P1 edge.
 alterparam tt = 100u
 alterparam duty = 0.9
 reset
@@ -82,8 +82,15 @@ let up = rising gt 0
 let rises = mean(up) * (count - 1)
 meas tran p1_first when v(p1)=$&half rise=1 td=1u
 meas tran p1_second when v(p1)=$&half rise=2 td=1u
+* an edge that never comes reads as 0, which the figure refuses
+let dp1_first = 0
+let dp1_second = 0
+let arm_first = 0
+let arm_second = 0
 meas tran dp1_first when v(dp1)=$&half rise=1 td=1u
 meas tran dp1_second when v(dp1)=$&half rise=2 td=1u
-echo "duty90 100u rises $&rises p1_first $&p1_first p1_second $&p1_second dp1_first $&dp1_first dp1_second $&dp1_second" >> delay_law.dat
+meas tran arm_first when v(arm)=$&half rise=1 td=1u
+meas tran arm_second when v(arm)=$&half rise=2 td=1u
+echo "duty90 100u rises $&rises p1_first $&p1_first p1_second $&p1_second dp1_first $&dp1_first dp1_second $&dp1_second arm_first $&arm_first arm_second $&arm_second" >> delay_law.dat
 .endc
 .end

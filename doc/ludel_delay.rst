@@ -51,7 +51,8 @@ Operation
 
 The rising edge of P1 sets an edge-triggered latch (two NOR latches, master open
 while P1 is low, so a P1 that is still high when RST ends does not start a new
-delay). While the latch is set and the element has not fired, the current source
+delay). The master is armed from P1B delayed by two inverters, so it arms only
+after the slave's set input is already held off by P1B. While the latch is set and the element has not fired, the current source
 charges V_I. P1 may fall at any time without effect, so the element does not
 depend on the duty cycle of P1.
 
@@ -85,7 +86,7 @@ Three details came from simulation of the first draft.
 - The first stage is starved by a tail mirrored from IBIAS. With four tail
   units kd at 1 us was 1.157 on the extracted cell at tt_27, because the stage
   lags a fast ramp. Eight units (400 nA while the element is reset or near its
-  trip point) bring it to 1.073.
+  trip point) bring it to 1.073 (both at ngspice's default reltol).
 
 Sizing
 ------
@@ -139,7 +140,7 @@ Layout
 routes on li1, met1 and met2. The PMOS devices sit in one n-well row, the NMOS
 devices in a row below, and each net has a met2 track in the channel between
 them. The two MIMs sit over the channel. X and V_I are kept apart by the VSS
-track between them. The cell is 102.9 um by 29.9 um.
+track between them. The cell is 110.4 um by 30.9 um.
 
 Figures
 -------
@@ -158,22 +159,25 @@ netlist of this issue's final layout, at all 15 corners.
      - clean
      -
    * - area
-     - 3090 um2
+     - 3427 um2
      -
    * - wiring capacitance
-     - 354 fF
+     - 390 fF
      -
    * - DP1 fires after P1 has fallen (P1 at 10 % duty)
      - 1 at every corner
      - 1
+   * - DP1 fires once for each P1 edge, with P1 high past RST (90 % duty)
+     - 1 at every corner
+     - 1
    * - kd at t_d near 1 us
-     - 1.067 to 1.124
+     - 1.078 to 1.139
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 100 us
-     - 1.020 to 1.075
+     - 1.018 to 1.077
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 1 ms
-     - 1.001 to 1.084
+     - 1.002 to 1.084
      - 0.9 to 1.1 (stretch)
 
 The supply current was measured in a probe run at tt_27 on the extracted netlist,
@@ -186,10 +190,37 @@ current budget is closed.
 
 kd is taken against Ca at each corner's MIM setting, which moves Ca by +14 % at
 the high-cap corners and -13 % at the low ones. At 1 us kd misses the stretch
-band at ff_85 (1.124), sf_m40 (1.119), ss_m40 (1.111), fs_85 (1.108) and tt_m40
-(1.102). That case stays on the pending list as ``miss:delay_law``. Two attempts
-are recorded: doubling the tail of the first stage (kd at tt_27 from 1.157 to
-1.073) and a skewed gate after the first stage (no gain, 1.078).
+band at eight corners, worst at ff_85 (1.139), then sf_m40 (1.129) and ss_m40
+(1.122). That case stays on the pending list as ``miss:delay_law``.
+
+The excess at 1 us is the lag of the first stage. Near its trip point the net
+current that pulls its output down is a small part of the tail current, so the
+output follows the ramp of V_I late by roughly the square root of
+2 (UT/kappa) C_S1 dV_S1 / (r I_tail), where r is the slope of the ramp. With
+15 fF on the output, a 1 V swing, 0.5 V/us and 400 nA this is about 70 ns, and
+the waveform at tt_27 shows 65 ns. Three attempts are recorded, each on the
+extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - attempt
+     - kd at 1 us
+     - kept
+   * - tail of the first stage from 4 to 8 units
+     - 1.157 to 1.073 at tt_27 (default reltol)
+     - yes
+   * - gate after the first stage skewed to trip higher
+     - 1.078 at tt_27, 1.121 at ss_m40 (default reltol)
+     - no, no gain
+   * - tail from 8 to 12 units
+     - 1.078 at tt_27, 1.077 at ff_85, 1.122 at sf_m40
+     - no, 50 % more tail current for a part of the excess
+
+A shorter lag needs more tail current, and the tail already takes most of the
+element's supply current, so the miss stays until the loop's current budget is
+known.
 
 Delay-law bench
 ---------------
@@ -197,7 +228,16 @@ Delay-law bench
 ``benches/delay_law.sp`` finds, at each corner, the V_D that gives a Q4 current of
 180 nA, 1.8 nA and 180 pA (t_d near 1 us, 100 us and 1 ms). At each point it runs
 two periods of P1 at 10 % duty with RST 1.3 t_d after each P1 edge, and measures
-the second. ``bin/ludel delaylaw`` turns the measured edges and the mean Q4 current
+the second. A last run at 100 us holds P1 high for 90 % of the period, so RST
+comes while P1 is still high. DP1 must then rise once for each P1 edge, and the
+second delay must be within 20 % of the first (``single_fire``). The fault
+``level_set_latch`` sets the latch from the level of P1, and this row catches it.
+
+Every run uses ``reltol=1e-4``. At ngspice's default of 1e-3 the 90 % duty run
+at tt_27 let the latch settle the wrong way inside one 3 ns time step on the
+falling edge of P1, so the element restarted 20 us early. ``trtol=1`` and
+``method=gear`` gave the right result as well (second delay over first, 0.997
+and 1.000, against 1.001 at reltol 1e-4 and 0.805 at the default). ``bin/ludel delaylaw`` turns the measured edges and the mean Q4 current
 into ``kd`` and ``fires_late``. The chain is held against a hand calculation in
 ``tests/flow.test``, where the source and Q4 are replaced by a forced exponential
 current.

@@ -1,7 +1,8 @@
 namespace eval ludel::bench {
     variable delay_points {1u 100u 1m}
     variable delay_keys {vdd vd p1_rise p1_fall dp1_rise iq4}
-    variable duty_keys {rises p1_first p1_second dp1_first dp1_second}
+    variable duty_keys {rises p1_first p1_second dp1_first dp1_second arm_first arm_second}
+    variable arm_window 100e-9
 }
 
 # DELAY LAW
@@ -62,10 +63,11 @@ proc ludel::bench::delay_law {path ca_ff} {
     return $result
 }
 
-# The 90 % duty run: DP1 must rise once for each P1 edge, the second time as
-# late after its P1 edge as the first, within 20 %.
+# The 90 % duty run: ARM must rise within 100 ns of each P1 edge, and DP1 once
+# for each, the second time as late after its P1 edge as the first, within 20 %.
 proc ludel::bench::duty_line {path number line words} {
     variable duty_keys
+    variable arm_window
     if {[lindex $words 1] ne "100u" || [llength $words] != 2 + 2 * [llength $duty_keys]} {
         ludel::fail "$path:$number: not a duty90 line: $line"
     }
@@ -77,7 +79,8 @@ proc ludel::bench::duty_line {path number line words} {
     }
     set first [expr {$dp1_first - $p1_first}]
     set second [expr {$dp1_second - $p1_second}]
-    set single [expr {round($rises) == 2 && $first > 0 && $second > 0 && abs($second / $first - 1) < 0.2}]
+    set armed [expr {abs($arm_first - $p1_first) < $arm_window && abs($arm_second - $p1_second) < $arm_window}]
+    set single [expr {$armed && round($rises) == 2 && $first > 0 && $second > 0 && abs($second / $first - 1) < 0.2}]
     return [dict create rises [expr {round($rises)}] first $first second $second single_fire $single]
 }
 

@@ -4,8 +4,12 @@ proc point_line {point p1_rise p1_fall dp1_rise iq4 {vdd 1.8}} {
     return "point $point vdd $vdd vd 1.0 p1_rise $p1_rise p1_fall $p1_fall dp1_rise $dp1_rise iq4 $iq4"
 }
 
-proc duty_line {rises p1_first p1_second dp1_first dp1_second} {
-    return "duty90 100u rises $rises p1_first $p1_first p1_second $p1_second dp1_first $dp1_first dp1_second $dp1_second"
+proc duty_line {rises p1_first p1_second dp1_first dp1_second {arm_first ""} {arm_second ""}} {
+    if {$arm_first eq ""} {
+        set arm_first [expr {$p1_first + 5e-9}]
+        set arm_second [expr {$p1_second + 5e-9}]
+    }
+    return "duty90 100u rises $rises p1_first $p1_first p1_second $p1_second dp1_first $dp1_first dp1_second $dp1_second arm_first $arm_first arm_second $arm_second"
 }
 
 proc data_file {name lines} {
@@ -141,6 +145,26 @@ test bench-duty-missing {a missing 90 % duty line is an error} -body {
 } -returnCodes error -match glob -result "*no_duty.dat: point duty90 is missing"
 
 test bench-duty-garbled {a 90 % duty line with a field missing is an error} -body {
-    set lines [lreplace $exact 3 3 "duty90 100u rises 2 p1_first 2e-6 p1_second 2.02e-4 dp1_first 1.02e-4 dp1_second"]
+    set lines [lreplace $exact 3 3 "duty90 100u rises 2 p1_first 2e-6 p1_second 2.02e-4 dp1_first 1.02e-4 dp1_second 3.02e-4 arm_first 2e-6 arm_second"]
     ludel::bench::delay_law [data_file duty_garbled.dat $lines] 100.0
 } -returnCodes error -match glob -result "*duty_garbled.dat:4: not a duty90 line: *"
+
+test bench-no-second-edge {a DP1 edge that never came reads 0 from the deck, and single_fire = 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 1 2e-6 2.02e-4 1.02e-4 0]]
+    delaylaw_output [data_file no_second.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-arm-restart {ARM rising as RST ends, 70 us before the second P1 edge, reads single_fire = 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 3.02e-4 2.005e-6 1.32e-4]]
+    delaylaw_output [data_file restart.dat $lines]
+} -match glob -result {* single_fire = 0}
+
+test bench-arm-inside {ARM 99 ns after each P1 edge reads single_fire = 1} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 3.02e-4 2.099e-6 2.02099e-4]]
+    delaylaw_output [data_file arm99.dat $lines]
+} -match glob -result {* single_fire = 1}
+
+test bench-arm-outside {ARM 101 ns after the first P1 edge reads single_fire = 0} -body {
+    set lines [lreplace $exact 3 3 [duty_line 2 2e-6 2.02e-4 1.02e-4 3.02e-4 2.101e-6 2.02005e-4]]
+    delaylaw_output [data_file arm101.dat $lines]
+} -match glob -result {* single_fire = 0}
