@@ -9,11 +9,11 @@ Measured run
 ------------
 
 The run is the delay-law bench at tt_27 on the extracted ``ludel_delay``, as
-signoff wrote it (``build/signoff/ludel/spec/delay_law/tt_27/run.sp``), run with
-``ngspice -b`` on one core of this 8-core machine. We timed the deck whole and two
-cut copies of it, one that stops after the operating point and one that stops
-after the DC search for V_D. Each was run eight times, and the table gives the
-medians.
+signoff wrote it (``build/signoff/ludel/spec/delay_law/tt_27/run.sp``, with the
+project's ``reltol=1e-4``), run with ``ngspice -b`` pinned to one core of this
+8-core machine. We timed the deck whole and two cut copies of it, one that stops
+after the operating point and one that stops after the DC search for V_D. Each
+was run eight times, and the table gives the medians.
 
 .. list-table::
    :header-rows: 1
@@ -23,37 +23,38 @@ medians.
      - wall time
      - what it is
    * - model load and operating point
-     - 0.51 s
-     - 8 runs, 0.40 s to 0.77 s
+     - 0.45 s
+     - 8 runs, 0.44 s to 0.55 s
    * - DC search of V_D
-     - 0.32 s
+     - 0.30 s
      - 701 points, 0.3 V to 1.7 V
-   * - three transients
-     - 1.75 s
-     - 5.95 periods of P1 and 2,971 timepoints in all
+   * - four transients
+     - 2.97 s
+     - 7.6 periods of P1 and 5,332 timepoints in all
    * - whole run
-     - 2.58 s
-     - 8 runs, 2.46 s to 3.69 s
+     - 3.72 s
+     - 8 runs, 3.67 s to 4.04 s
 
 The signoff header loads the kit's model files one by one, which takes about
-0.5 s. That is ten times less than the 5 s of the combined library that the
+0.45 s. That is ten times less than the 5 s of the combined library that the
 architecture assumed, so the model loads no longer matter. The transient costs
-0.59 ms per timepoint for this cell (62 devices and 254 coupling capacitors).
-With the maximum step at t_d/200 a period of 2 t_d takes about 500 timepoints,
-or 0.29 s.
+0.56 ms per timepoint for this cell (68 transistors, 2 MIMs and 231 coupling
+capacitors). With the maximum step at t_d/200 a period of 2 t_d takes about 700
+timepoints, or 0.39 s.
 
-The step matters more than anything else. The same run at t_d/50 gave kd within
-0.6 % of the t_d/200 run at every point, and at t_d/20 within 2.5 % (tt_27, same
-deck). The loop benches will measure errors of a few per cent, so their step
-must be checked the same way before it is set.
+A coarser step saves less than one would hope. At t_d/50 the same deck took
+3,100 timepoints and 2.42 s of transient (0.32 s a period), and kd moved by at
+most 0.7 %. The tolerance costs more. At ngspice's default reltol of 1e-3 the
+deck at t_d/50 took 1,639 timepoints and 1.73 s, but then the latch of the
+element settled the wrong way in the 90 % duty run (see the delay element note),
+so the project runs at 1e-4.
 
 Projection for the sign-off run
 -------------------------------
 
-The loop with its PTAT bias will have about 150 devices, two and a half times this
-cell, so we take 1.5 ms per timepoint. At a maximum step of t_i/50 a period then
-takes about 130 timepoints and 0.2 s. Each run adds 0.5 s of model load and about
-1 s of signoff's own work.
+The loop with its PTAT bias will have about 170 devices, two and a half times this
+cell, so we take 2.5 times the cost a period, about 0.8 s at t_i/50. Each run adds
+0.5 s of model load and about 1 s of signoff's own work.
 
 .. list-table::
    :header-rows: 1
@@ -68,27 +69,27 @@ takes about 130 timepoints and 0.2 s. Each run adds 0.5 s of model load and abou
      - 90
      - 3 of trim, then 2 starts of 25
      - 4,770
-     - 950
+     - 3,820
    * - lock under mismatch, 30 samples at 4 t_i
      - 120
      - 53
      - 6,360
-     - 1,270
+     - 5,090
    * - step, both directions
      - 15
      - 15 of settling and 2 of 45
      - 1,575
-     - 315
+     - 1,260
    * - jitter
      - 15
      - 200 at tt_27, 100 elsewhere
      - 1,600
-     - 320
+     - 1,280
    * - pull-in
      - 15
      - 100
      - 1,500
-     - 300
+     - 1,200
    * - PTAT
      - 15
      - none, about 2 s each
@@ -98,25 +99,33 @@ takes about 130 timepoints and 0.2 s. Each run adds 0.5 s of model load and abou
      - 30
      - 105
      - 3,150
-     - 630
+     - 2,520
    * - load and signoff overhead
      - 300
      - 1.5 s each
      -
      - 450
 
-The total is about 4,270 core-s, or 36 minutes on two cores. DRC, LVS and
-extraction of the six cells add a few minutes (Magic needs 2 to 3 minutes for
-the 16 pF MIM array), and the build and unit tests less than a minute. That
-gives about 41 minutes. At the t_i/200 step of the delay-law bench the same runs
-would take about two hours, so the loop benches need the coarser step, and the
-Monte Carlo row is where periods are best saved (a closer trim shortens every
-settling).
+The total is about 15,650 core-s, or 2 hours 10 minutes on two cores, against
+60 minutes. DRC, LVS and extraction of the six cells add a few minutes (Magic
+needs 2 to 3 minutes for the 16 pF MIM array). The bench plan of the
+architecture therefore has to shrink by about 2.5 times before the loop benches
+are written. The periods are where the time goes, and the largest items are
+these.
 
-These figures are a projection. The cost per timepoint of the loop is scaled
-from this cell by its size, and the period counts follow the architecture and
-the second review's lock runs from both sides. Each later issue reports the
-measured CI time.
+- The lock rows under mismatch (6,360 periods). A trim close enough to start
+  each sample 10 % off with fewer settling periods, or fewer averaged periods
+  where the estimator allows it, cuts this row most.
+- The two starts of every lock point, which the second review of the plan
+  asks for. Each start must settle from 10 %, which at gamma = 0.3 takes 15
+  periods to reach 0.05 %.
+- The faults on the step bench (3,150 periods). A fault needs only to fail one
+  corner, so it can be run at the corners where its row is weakest.
+
+These figures are a projection. The cost per period of the loop is scaled from
+this cell by its size, and the period counts follow the architecture and the
+lock runs from both sides that the second review asks for. Each later issue
+reports the measured CI time.
 
 Measured CI time
 ----------------
