@@ -1,6 +1,7 @@
 # LUDEL build and checks. `make` builds the cells and prints their design
 # figures; `make test` runs the unit tests, the build and the sign-off.
 
+SHELL := /bin/bash
 CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
@@ -31,7 +32,7 @@ unit: build
 # on; FAIL and ERROR stop it. The pending list is printed either way.
 signoff: build
 	@mkdir -p build
-	@status=0; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
+	@set -o pipefail; status=0; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; echo; \
 	last=$$(tail -n 1 build/signoff.out); \
 	case "$$last" in \
