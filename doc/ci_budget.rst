@@ -131,8 +131,8 @@ Measured CI time
 ----------------
 
 ``.ci/run`` on a fresh clone, pinned to two cores with ``taskset -c 0,1``, took
-232 s in all at the end of this issue. The spec check (15 delay-law runs) took
-130 s and the fault check 90 s, and signoff ran them side by side. Inside CI a
-delay-law run took 6 s to 27 s of wall time against 3.7 s alone on a core, so
+214 s in all at the end of this issue. The spec check (15 delay-law runs) took
+117 s and the fault check 86 s, and signoff ran them side by side. Inside CI a
+delay-law run took 5 s to 26 s of wall time against 3.7 s alone on a core, so
 the projection above should be read with signoff's own overhead and the sharing
 of the two cores in mind.
