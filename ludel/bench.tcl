@@ -92,7 +92,7 @@ proc ludel::bench::delaylaw {path} {
     # Ca is taken at the corner's MIM setting, so kd holds only the residue
     set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-    set ca_ff [ludel::spec::mim_ff [dict get $spec derived ca_side] $corner]
+    set ca_ff [ludel::spec::mim_ff [dict get $spec derived ca_side] $corner [dict get $spec kit]]
     set result [delay_law $path $ca_ff]
     set late 1
     variable delay_points

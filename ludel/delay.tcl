@@ -64,6 +64,9 @@ proc ludel::delay::measured_kd {} {
     }
     set result {}
     dict for {where list} $values {
+        if {[llength $list] != [dict size $points]} {
+            ludel::fail "$path: $where has [llength $list] kd values, not one for each of [dict keys $points]"
+        }
         foreach value $list {label seconds} $points {
             dict lappend result $label $value
         }

@@ -13,10 +13,8 @@ proc ludel::layout::run {cell} {
     if {[auto_execok magic] eq ""} {
         ludel::fail "magic is not on PATH"
     }
-    if {![info exists env(PDK_ROOT)]} {
-        ludel::fail "PDK_ROOT is not set"
-    }
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set kit [dict get [ludel::schematic::read_spec $cell [file join $root specs $cell.tcl]] kit]
+    set rcfile [file join $env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
     set gds [file join $root build gds $cell.gds]
     file delete $gds
     ludel::progress "layout $cell: running Magic"

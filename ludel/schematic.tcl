@@ -22,24 +22,25 @@ proc ludel::schematic::read_spec {cell path} {
 # XSCHEM
 # Every run gets a HOME of its own with a .xschem folder, because xschem exits
 # without a netlist where that folder is missing.
-proc ludel::schematic::xschem {run args} {
+proc ludel::schematic::xschem {kit run args} {
     global env
     if {[auto_execok xschem] eq ""} {
         ludel::fail "xschem is not on PATH"
     }
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set rcfile [file join $env(PDK_ROOT) $kit libs.tech xschem xschemrc]
     file mkdir [file join $run home .xschem]
-    set saved $env(HOME)
+    set saved [array get env HOME]
     set env(HOME) [file join $run home]
     set status [catch {
         exec timeout 300 xschem -q -x --rcfile $rcfile --tcl {set undo_type memory; set top_is_subckt 1} \
             {*}$args >& [file join $run xschem.out]
     } message]
-    set env(HOME) $saved
+    unset env(HOME)
+    array set env $saved
     return [list $status $message]
 }
 
-proc ludel::schematic::instances {run source} {
+proc ludel::schematic::instances {kit run source} {
     set dump [file join $run instances.txt]
     file delete $dump
     set script [file join $run read.tcl]
@@ -53,7 +54,7 @@ for {set i 0} {$i < [xschem get instances]} {incr i} {
 close $channel
 exit 0
 }]
-    lassign [xschem $run --script $script] status message
+    lassign [xschem $kit $run --script $script] status message
     if {![file exists $dump]} {
         ludel::fail "$source: xschem did not list the instances ($message); see [file join $run xschem.out]"
     }
@@ -111,7 +112,8 @@ proc ludel::schematic::run {cell} {
     file delete -force $run
     file mkdir $run
     ludel::progress "schematic $cell: reading instances"
-    set sizes [sizes $cell $spec $source [instances $run $source]]
+    set kit [dict get $spec kit]
+    set sizes [sizes $cell $spec $source [instances $kit $run $source]]
 
     ludel::progress "schematic $cell: writing [expr {[llength $sizes] / 3}] sizes"
     set temporary [file join $run $cell.sch]
@@ -122,7 +124,7 @@ proc ludel::schematic::run {cell} {
     lappend commands "xschem saveas {$temporary} schematic" "exit 0"
     set script [file join $run write.tcl]
     ludel::files::write_atomic $script [join $commands \n]\n
-    lassign [xschem $run --script $script] status message
+    lassign [xschem $kit $run --script $script] status message
     if {![file exists $temporary]} {
         ludel::fail "$source: xschem wrote no sized schematic ($message); see [file join $run xschem.out]"
     }
@@ -130,7 +132,7 @@ proc ludel::schematic::run {cell} {
     ludel::progress "schematic $cell: netlisting"
     set folder [file join $run spice]
     file mkdir $folder
-    lassign [xschem $run -n -s -o $folder $temporary] status message
+    lassign [xschem $kit $run -n -s -o $folder $temporary] status message
     set written [file join $folder $cell.spice]
     check_netlist $cell $written [file join $run xschem.out]
 

@@ -89,14 +89,14 @@ proc ludel::spec::mim_side {path key farads_ff} {
 
 # MIM capacitance of a square side. Without a corner it is the nominal model;
 # with one, the kit's area and edge terms at that corner's cap setting.
-proc ludel::spec::mim_ff {side {corner ""}} {
+proc ludel::spec::mim_ff {side {corner ""} {kit ""}} {
     variable mim_ca_ff_um2
     variable mim_dw_um
     variable mim_fringe_ff_um
     set area $mim_ca_ff_um2
     set dw $mim_dw_um
     if {$corner ne ""} {
-        lassign [mim_corner [corner_cap $corner]] area dw
+        lassign [mim_corner $kit [corner_cap $corner]] area dw
     }
     return [expr {$area * ($side + $dw) ** 2 + 4 * $mim_fringe_ff_um * $side}]
 }
@@ -106,29 +106,32 @@ proc ludel::spec::mim_ff {side {corner ""}} {
 proc ludel::spec::corner_cap {corner} {
     set path [file join $ludel::root signoff ludel.limits.toml]
     set lines [split [ludel::files::read_text $path "the corners"] \n]
+    # Keys of a block may come in any order, so each block is kept whole
+    # until the next header.
     set corners {}
-    set current ""
+    set block none
     set number 0
-    foreach line $lines {
+    foreach line [concat $lines {{[end]}}] {
         incr number
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            set current [expr {$line eq {[[corner]]} ? "new" : ""}]
+            if {$block ne "none"} {
+                if {![dict exists $block name]} {
+                    ludel::fail "$path: a corner ending before line $number has no name"
+                }
+                dict set corners [dict get $block name] cap \
+                    [expr {[dict exists $block cap] ? [dict get $block cap] : "nom"}]
+            }
+            set block [expr {$line eq {[[corner]]} ? {} : "none"}]
             continue
         }
-        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
+        if {$block eq "none" || $line eq "" || [string index $line 0] eq "#"} {
             continue
         }
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
             ludel::fail "$path:$number: not a key = value line in a corner: $line"
         }
-        set value [string trim $value \"]
-        if {$key eq "name"} {
-            set current $value
-            dict set corners $current cap nom
-        } elseif {$key eq "cap" && $current ne "new"} {
-            dict set corners $current cap $value
-        }
+        dict set block $key [string trim $value \"]
     }
     if {![dict exists $corners $corner]} {
         ludel::fail "$path: no corner named '$corner'"
@@ -141,9 +144,12 @@ proc ludel::spec::corner_cap {corner} {
 }
 
 # The MIM area capacitance (fF/um2) and width bias (um) of the kit at a cap setting
-proc ludel::spec::mim_corner {cap} {
+proc ludel::spec::mim_corner {kit cap} {
     global env
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$cap.spice]
+    if {$kit eq ""} {
+        ludel::fail "the MIM at a corner needs the spec's kit"
+    }
+    set path [file join $env(PDK_ROOT) $kit libs.tech combined continuous parameters_cap_$cap.spice]
     set text [ludel::files::read_text $path "the kit's MIM parameters"]
     set values {}
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {

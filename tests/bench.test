@@ -74,7 +74,7 @@ test bench-corner-ca {at a high-cap corner kd is taken against the larger Ca} -b
     close $channel
     unset env(SIGNOFF_CORNER)
     regexp {kd = (\S+)} $output -> kd
-    format %.3f [expr {$kd * [ludel::spec::mim_ff 6.69 ss_27] / 100.0}]
+    format %.3f [expr {$kd * [ludel::spec::mim_ff 6.69 ss_27 sky130A] / 100.0}]
 } -result 1.000
 
 # BAD DATA

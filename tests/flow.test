@@ -98,8 +98,8 @@ test flow-delay-law-hand {the delay-law bench on forced currents agrees with the
     close $channel
     exec sh -c "cd '$folder' && timeout 300 ngspice -b run.sp > run.log 2>&1"
 
-    set result [ludel::bench::delay_law [file join $folder delay_law.dat] [ludel::spec::mim_ff 6.69 tt_27]]
-    set hand [expr {2.0 * (6.69 + 0.15) ** 2 / [ludel::spec::mim_ff 6.69 tt_27]}]
+    set result [ludel::bench::delay_law [file join $folder delay_law.dat] [ludel::spec::mim_ff 6.69 tt_27 sky130A]]
+    set hand [expr {2.0 * (6.69 + 0.15) ** 2 / [ludel::spec::mim_ff 6.69 tt_27 sky130A]}]
     set rows {}
     foreach point {1u 100u 1m} target {1.8e-7 1.8e-9 1.8e-10} {
         set kd [dict get $result $point kd]
@@ -109,3 +109,15 @@ test flow-delay-law-hand {the delay-law bench on forced currents agrees with the
     }
     set rows
 } -result {1 1 1 1 1 1}
+
+# DESIGN FIGURES
+test flow-figures-short-corner {a corner with fewer kd values than points in signoff's values is an error} -body {
+    set root [scratch_root figures_short]
+    file mkdir [file join $root build signoff ludel spec] [file join $root build spice]
+    file copy [built_netlist] [file join $root build spice ludel_delay.spice]
+    set channel [open [file join $root build signoff ludel spec values.csv] w]
+    puts $channel "row,where,value,unit,netlist\ndelay_law,tt_27,1.08,,layout\ndelay_law,tt_27,1.03,,layout"
+    close $channel
+    set status [catch {with_root $root {ludel::delay::figures ludel_delay}} message]
+    list $status [string match "*values.csv: tt_27 has 2 kd values*" $message]
+} -result {1 1}

@@ -65,9 +65,9 @@ test spec-corner-caps {corners take the cap setting of the limits file} -body {
 } -result {nom high low nom}
 
 test spec-corner-order {high and low corners bracket the nominal MIM, in either order of asking} -body {
-    set high [ludel::spec::mim_ff 6.69 ss_27]
-    set low [ludel::spec::mim_ff 6.69 ff_27]
-    set nominal [ludel::spec::mim_ff 6.69 tt_27]
+    set high [ludel::spec::mim_ff 6.69 ss_27 sky130A]
+    set low [ludel::spec::mim_ff 6.69 ff_27 sky130A]
+    set nominal [ludel::spec::mim_ff 6.69 tt_27 sky130A]
     list [expr {$high > $nominal && $nominal > $low}] [format %.3f [expr {$high / $nominal}]] \
         [format %.3f [expr {$low / $nominal}]]
 } -result {1 1.137 0.874}
@@ -88,3 +88,29 @@ test spec-corner-garbled {a garbled corner line in the limits file is an error} 
 } -cleanup {
     set ludel::root $saved
 } -returnCodes error -match glob -result "*ludel.limits.toml:3: not a key = value line in a corner: cap high"
+
+test spec-corner-cap-first {a cap line before the name of its corner still counts} -setup {
+    set saved $ludel::root
+    set ludel::root [file join [temporaryDirectory] cap_first_root]
+    file mkdir [file join $ludel::root signoff]
+    set channel [open [file join $ludel::root signoff ludel.limits.toml] w]
+    puts $channel "kind = \"analog\"\n\[\[corner\]\]\ncap = \"high\"\nname = \"ss_27\"\n\[\[corner\]\]\nname = \"tt_27\"\n\[\[spec\]\]\nname = \"row\""
+    close $channel
+} -body {
+    list [ludel::spec::corner_cap ss_27] [ludel::spec::corner_cap tt_27]
+} -cleanup {
+    set ludel::root $saved
+} -result {high nom}
+
+test spec-corner-no-name {a corner block without a name is an error} -setup {
+    set saved $ludel::root
+    set ludel::root [file join [temporaryDirectory] no_name_root]
+    file mkdir [file join $ludel::root signoff]
+    set channel [open [file join $ludel::root signoff ludel.limits.toml] w]
+    puts $channel "\[\[corner\]\]\ncap = \"high\"\n"
+    close $channel
+} -body {
+    ludel::spec::corner_cap ss_27
+} -cleanup {
+    set ludel::root $saved
+} -returnCodes error -match glob -result "*a corner ending before line * has no name"
