@@ -6,11 +6,14 @@ CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
 
-.PHONY: all build schematic layout figures install unit signoff test clean
+.PHONY: all build extract schematic layout figures install unit signoff test clean
 
 all: build install figures
 
-build: schematic layout
+build: extract schematic layout
+
+extract:
+	@$(LUDEL) extract
 
 schematic:
 	@for cell in $(CELLS); do $(LUDEL) schematic $$cell || exit 1; done
@@ -21,8 +24,9 @@ layout: schematic
 figures:
 	@for cell in $(CELLS); do $(LUDEL) figures $$cell || exit 1; done
 
-# Copies the sized schematics over the committed ones, for a commit
+# Copies the extraction and the sized schematics over the committed ones, for a commit
 install:
+	@$(LUDEL) install devices
 	@for cell in $(CELLS); do $(LUDEL) install $$cell || exit 1; done
 
 unit: build

@@ -2,7 +2,8 @@ namespace eval ludel::files {}
 
 # READING
 # A spec is a Tcl dict with # comment lines. The schema maps each key to a
-# type: number, positive, nonnegative, string, or {dict SCHEMA}.
+# type: number, positive, nonnegative, string, {dict SCHEMA}, or table (a dict
+# whose keys the caller checks).
 proc ludel::files::read_text {path {what "the file"}} {
     if {![file readable $path]} {
         ludel::fail "$path: cannot read $what"
@@ -61,6 +62,11 @@ proc ludel::files::check_dict {path prefix value schema} {
             }
             dict {
                 dict set value $key [check_dict $path [concat $prefix $key] $item [lindex $type 1]]
+            }
+            table {
+                if {[catch {dict size $item}]} {
+                    ludel::fail "$path: $name: expected a dict of key and value"
+                }
             }
             default {
                 error "unknown schema type $type"

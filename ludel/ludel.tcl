@@ -5,7 +5,11 @@ namespace eval ludel {
   layout CELL        draw CELL with Magic from its netlist into build/mag and build/gds
   figures CELL       print the design figures of CELL from its spec
   delaylaw FILE      turn the raw data of the delay-law bench into its figures
-  install CELL       copy the sized schematic from build/xschem over the committed one}
+  extract [--runs process|corner]
+                     kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
+                     every corner, into build/design; one ngspice run a process (or a corner)
+  install NAME       copy a cell's sized schematic from build/xschem over the committed one,
+                     or (NAME devices) the extraction from build/design over design/}
 }
 
 proc ludel::fail {message} {
@@ -27,7 +31,8 @@ proc ludel::main {root argv} {
         layout    {1 ludel::layout::run}
         figures   {1 ludel::delay::figures}
         delaylaw  {1 ludel::bench::delaylaw}
-        install   {1 ludel::schematic::install}
+        extract   {{0 2} ludel::extract::run}
+        install   {1 ludel::install}
     }
     if {$command in {"" help -h --help}} {
         puts $usage
@@ -38,8 +43,8 @@ proc ludel::main {root argv} {
         return 2
     }
     lassign [dict get $table $command] count handler
-    if {[llength $args] != $count} {
-        puts stderr "ludel: $command takes $count argument(s)\n$usage"
+    if {[llength $args] ni $count} {
+        puts stderr "ludel: $command takes [join $count { or }] argument(s)\n$usage"
         return 2
     }
     if {[catch {{*}$handler {*}$args} result options]} {
@@ -51,4 +56,12 @@ proc ludel::main {root argv} {
         return 3
     }
     return 0
+}
+
+proc ludel::install {name} {
+    if {$name eq "devices"} {
+        ludel::extract::install
+    } else {
+        ludel::schematic::install $name
+    }
 }

@@ -102,8 +102,9 @@ proc ludel::spec::mim_ff {side {corner ""} {kit ""}} {
 }
 
 # CORNERS
-# The cap setting of a corner, from the locked limits file (nom where none is given)
-proc ludel::spec::corner_cap {corner} {
+# Every corner of the locked limits file, in its order, as a dict name ->
+# {process temp vdd cap res}; cap and res are nom where the block gives none.
+proc ludel::spec::corners {} {
     set path [file join $ludel::root signoff ludel.limits.toml]
     set lines [split [ludel::files::read_text $path "the corners"] \n]
     # Keys of a block may come in any order, so each block is kept whole
@@ -116,11 +117,7 @@ proc ludel::spec::corner_cap {corner} {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$block ne "none"} {
-                if {![dict exists $block name]} {
-                    ludel::fail "$path: a corner ending before line $number has no name"
-                }
-                dict set corners [dict get $block name] cap \
-                    [expr {[dict exists $block cap] ? [dict get $block cap] : "nom"}]
+                dict set corners {*}[corner_block $path $number $block]
             }
             set block [expr {$line eq {[[corner]]} ? {} : "none"}]
             continue
@@ -133,14 +130,46 @@ proc ludel::spec::corner_cap {corner} {
         }
         dict set block $key [string trim $value \"]
     }
+    if {[dict size $corners] == 0} {
+        ludel::fail "$path: no corners"
+    }
+    return $corners
+}
+
+proc ludel::spec::corner_block {path number block} {
+    if {![dict exists $block name]} {
+        ludel::fail "$path: a corner ending before line $number has no name"
+    }
+    set name [dict get $block name]
+    set corner {}
+    foreach key {process temp vdd} {
+        if {![dict exists $block $key]} {
+            ludel::fail "$path: corner $name: $key: missing value"
+        }
+        dict set corner $key [dict get $block $key]
+    }
+    foreach key {temp vdd} {
+        if {![ludel::files::is_number [dict get $corner $key]]} {
+            ludel::fail "$path: corner $name: $key '[dict get $corner $key]' is not a number"
+        }
+    }
+    foreach key {cap res} {
+        set value [expr {[dict exists $block $key] ? [dict get $block $key] : "nom"}]
+        if {$value ni {nom high low}} {
+            ludel::fail "$path: corner $name: $key '$value' is not nom, high or low"
+        }
+        dict set corner $key $value
+    }
+    return [list $name $corner]
+}
+
+# The cap setting of a corner
+proc ludel::spec::corner_cap {corner} {
+    set corners [corners]
     if {![dict exists $corners $corner]} {
-        ludel::fail "$path: no corner named '$corner'"
+        ludel::fail "[file join $ludel::root signoff ludel.limits.toml]: no corner named '$corner'"
     }
-    set cap [dict get $corners $corner cap]
-    if {$cap ni {nom high low}} {
-        ludel::fail "$path: corner $corner: cap '$cap' is not nom, high or low"
-    }
-    return $cap
+    return [dict get $corners $corner cap]
 }
 
 # The MIM area capacitance (fF/um2) and width bias (um) of the kit at a cap setting

@@ -94,7 +94,9 @@ test spec-corner-cap-first {a cap line before the name of its corner still count
     set ludel::root [file join [temporaryDirectory] cap_first_root]
     file mkdir [file join $ludel::root signoff]
     set channel [open [file join $ludel::root signoff ludel.limits.toml] w]
-    puts $channel "kind = \"analog\"\n\[\[corner\]\]\ncap = \"high\"\nname = \"ss_27\"\n\[\[corner\]\]\nname = \"tt_27\"\n\[\[spec\]\]\nname = \"row\""
+    puts $channel [join {
+        {kind = "analog"} {[[corner]]} {cap = "high"} {name = "ss_27"} {process = "ss"} {vdd = 1.8} {temp = 27}
+        {[[corner]]} {name = "tt_27"} {process = "tt"} {vdd = 1.8} {temp = 27} {[[spec]]} {name = "row"}} \n]
     close $channel
 } -body {
     list [ludel::spec::corner_cap ss_27] [ludel::spec::corner_cap tt_27]
@@ -114,3 +116,36 @@ test spec-corner-no-name {a corner block without a name is an error} -setup {
 } -cleanup {
     set ludel::root $saved
 } -returnCodes error -match glob -result "*a corner ending before line * has no name"
+
+proc limits_root {name text} {
+    set root [file join [temporaryDirectory] $name]
+    file mkdir [file join $root signoff]
+    set channel [open [file join $root signoff ludel.limits.toml] w]
+    puts $channel $text
+    close $channel
+    return $root
+}
+
+test spec-corners-locked {the locked limits give 15 corners, tt_27 first, with process and temperature} -body {
+    set corners [ludel::spec::corners]
+    list [dict size $corners] [lindex [dict keys $corners] 0] [dict get $corners ss_m40 process] \
+        [dict get $corners ss_m40 temp] [dict get $corners ff_85 res]
+} -result {15 tt_27 ss -40 low}
+
+test spec-corner-no-temp {a corner without a temperature is an error} -setup {
+    set saved $ludel::root
+    set ludel::root [limits_root no_temp_root "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.8\n"]
+} -body {
+    ludel::spec::corners
+} -cleanup {
+    set ludel::root $saved
+} -returnCodes error -match glob -result "*ludel.limits.toml: corner tt_27: temp: missing value"
+
+test spec-corner-word-temp {a temperature that is not a number is an error} -setup {
+    set saved $ludel::root
+    set ludel::root [limits_root word_temp_root "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = \"warm\"\n"]
+} -body {
+    ludel::spec::corners
+} -cleanup {
+    set ludel::root $saved
+} -returnCodes error -match glob -result "*corner tt_27: temp 'warm' is not a number"

@@ -33,12 +33,15 @@ From the project root:
     make          # size, draw and netlist the cells, then print their design figures
     make test     # unit tests, the build and the whole sign-off run
 
-`make` writes into `build/` and copies the sized schematics over `xschem/*.sch`,
-so a changed spec shows up in the diff. `make test` leaves the committed files
-alone, and signoff holds them to the fresh build.
+`make` writes into `build/` and copies the extraction over `design/` and the
+sized schematics over `xschem/*.sch`, so a changed spec or model shows up in the
+diff. `make test` leaves the committed files alone, and signoff holds them to
+the fresh build.
 
 The commands behind `make` can be run one at a time:
 
+    bin/ludel extract                 # kappa, UT, I0 and Id(Vgs) tables at every corner into build/design
+    bin/ludel install devices         # the extraction over design/devices.tsv and design/idvg.tsv
     bin/ludel schematic ludel_delay   # spec sizes into build/xschem, netlist into build/spice
     bin/ludel layout ludel_delay      # Magic layout into build/mag and build/gds
     bin/ludel figures ludel_delay     # design figures, with signed-off ones beside them
@@ -52,7 +55,8 @@ the versions of the tools above and runs `make test` with an empty HOME.
 | folder | holds |
 |---|---|
 | `bin/`, `ludel/` | the entry point and the Tcl package |
-| `specs/` | the targets and sizes of each cell |
+| `specs/` | the targets and sizes of each cell, and the devices to extract |
+| `design/` | the extracted device parameters and Id(Vgs) tables (generated) |
 | `xschem/` | the schematics, with sizes written by `bin/ludel schematic` |
 | `layout/` | the Magic script and placement of each cell |
 | `benches/` | ngspice decks |
@@ -60,6 +64,7 @@ the versions of the tools above and runs `make test` with an empty HOME.
 | `doc/` | design notes |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 
-Notes on the design are in `doc/`: the delay element in `doc/ludel_delay.rst`,
+Notes on the design are in `doc/`: the device extraction in
+`doc/device_extraction.rst`, the delay element in `doc/ludel_delay.rst`,
 the cost of a bench run and the projected sign-off time in `doc/ci_budget.rst`,
 and the findings of the design review in `doc/design_review.rst`.
