@@ -170,6 +170,23 @@ test extract-drain-flat {a current flat in Vds has no UT inside the scan} -body 
     ludel::extract::fit_drain test $voltages [lrepeat [llength $voltages] 1e-9]
 } -returnCodes error -match glob -result "test: the drain fit does not converge*"
 
+test extract-drain-scan-ends {UT of 6 mV and 79 mV lie inside the scan and are given back} -body {
+    set voltages [drain_voltages]
+    lmap ut {0.006 0.079} {
+        format %.4f [dict get [ludel::extract::fit_drain test $voltages [drain_currents $voltages $ut 1e-10 0.0]] ut]
+    }
+} -result {0.0060 0.0790}
+
+test extract-drain-scan-past {UT of 82 mV lies past the scan and is refused} -body {
+    set voltages [drain_voltages]
+    ludel::extract::fit_drain test $voltages [drain_currents $voltages 0.082 1e-10 0.0]
+} -returnCodes error -match glob -result "test: the drain fit does not converge (best UT 80 mV is at the end of 0.005 to 0.08 V)"
+
+test extract-drain-scan-below {UT of 4 mV lies below the scan and is refused} -body {
+    set voltages [drain_voltages]
+    ludel::extract::fit_drain test $voltages [drain_currents $voltages 0.004 1e-10 0.0]
+} -returnCodes error -match glob -result "test: the drain fit does not converge (best UT 5 mV is at the end of 0.005 to 0.08 V)"
+
 test extract-drain-zero {a current of zero in the drain sweep is an error} -body {
     set voltages [drain_voltages]
     ludel::extract::fit_drain test $voltages [lreplace [drain_currents $voltages 0.025 1e-10 0.0] 5 5 0.0]
@@ -191,6 +208,25 @@ test extract-table-exact {the table of an exponential, 1 pA x exp(20 Vgs), is ln
     }
     list [expr {[llength $table] / 2}] [format %.4g [lindex $table 0]] [format %.4g [lindex $table end-1]] [expr {$worst < 1e-9}]
 } -result {41 1e-10 1e-06 1}
+
+# An exponential from FIRST at -0.2 V to LAST at 1.8 V
+proc span_currents {first last} {
+    set voltages [gate_voltages]
+    set slope [expr {log($last / $first) / 2.0}]
+    return [lmap voltage $voltages {expr {$first * exp($slope * ($voltage + 0.2))}}]
+}
+
+test extract-table-ends-inside {a sweep from 99 pA to 1.01 uA gives the whole table} -body {
+    llength [ludel::extract::table test [gate_voltages] [span_currents 0.99e-10 1.01e-6]]
+} -result 82
+
+test extract-table-start-past {a sweep that starts at 101 pA is refused} -body {
+    ludel::extract::table test [gate_voltages] [span_currents 1.01e-10 1e-5]
+} -returnCodes error -match glob -result "test: already 1.01e-10 A at |Vgs| = -0.2 V, above the table's 1e-10 A"
+
+test extract-table-end-past {a sweep that ends at 0.99 uA is refused} -body {
+    ludel::extract::table test [gate_voltages] [span_currents 1e-12 0.99e-6]
+} -returnCodes error -match glob -result "test: the current stays below 1e-06 A up to |Vgs| = 1.8 V"
 
 test extract-table-high-start {a sweep that starts above 100 pA cannot give the table} -body {
     set voltages [gate_voltages]
