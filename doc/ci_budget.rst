@@ -131,8 +131,15 @@ Measured CI time
 ----------------
 
 ``.ci/run`` on a fresh clone, pinned to two cores with ``taskset -c 0,1``, took
-214 s in all at the end of this issue. The spec check (15 delay-law runs) took
-117 s and the fault check 86 s, and signoff ran them side by side. Inside CI a
-delay-law run took 5 s to 26 s of wall time against 3.7 s alone on a core, so
-the projection above should be read with signoff's own overhead and the sharing
-of the two cores in mind.
+214 s in all once the delay element was built. The spec check (15 delay-law
+runs) took 117 s and the fault check 86 s, and signoff ran them side by side.
+Inside CI a delay-law run took 5 s to 26 s of wall time against 3.7 s alone on
+a core, so the projection above should be read with signoff's own overhead and
+the sharing of the two cores in mind.
+
+The device extraction added about 12 s of ngspice runs to the build (five runs
+of 3.7 s to 4.7 s, two at a time). The first run with it took 293 s, because
+the fault's copy ran ``make build`` and so the extraction again, beside the
+spec check. Its copy now runs ``make layout``, which remakes all that the patch
+touches. ``.ci/run`` on a fresh clone at commit f4fd89c, pinned to two cores,
+then took 242 s, with the spec check at 125 s and the fault check at 89 s.
