@@ -98,7 +98,7 @@ proc ludel::extract::device_size {path role entry kit} {
         ludel::fail "$path: devices.$role: specs/$cell.tcl sizes no role '$role'"
     }
     set model [dict get $entry model]
-    set symbols [role_symbols [file join $ludel::root xschem $cell.sch] $role]
+    set symbols [role_symbols $kit [file join $ludel::root xschem $cell.sch] $role]
     if {$symbols ne [list $model]} {
         ludel::fail "$path: devices.$role: xschem/$cell.sch draws '$role' as [join $symbols {, }], not $model"
     }
@@ -106,13 +106,14 @@ proc ludel::extract::device_size {path role entry kit} {
     return [list w [dict get $size w] l [dict get $size l]]
 }
 
-# Models of the kit symbols that carry a role in a schematic
-proc ludel::extract::role_symbols {path role} {
-    set text [ludel::files::read_text $path "the schematic"]
+# Models of the kit symbols that carry a role in a schematic, as xschem reads it
+proc ludel::extract::role_symbols {kit path role} {
+    set run [file join $ludel::root build run xschem_devices]
     set models {}
-    foreach {whole symbol properties} [regexp -all -inline {\nC \{sky130_fd_pr/(\w+)\.sym\}[^\{]*\{([^\}]*)\}} $text] {
-        if {[regexp "(^|\\s)ludel_role=${role}(\\s|\$)" $properties]} {
-            lappend models $symbol
+    foreach line [ludel::schematic::instances $kit $run $path] {
+        lassign $line name symbol found
+        if {$found eq $role && [regexp {^sky130_fd_pr/(\w+)\.sym$} $symbol -> model]} {
+            lappend models $model
         }
     }
     if {[llength $models] == 0} {
