@@ -13,7 +13,13 @@ set nmos_row {
 }
 
 # Common-centroid group of the current source and its replica
-set matched_group {XD1 XA1 XB1 XB2 XA2 XD2}
+set matched_groups {
+    {XD1 XA1 XB1 XB2 XA2 XD2}
+}
+
+# The gates of XD1 and XD2 stay on the VDD track, as in the signed-off layout;
+# on the rail they would free that track and move every wire of the channel.
+set dummy_gates track
 
 # MIM CAPS
 # Left edge of each bottom plate in um. Each cap is centred on its two tracks.

@@ -4,10 +4,11 @@ proc ludel::layout::run {cell} {
     global env
     set root $ludel::root
     set script [file join layout $cell.tcl]
+    set placement [file join layout $cell.place.tcl]
     set netlist [file join build spice $cell.spice]
-    foreach path [list $script $netlist] {
+    foreach path [list $script $placement $netlist] {
         if {![file exists [file join $root $path]]} {
-            ludel::fail "$path: missing; the layout of $cell needs its script and its netlist (bin/ludel schematic $cell)"
+            ludel::fail "$path: missing; the layout of $cell needs its script, its placement and its netlist (bin/ludel schematic $cell)"
         }
     }
     if {[auto_execok magic] eq ""} {
@@ -20,7 +21,9 @@ proc ludel::layout::run {cell} {
     ludel::progress "layout $cell: running Magic"
     set here [pwd]
     cd $root
-    set status [catch {exec timeout 600 magic -dnull -noconsole -rcfile $rcfile $script 2>@1} output]
+    # Magic falls back to reading commands from stdin when a script stops on a Tcl
+    # error, so it gets an empty stdin and ends instead of waiting for the time-out.
+    set status [catch {exec timeout 600 magic -dnull -noconsole -rcfile $rcfile $script << {} 2>@1} output]
     cd $here
     set log [file join $root build run layout_$cell.out]
     ludel::files::write_atomic $log $output\n
