@@ -2,7 +2,9 @@
 # figures; `make test` runs the unit tests, the build and the sign-off.
 
 SHELL := /bin/bash
-CELLS := ludel_delay
+CELLS := ludel_delay ludel_disc ludel_pump
+# Cells whose design figures bin/ludel figures prints
+FIGURE_CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
 
@@ -22,9 +24,9 @@ layout: schematic
 	@for cell in $(CELLS); do $(LUDEL) layout $$cell || exit 1; done
 
 figures:
-	@for cell in $(CELLS); do $(LUDEL) figures $$cell || exit 1; done
+	@for cell in $(FIGURE_CELLS); do $(LUDEL) figures $$cell || exit 1; done
 
-# Copies the extraction and the sized schematics over the committed ones, for a commit
+# Copies the extraction, the sized schematics and the symbols over the committed ones, for a commit
 install:
 	@$(LUDEL) install devices
 	@for cell in $(CELLS); do $(LUDEL) install $$cell || exit 1; done

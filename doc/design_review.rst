@@ -2,9 +2,9 @@ Review findings and their coverage
 ==================================
 
 The design review of the plan found ten failing cases in the LUDEL
-architecture, and the plan was changed for each of them. The second review of
-the plan, raised in an issue, added four more cases that also apply to the
-plan. This note gives each case with its fix and the test or run that covers
+architecture, and the plan was changed for each of them. A second review,
+raised in an issue, added four more cases, and the review of the revised plan
+added five. The plan was changed for every one of them. This note gives each case with its fix and the test or run that covers
 it, and names the pending row in ``signoff/pending`` where that test waits on
 a part not built yet.
 
@@ -27,15 +27,21 @@ The bench reports two figures:
 - ``kd`` = t_d I_Q4 / (Ca Vdd), which feeds the stretch row ``delay_law``
   (0.9 to 1.1)
 
-Every other block of the loop is still to be built, so most of the tests below
-wait on a pending row.
+The lead-lag discriminator ``ludel_disc`` and the charge pump ``ludel_pump``
+are built as cells of their own and are clean in DRC, LVS and extraction. Their
+benches, ``benches/disc.sp``, ``benches/disc_clear.sp`` and
+``benches/pump.sp``, run on the extracted cells at all 15 corners and feed
+binding rows of our own (``doc/ludel_disc.rst`` and ``doc/ludel_pump.rst``).
+The loop itself is still to be built, so the tests of the loop below wait on
+a pending row.
 
 Findings and coverage
 ---------------------
 
 Rows R1 to R10 are the findings of the design review of the plan, with the
 severity it gave. Rows S1 to S4 are the cases of the second review of the
-plan, graded here on the same scale.
+plan, graded here on the same scale. Rows R11 to R15 are the findings of the
+review of the revised plan, with its severity.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +60,12 @@ plan, graded here on the same scale.
      - The delay element is edge-triggered and charges until DP1 fires. The
        discriminator resets after both DP1 and P2, not on the fall of P1. The
        missing-edge pull-down acts only for t_d > 2 t_i.
-     - The element is covered now by row ``delay_fires_late``. The
-       discriminator's reset and its bench at P1 duty of 10 %, 50 % and 90 %
-       wait on ``unbuilt:cell:ludel_disc``. Lock runs from the lag side wait
-       on ``ludel:spec:row1_lock_error``.
+     - The element is covered by row ``delay_fires_late``. The
+       discriminator's bench covers its reset after both edges and the
+       missing edge at P1 duties of 10 %, 50 % and 90 % (rows
+       ``disc_lag_width``, ``disc_flag_set``, ``disc_flag_holds``). Lock runs
+       from the lag side and the step bench's down step wait on
+       ``ludel:spec:row1_lock_error`` and ``ludel:spec:row3_step_error``.
    * - R2
      - Gmin and floating off switches leak onto V_D. At ff_85 and
        t_i = 1 ms this gives a lock error of about 13 %.
@@ -67,10 +75,13 @@ plan, graded here on the same scale.
        minimum-length switches on V_I pulled kd at 1 ms down to 0.18 (ff_85,
        schematic). The V_I switches are therefore NMOS only with L = 0.5 um,
        and the reset pull-down is stacked.
-     - The delay-law bench at 1 ms covers V_I now (kd of 1.001 to 1.084 over
-       the 15 corners in the sign-off run of this issue). The leakage budget
-       and a pump bench of the off-state current wait on
-       ``unbuilt:cell:ludel_pump`` and ``unbuilt:step:loop_sizing``.
+     - The delay-law bench at 1 ms covers V_I (kd of 1.001 to 1.084 over the
+       15 corners). The pump bench measures the off-state current into VD at
+       every corner (row ``pump_off``, 1.8 pA with 1.8 nA into IQ4; at
+       180 nA the stretch row ``pump_off_180n`` and ``miss:pump_off_180n``).
+       The leakage budget and the lock error at ff_85, fs_85 and sf_85 for
+       t_i = 1 ms wait on ``unbuilt:step:loop_sizing`` and
+       ``ludel:spec:row1_lock_error``.
    * - R3
      - A plain deck cannot start V_D at the corner's prediction, and a 20 mV
        start error still leaves 5 % to 12 % after 10 periods. The loop cell
@@ -153,9 +164,10 @@ plan, graded here on the same scale.
        low and the loop does not lock.
      - serious
      - The discriminator counts P2 only once the element has accepted a P1
-       edge (ARM, built now) and disarms at each reset.
-     - Waits on ``unbuilt:cell:ludel_disc``, with start-up cases for P2 first
-       and for a swallowed P1.
+       edge (ARM) and disarms at each reset.
+     - Rows ``disc_p2_first`` (a P2 edge before any P1 edge gives no LAG) and
+       ``disc_flag_set`` (a swallowed P1 edge), at P1 duties of 10 %, 50 % and
+       90 %.
    * - S2
      - The lock bench trims V_D to the answer before it closes the loop. A pump
        with an 80 ns dead zone (8 % at 1 us), or no pump at all, would then
@@ -172,11 +184,13 @@ plan, graded here on the same scale.
        at tt_27 on the schematic of ``ludel_delay`` (RST low, P1 running)
        left DP1 high through nine P1 edges.
      - serious
-     - A power-on reset in the loop clears the P1 latch, V_I, the
-       discriminator and the flag. The element's RST already clears the first
-       two.
-     - Waits on ``unbuilt:cell:ludel_loop``, with supply ramps from each latch
-       state.
+     - The loop clears itself. A P1 edge that finds DP1 high resets the
+       element and the discriminator; a P1 edge that finds ARM high and DP1
+       low sets the missing-edge flag and resets nothing.
+     - Row ``disc_clears``: the extracted element and discriminator clear
+       within two P1 periods from five latch states set with ``.ic`` at full
+       VDD, DP1 high among them, at three P1 duties. Start-up after supply
+       ramps waits on ``ludel:spec:acc_startup``.
    * - S4
      - Ngspice adds no device noise in a transient, so a jitter bench that
        injects only the predicted terms cannot show a missing one. A starved
@@ -188,3 +202,51 @@ plan, graded here on the same scale.
        prediction.
      - Waits on ``unbuilt:step:noise_budget`` and
        ``ludel:spec:row4_jitter``.
+   * - R11
+     - The period budget does not close at 0.8 s a period: the faults, jitter
+       settling and two-start pull-in come to about 8,000 periods, 53 minutes
+       of benches before the Magic builds.
+     - serious
+     - Recounted at 6,850 periods: stretch lock points run one start, Monte
+       Carlo starts 8 periods, jitter elsewhere than tt_27 40 periods, and
+       benches stop once their figure is decided. No row, corner, t_i or
+       sample is dropped.
+     - The CI time on two cores in every closing note (``doc/ci_budget.rst``
+       has the runs). The loop's cost a period waits on
+       ``unbuilt:step:loop_sizing``.
+   * - R12
+     - A reset at every P1 edge that finds the discriminator set cuts the
+       missing-edge flag to one 20 ns reset. Pull-in from V_D near VDD then
+       takes over 30,000 periods, and only a stretch row would see it.
+     - serious
+     - Only a P1 edge that finds DP1 high resets; ARM high with DP1 low sets
+       the flag and resets nothing. The binding row ``acc_startup`` replaces
+       the stretch pull-in row.
+     - Rows ``disc_flag_holds`` (the flag and LAG stay high from the swallowed
+       edge until DP1) and ``disc_clears``. ``acc_startup`` waits on
+       ``ludel:spec:acc_startup``.
+   * - R13
+     - A jitter window that starts at the trim keeps its start transient: a
+       start 1 mV off at tt_27 reads 0.29 % against 0.113 % predicted.
+     - serious
+     - The jitter bench discards 10 settling periods before its window.
+     - Waits on ``ludel:spec:row4_jitter`` and ``ludel:spec:acc_jitter_match``,
+       with the estimator's test on a settling sequence with noise.
+   * - R14
+     - A lock start placed from k_d on a bench bias can land inside the 5 %
+       band, so a pump that ignores short pulses reads 4.2 % while the loop
+       rests 7 % short.
+     - serious
+     - Each start's first-period error is read, and a start within 8 % on its
+       own side is placed again once from the measured slope of ln t_d
+       against V_D.
+     - Waits on ``ludel:spec:row1_lock_error``, with a lock-bench case on a
+       copy of the pump with a planted dead band.
+   * - R15
+     - At a gamma near the floor of 0.082 the lock reading keeps 4.8 % of its
+       start error, so a sound loop reads above 5 %.
+     - moderate
+     - The gamma window has a floor of 0.2 at every corner, which LUDEL
+       checks.
+     - Tcltest cases at gamma = 0.19 (refused) and 0.21 (accepted) wait on
+       ``unbuilt:step:loop_sizing``.

@@ -135,9 +135,13 @@ came to 6.5 fF on Ca (``signoff extract`` at the commit that added the term).
 Layout
 ------
 
-``layout/ludel_delay.tcl`` reads the sized netlist and
+``layout/ludel_delay.tcl`` runs the placing and routing that every cell shares,
+``layout/cell.tcl``. It reads the sized netlist and
 ``layout/ludel_delay.place.tcl``, draws every device with Magic's generators and
-routes on li1, met1 and met2. The PMOS devices sit in one n-well row, the NMOS
+routes on li1, met1 and met2. The GDS and the extracted netlist of the element
+were compared before and after the routines moved into the shared file: the
+flattened layers were equal under KLayout's XOR, and the extracted netlist was
+byte-identical. The PMOS devices sit in one n-well row, the NMOS
 devices in a row below, and each net has a met2 track in the channel between
 them. The two MIMs sit over the channel. X and V_I are kept apart by the VSS
 track between them. The cell is 110.4 um by 30.9 um.

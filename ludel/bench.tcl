@@ -103,3 +103,206 @@ proc ludel::bench::delaylaw {path} {
     puts "fires_late = $late"
     puts "single_fire = [dict get $result duty90 single_fire]"
 }
+
+# CHARGE PUMP
+# Reads the lines that benches/pump.sp writes and returns a dict with, for
+# each bench current and V_D, the off-state current and for each direction
+# the slope of charge against width over I_Q4 (positive when LEAD raises V_D
+# and LAG lowers it) and the intercept of that line in coulombs.
+namespace eval ludel::bench {
+    variable pump_currents {180n 1.8e-7 1.8n 1.8e-9}
+    variable pump_vd {0.4 0.9 1.4}
+}
+
+proc ludel::bench::pump_data {path m} {
+    variable pump_currents
+    variable pump_vd
+    set lines [split [string trim [ludel::files::read_text $path "the pump data"]] \n]
+    set off {}
+    set charges {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set kind [lindex $words 0]
+        if {$kind eq "off" && [llength $words] == 4} {
+            lassign $words kind current vd value
+            set key [pump_key $path $number $current $vd]
+            if {![ludel::files::is_number $value]} {
+                ludel::fail "$path:$number: off-state current '$value' is not a number"
+            }
+            if {[dict exists $off $key]} {
+                ludel::fail "$path:$number: off-state current at $key given twice"
+            }
+            dict set off $key $value
+        } elseif {$kind eq "pulse" && [llength $words] == 6} {
+            lassign $words kind current vd direction width charge
+            set key [pump_key $path $number $current $vd]
+            if {$direction ni {0 1}} {
+                ludel::fail "$path:$number: direction '$direction' is not 1 (LEAD) or 0 (LAG)"
+            }
+            foreach {name value} [list width $width charge $charge] {
+                if {![ludel::files::is_number $value]} {
+                    ludel::fail "$path:$number: $name '$value' is not a number"
+                }
+            }
+            dict lappend charges [list {*}$key $direction] [list $width $charge]
+        } else {
+            ludel::fail "$path:$number: not an off or pulse line: $line"
+        }
+    }
+
+    set result {}
+    foreach {label current} $pump_currents {
+        foreach vd $pump_vd {
+            set key [list $label $vd]
+            if {![dict exists $off $key]} {
+                ludel::fail "$path: no off-state current at $label and V_D = $vd"
+            }
+            dict set result $key off [dict get $off $key]
+            foreach direction {1 0} name {lead lag} {
+                set pulses [expr {[dict exists $charges [list {*}$key $direction]] ?
+                    [dict get $charges [list {*}$key $direction]] : {}}]
+                if {[llength $pulses] != 2} {
+                    ludel::fail "$path: $name at $label and V_D = $vd has [llength $pulses] pulses, not two widths"
+                }
+                lassign [lsort -real -index 0 $pulses] short long
+                lassign $short w1 q1
+                lassign $long w2 q2
+                if {$w2 <= $w1} {
+                    ludel::fail "$path: $name at $label and V_D = $vd has two pulses of the same width"
+                }
+                set rate [expr {($q2 - $q1) / ($w2 - $w1)}]
+                set sense [expr {$direction ? 1 : -1}]
+                dict set result $key $name slope [expr {$sense * $rate / ($m * $current)}]
+                dict set result $key $name intercept [expr {$sense * ($q1 - $rate * $w1)}]
+            }
+        }
+    }
+    return $result
+}
+
+proc ludel::bench::pump_key {path number current vd} {
+    variable pump_currents
+    variable pump_vd
+    if {![dict exists $pump_currents $current]} {
+        ludel::fail "$path:$number: bench current '$current' is not one of [dict keys $pump_currents]"
+    }
+    if {$vd ni $pump_vd} {
+        ludel::fail "$path:$number: V_D '$vd' is not one of $pump_vd"
+    }
+    return [list $current $vd]
+}
+
+proc ludel::bench::pump {path} {
+    global env
+    if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    set spec [ludel::spec::read_pump [file join $ludel::root specs ludel_pump.tcl]]
+    set result [pump_data $path [dict get $spec m]]
+    dict for {key figures} $result {
+        foreach name {lead lag} {
+            puts "${name}_slope = [ludel::files::round4 [dict get $figures $name slope]]"
+            puts "${name}_q0_fc = [ludel::files::round4 [expr {abs([dict get $figures $name intercept]) * 1e15}]]"
+        }
+        set name [expr {[lindex $key 0] eq "1.8n" ? "off_pa" : "off_hi_pa"}]
+        puts "$name = [ludel::files::round4 [expr {abs([dict get $figures off]) * 1e12}]]"
+    }
+}
+
+# DISCRIMINATOR
+# Reads the lines of benches/disc.sp and benches/disc_clear.sp. Each figure
+# is 1 when its case holds in every run, and the widths are the difference
+# between each pulse and the spacing of the two edges that made it.
+namespace eval ludel::bench {
+    variable disc_keys [dict create \
+        spacing {side spacing dp1_r p2_r lead_r lead_f lag_r lag_f rst_r rst_f early overlap} \
+        swallow {duty p1_r dp1_r miss_r miss_f miss_min lag_min miss_after rst_r early overlap} \
+        clear {state duty dp1_edges lead_edges rst_edges lag_max miss_max p2_r dp1_r lead_r lead_f rst_r overlap}]
+    # Times within which the missing-edge flag must follow its edges, and the
+    # largest width error of LEAD in the cycle after clearing
+    variable flag_window 20e-9
+    variable clear_width 10e-9
+}
+
+proc ludel::bench::disc_data {path vdd} {
+    variable disc_keys
+    variable flag_window
+    variable clear_width
+    set lines [split [string trim [ludel::files::read_text $path "the discriminator data"]] \n]
+    set half [expr {$vdd / 2.0}]
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set kind [lindex $words 0]
+        if {![dict exists $disc_keys $kind] || [llength $words] != [llength [dict get $disc_keys $kind]] + 1} {
+            ludel::fail "$path:$number: not a spacing, swallow or clear line: $line"
+        }
+        foreach key [dict get $disc_keys $kind] value [lrange $words 1 end] {
+            if {$key ni {spacing} && ![ludel::files::is_number $value]} {
+                ludel::fail "$path:$number: $key '$value' is not a number"
+            }
+            set $key $value
+        }
+        dict lappend result exclusive [expr {$overlap < 0.5}]
+        switch -- $kind {
+            spacing {
+                if {$side ni {1 -1}} {
+                    ludel::fail "$path:$number: side '$side' is not 1 (LEAD) or -1 (LAG)"
+                }
+                set gap [expr {abs($p2_r - $dp1_r)}]
+                if {$side == 1} {
+                    dict lappend result lead_extra [expr {abs(($lead_f - $lead_r) - $gap)}]
+                } else {
+                    dict lappend result lag_extra [expr {abs(($lag_f - $lag_r) - $gap)}]
+                }
+                dict lappend result rst_width [expr {$rst_f - $rst_r}]
+                dict lappend result p2_first [expr {$early < $half}]
+            }
+            swallow {
+                set set_in_time [expr {$miss_r >= $p1_r && $miss_r <= $p1_r + $flag_window}]
+                set cleared [expr {$miss_f >= $dp1_r && $miss_f <= $dp1_r + $flag_window && $miss_after < $half}]
+                set no_reset [expr {$rst_r >= $dp1_r}]
+                dict lappend result flag_set [expr {$set_in_time && $cleared && $no_reset}]
+                dict lappend result flag_holds [expr {$miss_min > $half && $lag_min > $half}]
+                dict lappend result p2_first [expr {$early < $half}]
+            }
+            clear {
+                set once [expr {round($dp1_edges) == 1 && round($lead_edges) == 1 && round($rst_edges) == 1}]
+                set quiet [expr {$lag_max < $half && $miss_max < $half}]
+                set ordered [expr {$dp1_r > 0 && $rst_r > $p2_r}]
+                set width [expr {abs(($lead_f - $lead_r) - ($p2_r - $dp1_r)) < $clear_width}]
+                dict lappend result clears [expr {$once && $quiet && $ordered && $width}]
+            }
+        }
+    }
+    return $result
+}
+
+proc ludel::bench::disc {path} {
+    global env
+    if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    set spec [ludel::spec::read_disc [file join $ludel::root specs ludel_disc.tcl]]
+    set result [disc_data $path [dict get $spec vdd]]
+    if {[dict size $result] == 0} {
+        ludel::fail "$path: no runs"
+    }
+    dict for {name values} $result {
+        switch -- $name {
+            lead_extra - lag_extra {
+                puts "${name}_ns = [ludel::files::round4 [expr {[tcl::mathfunc::max {*}$values] * 1e9}]]"
+            }
+            rst_width {
+                puts "rst_ns = [ludel::files::round4 [expr {[tcl::mathfunc::min {*}$values] * 1e9}]]"
+            }
+            default {
+                puts "$name = [tcl::mathfunc::min {*}$values]"
+            }
+        }
+    }
+}

@@ -5,10 +5,12 @@ namespace eval ludel {
   layout CELL        draw CELL with Magic from its netlist into build/mag and build/gds
   figures CELL       print the design figures of CELL from its spec
   delaylaw FILE      turn the raw data of the delay-law bench into its figures
+  pump FILE          turn the raw data of the pump bench into its figures
+  disc FILE          turn the raw data of a discriminator bench into its figures
   extract [--runs process|corner]
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
-  install NAME       copy a cell's sized schematic from build/xschem over the committed one,
+  install NAME       copy a cell's sized schematic and symbol from build/xschem over the committed ones,
                      or (NAME devices) the extraction from build/design over design/}
 }
 
@@ -31,6 +33,8 @@ proc ludel::main {root argv} {
         layout    {1 ludel::layout::run}
         figures   {1 ludel::delay::figures}
         delaylaw  {1 ludel::bench::delaylaw}
+        pump      {1 ludel::bench::pump}
+        disc      {1 ludel::bench::disc}
         extract   {{0 2} ludel::extract::run}
         install   {1 ludel::install}
     }

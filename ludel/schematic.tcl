@@ -8,15 +8,14 @@ proc ludel::schematic::paths {cell} {
         spec [file join $root specs $cell.tcl] \
         source [file join $root xschem $cell.sch] \
         sized [file join $root build xschem $cell.sch] \
+        committed_symbol [file join $root xschem $cell.sym] \
+        built_symbol [file join $root build xschem $cell.sym] \
         netlist [file join $root build spice $cell.spice] \
         run [file join $root build run xschem_$cell]]
 }
 
 proc ludel::schematic::read_spec {cell path} {
-    if {$cell ne "ludel_delay"} {
-        ludel::fail "no spec reader for cell '$cell' (known: ludel_delay)"
-    }
-    return [ludel::spec::read_delay $path]
+    return [ludel::spec::read $cell $path]
 }
 
 # XSCHEM
@@ -66,6 +65,12 @@ exit 0
 proc ludel::schematic::sizes {cell spec source lines} {
     variable kit_symbols
     set devices [dict get $spec devices]
+    set cap_roles {}
+    if {[dict exists $spec derived]} {
+        foreach key [dict keys [dict get $spec derived] *_side] {
+            lappend cap_roles [string range $key 0 end-5]
+        }
+    }
     set used {}
     set sizes {}
     foreach line $lines {
@@ -80,8 +85,8 @@ proc ludel::schematic::sizes {cell spec source lines} {
             ludel::fail "$source: instance $name has no ludel_role"
         }
         if {$symbol eq "sky130_fd_pr/cap_mim_m3_1.sym"} {
-            if {$role ni {ca c1}} {
-                ludel::fail "$source: capacitor $name has role '$role' (known: ca c1)"
+            if {$role ni $cap_roles} {
+                ludel::fail "$source: capacitor $name has role '$role' (known: [join $cap_roles { }])"
             }
             set side [dict get $spec derived ${role}_side]
             lappend sizes $name W $side $name L $side
@@ -93,12 +98,97 @@ proc ludel::schematic::sizes {cell spec source lines} {
         }
         dict set used $role 1
     }
-    foreach role [concat [dict keys $devices] {ca c1}] {
+    foreach role [concat [dict keys $devices] $cap_roles] {
         if {![dict exists $used $role]} {
             ludel::fail "specs/$cell.tcl: $role sizes no instance of $source"
         }
     }
+    check_units $cell $spec $source $lines
     return $sizes
+}
+
+# The pump's ratios are counts of unit devices: each NMOS branch is a stack of
+# two units, with one sink stack (Q6) for one diode stack (Q5) at m = 1 and two
+# feed stacks (Q7) for the two units of the PMOS diode (P8) and the one of its
+# output (P9), and pullin_units devices in the pull-in stack (BP).
+proc ludel::schematic::check_units {cell spec source lines} {
+    if {$cell ne "ludel_pump"} {
+        return
+    }
+    set names [lmap line $lines {lindex $line 0}]
+    set expected [dict create Q5 2 Q6 2 Q7 4 P8 2 P9 1 BP [dict get $spec pullin_units]]
+    dict for {prefix count} $expected {
+        set found [llength [lsearch -all -regexp $names "^$prefix\[A-Z0-9\]*\$"]]
+        if {$found != $count} {
+            ludel::fail "$source: $count instances named $prefix* expected from specs/$cell.tcl, found $found"
+        }
+    }
+}
+
+# SYMBOL
+# xschem make_symbol saves the loaded schematic over its own file before it
+# runs make_sym.awk, so it is only given the run folder's copy. In batch it
+# silently keeps a symbol that is already there, so that one is deleted first.
+proc ludel::schematic::symbol {cell kit run sized} {
+    set made [file rootname $sized].sym
+    file delete $made
+    set script [file join $run symbol.tcl]
+    ludel::files::write_atomic $script [string map [list @SIZED@ $sized] {
+xschem load {@SIZED@}
+xschem make_symbol
+exit 0
+}]
+    lassign [xschem $kit $run --script $script] status message
+    if {![file exists $made]} {
+        ludel::fail "$sized: xschem made no symbol ($message); see [file join $run xschem.out]"
+    }
+
+    # Generated-file line inside the v record
+    set text [ludel::files::read_text $made]
+    set line "* made by bin/ludel schematic $cell from xschem/$cell.sch"
+    if {![regsub {^v \{([^\n\}]*)\}\n} $text "v {\\1\n$line\n}\n" text]} {
+        ludel::fail "$made: no v {...} record on the first line"
+    }
+    ludel::files::write_atomic $made $text
+    return $made
+}
+
+proc ludel::schematic::symbol_pins {path} {
+    set pins {}
+    foreach line [split [ludel::files::read_text $path] \n] {
+        if {[regexp {^B 5 [^\{]*\{(?:[^\}]*\s)?name=([^\s\}]+)} $line -> name]} {
+            lappend pins $name
+        }
+    }
+    return $pins
+}
+
+proc ludel::schematic::subckt_ports {cell path} {
+    set text [string map [list "\n+" " "] [ludel::files::read_text $path]]
+    if {![regexp -line "^\\.subckt $cell\\s+(.*)\$" $text -> words]} {
+        ludel::fail "$path: no .subckt $cell line"
+    }
+    return [lmap word $words {expr {[string match *=* $word] ? [continue] : $word}}]
+}
+
+# An instance line takes its nodes in the symbol's pin order, so that order
+# must be the one of the .subckt line.
+proc ludel::schematic::check_symbol {cell symbol netlist} {
+    set ports [subckt_ports $cell $netlist]
+    set pins [symbol_pins $symbol]
+    foreach port $ports {
+        if {$port ni $pins} {
+            ludel::fail "$symbol: no pin for port $port of .subckt $cell"
+        }
+    }
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            ludel::fail "$symbol: pin $pin is not a port of .subckt $cell"
+        }
+    }
+    if {$pins ne $ports} {
+        ludel::fail "$symbol: pins in the order $pins, but .subckt $cell has $ports"
+    }
 }
 
 # COMMANDS
@@ -136,10 +226,15 @@ proc ludel::schematic::run {cell} {
     set written [file join $folder $cell.spice]
     check_netlist $cell $written [file join $run xschem.out]
 
+    ludel::progress "schematic $cell: making the symbol"
+    set made [symbol $cell $kit $run $temporary]
+    check_symbol $cell $made $written
+
     file mkdir [file dirname $sized] [file dirname $netlist]
     file rename -force $temporary $sized
+    file rename -force $made $built_symbol
     file rename -force $written $netlist
-    puts "schematic $cell: $sized, $netlist"
+    puts "schematic $cell: $sized, $built_symbol, $netlist"
 }
 
 proc ludel::schematic::check_netlist {cell path log} {
@@ -158,9 +253,12 @@ proc ludel::schematic::check_netlist {cell path log} {
 
 proc ludel::schematic::install {cell} {
     set paths [paths $cell]
-    if {![file exists [dict get $paths sized]]} {
-        ludel::fail "[dict get $paths sized]: not built; run bin/ludel schematic $cell first"
+    foreach key {sized built_symbol} {
+        if {![file exists [dict get $paths $key]]} {
+            ludel::fail "[dict get $paths $key]: not built; run bin/ludel schematic $cell first"
+        }
     }
     file copy -force [dict get $paths sized] [dict get $paths source]
-    puts "install $cell: [dict get $paths source]"
+    file copy -force [dict get $paths built_symbol] [dict get $paths committed_symbol]
+    puts "install $cell: [dict get $paths source], [dict get $paths committed_symbol]"
 }

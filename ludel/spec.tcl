@@ -7,6 +7,19 @@ namespace eval ludel::spec {
             tail [list dict $device] switch_n [list dict $device] steer_p [list dict $device] \
             logic_p [list dict $device] logic_n [list dict $device] \
             delay_p [list dict $device] delay_n [list dict $device]]]]
+    variable disc_schema [dict create \
+        kit string vdd positive \
+        devices [list dict [dict create \
+            logic_p [list dict $device] logic_n [list dict $device] \
+            edge_p [list dict $device] edge_n [list dict $device] \
+            hold_p [list dict $device] hold_n [list dict $device]]]]
+    variable pump_schema [dict create \
+        kit string vdd positive m positive ibias_na positive pullin_units positive \
+        devices [list dict [dict create \
+            mirror_n [list dict $device] mirror_p [list dict $device] \
+            switch_n [list dict $device] switch_p [list dict $device] \
+            logic_p [list dict $device] logic_n [list dict $device] \
+            bias_n [list dict $device] pullin_p [list dict $device]]]]
 
     # Kit limits of the 1.8 V devices and of the MIM generator, in um
     variable min_w 0.42
@@ -21,6 +34,45 @@ namespace eval ludel::spec {
     # Weak-inversion budget of the current source, total W/L
     variable source_min_wl 16.0
     variable source_units 2
+}
+
+# The spec of a cell, by its name
+proc ludel::spec::read {cell path} {
+    switch -- $cell {
+        ludel_delay {return [read_delay $path]}
+        ludel_disc {return [read_disc $path]}
+        ludel_pump {return [read_pump $path]}
+    }
+    ludel::fail "no spec reader for cell '$cell' (known: ludel_delay ludel_disc ludel_pump)"
+}
+
+proc ludel::spec::read_disc {path} {
+    variable disc_schema
+    set spec [ludel::files::read_dict $path $disc_schema]
+    check_kit $path [dict get $spec kit]
+    check_sizes $path [dict get $spec devices]
+    return $spec
+}
+
+# The pump's ratios are whole numbers of unit devices
+proc ludel::spec::read_pump {path} {
+    variable pump_schema
+    set spec [ludel::files::read_dict $path $pump_schema]
+    check_kit $path [dict get $spec kit]
+    check_sizes $path [dict get $spec devices]
+    foreach key {m pullin_units} {
+        set value [dict get $spec $key]
+        if {![string is integer -strict $value]} {
+            ludel::fail "$path: $key: '$value' is not a whole number of unit devices"
+        }
+    }
+    dict set spec derived pullin_na [expr {[dict get $spec ibias_na] / double([dict get $spec pullin_units])}]
+
+    # The sink and the source are drawn for m = 1
+    if {[dict get $spec m] != 1} {
+        ludel::fail "$path: m: [dict get $spec m], but the pump is drawn for m = 1 (one sink stack for one diode stack)"
+    }
+    return $spec
 }
 
 proc ludel::spec::read_delay {path} {
@@ -49,10 +101,20 @@ proc ludel::spec::check_kit {path kit} {
 }
 
 proc ludel::spec::check_devices {path devices} {
-    variable min_w
-    variable min_l
     variable source_min_wl
     variable source_units
+    check_sizes $path $devices
+    set source [dict get $devices source]
+    set ratio [expr {$source_units * [dict get $source w] / [dict get $source l]}]
+    if {$ratio < $source_min_wl} {
+        ludel::fail "$path: devices.source: total W/L of $source_units units is [ludel::files::round4 $ratio],\
+            below the weak-inversion budget of $source_min_wl"
+    }
+}
+
+proc ludel::spec::check_sizes {path devices} {
+    variable min_w
+    variable min_l
     dict for {role size} $devices {
         if {[dict get $size w] < $min_w} {
             ludel::fail "$path: devices.$role.w: [dict get $size w] um is below the kit's $min_w um"
@@ -60,12 +122,6 @@ proc ludel::spec::check_devices {path devices} {
         if {[dict get $size l] < $min_l} {
             ludel::fail "$path: devices.$role.l: [dict get $size l] um is below the kit's $min_l um"
         }
-    }
-    set source [dict get $devices source]
-    set ratio [expr {$source_units * [dict get $source w] / [dict get $source l]}]
-    if {$ratio < $source_min_wl} {
-        ludel::fail "$path: devices.source: total W/L of $source_units units is [ludel::files::round4 $ratio],\
-            below the weak-inversion budget of $source_min_wl"
     }
 }
 

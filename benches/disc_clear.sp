@@ -1,0 +1,102 @@
+lead-lag discriminator and delay element: clearing from set latch states
+* The delay element under the discriminator, t_i = 1 us and V_D set for a Q4
+* current of 360 nA (t_d near 0.5 us). Each run starts at full VDD with latch
+* states set by .ic, states that a supply ramp cannot be relied on to avoid,
+* and runs three P1 periods; the third must be an ordinary LEAD cycle. States:
+* 1 element fired (DP1 high), discriminator clear
+* 2 element fired, P2 and missing-edge latches set
+* 3 element armed, V_I low, DP1 and reset latches set
+* 4 element idle, DP1 and missing-edge latches set
+* 5 element armed, P2 and missing-edge latches set
+* Each state runs at P1 duties of 10 %, 50 % and 90 %.
+
+.param ti=1u duty=0.5 t0=0.5u
+.param eq=0 eqb=1.8 evi=0 q1=0 q2=0 qc=0 f=0
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vp1 P1 0 PULSE(0 {vdd} {t0} 10n 10n {2*ti*duty-10n} {2*ti})
+Vp2 P2 0 PULSE(0 {vdd} {t0+ti} 10n 10n {2*ti*duty-10n} {2*ti})
+Vvd VD 0 1.0
+Ibias VDD IBIAS 50n
+Viq IQ4 0 0.5
+Xel VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM ludel_delay
+Xdisc VDD VSS P1 P2 DP1 ARM RST LEAD LAG MISS ludel_disc
+.ic v(xel.q)={eq} v(xel.qb)={eqb} v(xel.vi)={evi}
++ v(xdisc.q1)={q1} v(xdisc.q1b)={vdd-q1} v(xdisc.q2)={q2} v(xdisc.q2b)={vdd-q2}
++ v(xdisc.qc)={qc} v(xdisc.qcb)={vdd-qc} v(xdisc.f)={f} v(xdisc.fb)={vdd-f}
+
+.control
+set num_threads=1
+shell rm -f disc_clear.dat
+
+* V_D FOR 360 nA
+dc Vvd 0.3 1.7 0.002
+let iq4 = i(viq)
+meas dc vd_half when iq4=360n
+set vd = $&vd_half
+alter vvd dc = $vd
+
+foreach state 1 2 3 4 5
+  foreach duty 0.1 0.5 0.9
+    alterparam duty = $duty
+    alterparam eq = 1.8
+    alterparam eqb = 0
+    alterparam evi = 1.5
+    alterparam q1 = 0
+    alterparam q2 = 0
+    alterparam qc = 0
+    alterparam f = 0
+    if $state = 2
+      alterparam q2 = 1.8
+      alterparam f = 1.8
+    end
+    if $state = 3
+      alterparam evi = 0
+      alterparam q1 = 1.8
+      alterparam qc = 1.8
+    end
+    if $state = 4
+      alterparam eq = 0
+      alterparam eqb = 1.8
+      alterparam evi = 0
+      alterparam q1 = 1.8
+      alterparam f = 1.8
+    end
+    if $state = 5
+      alterparam evi = 0
+      alterparam q2 = 1.8
+      alterparam f = 1.8
+    end
+    reset
+    alter vvd dc = $vd
+    * the maximum step stays at 5 ns, as the latches of the element settled
+    * the wrong way inside 20 ns steps
+    tran 5n 6.45u 0 5n
+    * the third period runs from 4.5 us to 6.5 us, with P2 at 5.5 us
+    let half = v(vdd)[0] / 2
+    let window = (time gt 4.5u) * (time lt 6.44u)
+    let count = length(time)
+    let dp1_up = (v(dp1) gt half)
+    let lead_up = (v(lead) gt half)
+    let rst_up = (v(rst) gt half)
+    let dp1_edges = mean((dp1_up[1,count-1] - dp1_up[0,count-2] gt 0) * window[1,count-1]) * (count - 1)
+    let lead_edges = mean((lead_up[1,count-1] - lead_up[0,count-2] gt 0) * window[1,count-1]) * (count - 1)
+    let rst_edges = mean((rst_up[1,count-1] - rst_up[0,count-2] gt 0) * window[1,count-1]) * (count - 1)
+    let lag_max = vecmax(v(lag) * window)
+    let miss_max = vecmax(v(miss) * window)
+    let dp1_r = 0
+    let lead_r = 0
+    let lead_f = 0
+    let rst_r = 0
+    meas tran p2_r when v(p2)=$&half rise=1 td=5u
+    meas tran dp1_r when v(dp1)=$&half rise=1 td=4.5u
+    meas tran lead_r when v(lead)=$&half rise=1 td=4.5u
+    meas tran lead_f when v(lead)=$&half fall=1 td=4.5u
+    meas tran rst_r when v(rst)=$&half rise=1 td=4.5u
+    let both = (v(lead) gt half) * (v(lag) gt half)
+    let overlap = vecmax(both)
+    echo "clear $state $duty $&dp1_edges $&lead_edges $&rst_edges $&lag_max $&miss_max $&p2_r $&dp1_r $&lead_r $&lead_f $&rst_r $&overlap" >> disc_clear.dat
+  end
+end
+.endc
+.end

@@ -1,0 +1,2 @@
+set cell ludel_disc
+source layout/cell.tcl

@@ -1,0 +1,2 @@
+set cell ludel_pump
+source layout/cell.tcl

@@ -4,7 +4,8 @@ LUDEL is a sizing tool for slow, clockless delay-matching loops on SKY130, with
 delays t_d from 1 us to 1 ms and beyond. It is written in Tcl and drives ngspice,
 xschem and Magic. The loop follows the adaptive delay system of Liu and Mead; its
 blocks, `ludel_loop` and the PTAT bias `ludel_ptat`, are built cell by cell. The
-first cell is the loop's delay element, `ludel_delay`.
+cells built so far are the loop's delay element `ludel_delay`, its lead-lag
+discriminator `ludel_disc` and its charge pump `ludel_pump`.
 
 ## Tools
 
@@ -34,7 +35,7 @@ From the project root:
     make test     # unit tests, the build and the whole sign-off run
 
 `make` writes into `build/` and copies the extraction over `design/` and the
-sized schematics over `xschem/*.sch`, so a changed spec or model shows up in the
+sized schematics and symbols over `xschem/`, so a changed spec or model shows up in the
 diff. `make test` leaves the committed files alone, and signoff holds them to
 the fresh build.
 
@@ -42,10 +43,14 @@ The commands behind `make` can be run one at a time:
 
     bin/ludel extract                 # kappa, UT, I0 and Id(Vgs) tables at every corner into build/design
     bin/ludel install devices         # the extraction over design/devices.tsv and design/idvg.tsv
-    bin/ludel schematic ludel_delay   # spec sizes into build/xschem, netlist into build/spice
+    bin/ludel schematic ludel_delay   # spec sizes and the symbol into build/xschem, netlist into build/spice
     bin/ludel layout ludel_delay      # Magic layout into build/mag and build/gds
     bin/ludel figures ludel_delay     # design figures, with signed-off ones beside them
-    bin/ludel install ludel_delay     # sized schematic over xschem/ludel_delay.sch
+    bin/ludel install ludel_delay     # sized schematic and symbol over xschem/ludel_delay.sch and .sym
+    bin/ludel pump FILE               # figures of the pump bench from its raw data
+    bin/ludel disc FILE               # figures of a discriminator bench from its raw data
+
+The same commands take `ludel_disc` and `ludel_pump`.
 
 `.ci/run` installs the Debian packages LUDEL uses (tcl8.6, tcllib, make), checks
 the versions of the tools above and runs `make test` with an empty HOME.
@@ -58,13 +63,14 @@ the versions of the tools above and runs `make test` with an empty HOME.
 | `specs/` | the targets and sizes of each cell, and the devices to extract |
 | `design/` | the extracted device parameters and Id(Vgs) tables (generated) |
 | `xschem/` | the schematics, with sizes written by `bin/ludel schematic` |
-| `layout/` | the Magic script and placement of each cell |
+| `layout/` | the placing and routing that every cell shares (`cell.tcl`), and the script and placement of each cell |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and `faults/` |
 
 Notes on the design are in `doc/`: the device extraction in
-`doc/device_extraction.rst`, the delay element in `doc/ludel_delay.rst`,
+`doc/device_extraction.rst`, the delay element in `doc/ludel_delay.rst`, the
+discriminator in `doc/ludel_disc.rst`, the pump in `doc/ludel_pump.rst`,
 the cost of a bench run and the projected sign-off time in `doc/ci_budget.rst`,
 and the findings of the design review in `doc/design_review.rst`.
