@@ -84,11 +84,18 @@ proc ludel::bench::duty_line {path number line words} {
     return [dict create rises [expr {round($rises)}] first $first second $second single_fire $single]
 }
 
-proc ludel::bench::delaylaw {path} {
+# A bench's raw data sits in the run folder that signoff gives the post command
+proc ludel::bench::run_file {path} {
     global env
     if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) $path]
+        return [file join $env(SIGNOFF_DIR) $path]
     }
+    return $path
+}
+
+proc ludel::bench::delaylaw {path} {
+    global env
+    set path [run_file $path]
     # Ca is taken at the corner's MIM setting, so kd holds only the residue
     set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
@@ -195,10 +202,7 @@ proc ludel::bench::pump_key {path number current vd} {
 }
 
 proc ludel::bench::pump {path} {
-    global env
-    if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
+    set path [run_file $path]
     set spec [ludel::spec::read_pump [file join $ludel::root specs ludel_pump.tcl]]
     set result [pump_data $path [dict get $spec m]]
     dict for {key figures} $result {
@@ -283,10 +287,7 @@ proc ludel::bench::disc_data {path vdd} {
 }
 
 proc ludel::bench::disc {path} {
-    global env
-    if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) $path]
-    }
+    set path [run_file $path]
     set spec [ludel::spec::read_disc [file join $ludel::root specs ludel_disc.tcl]]
     set result [disc_data $path [dict get $spec vdd]]
     if {[dict size $result] == 0} {
