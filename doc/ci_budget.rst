@@ -143,3 +143,31 @@ the fault's copy ran ``make build`` and so the extraction again, beside the
 spec check. Its copy now runs ``make layout``, which remakes all that the patch
 touches. ``.ci/run`` on a fresh clone at commit f4fd89c, pinned to two cores,
 then took 242 s, with the spec check at 125 s and the fault check at 89 s.
+
+The discriminator and the pump added three benches at every corner. Each was
+timed alone on one core at tt_27 on the extracted cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - bench
+     - time a corner
+     - runs
+   * - ``disc``
+     - 22 s
+     - seven transients of the discriminator alone, ideal inputs
+   * - ``disc_clear``
+     - 98 s
+     - fifteen transients of the delay element and the discriminator, at a
+       maximum step of 5 ns
+   * - ``pump``
+     - 15 s
+     - six operating points and 24 transients of the pump
+
+``disc_clear`` is the largest, about 1,500 core-s over the 15 corners. Its
+cost is in the element's logic edges rather than in its length: halving t_i
+and the simulated time from 12.5 us to 6.45 us took it from 113 s to 98 s. A
+maximum step of 20 ns would have cost less, but the element's latches then
+settled the wrong way in one run. These cell benches stand outside the period
+budget above, which counts the loop benches alone.

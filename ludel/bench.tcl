@@ -208,7 +208,7 @@ proc ludel::bench::pump {path} {
     dict for {key figures} $result {
         foreach name {lead lag} {
             puts "${name}_slope = [ludel::files::round4 [dict get $figures $name slope]]"
-            puts "${name}_q0_fc = [ludel::files::round4 [expr {abs([dict get $figures $name intercept]) * 1e15}]]"
+            puts "${name}_q0_fc = [format %.3f [expr {abs([dict get $figures $name intercept]) * 1e15}]]"
         }
         set name [expr {[lindex $key 0] eq "1.8n" ? "off_pa" : "off_hi_pa"}]
         puts "$name = [ludel::files::round4 [expr {abs([dict get $figures off]) * 1e12}]]"
@@ -296,7 +296,8 @@ proc ludel::bench::disc {path} {
     dict for {name values} $result {
         switch -- $name {
             lead_extra - lag_extra {
-                puts "${name}_ns = [ludel::files::round4 [expr {[tcl::mathfunc::max {*}$values] * 1e9}]]"
+                # to 10 ps, so that a width within a picosecond does not print as 1e-12 ns
+                puts "${name}_ns = [format %.2f [expr {[tcl::mathfunc::max {*}$values] * 1e9}]]"
             }
             rst_width {
                 puts "rst_ns = [ludel::files::round4 [expr {[tcl::mathfunc::min {*}$values] * 1e9}]]"

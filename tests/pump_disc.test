@@ -222,7 +222,7 @@ test pump-command {bin/ludel pump prints name = value lines for every point} -bo
     set lines [split $output \n]
     list $code [llength $lines] [llength [lsearch -all -regexp $lines {^[a-z_0-9]+ = [-+0-9.e]+$}]] \
         [lsort -unique $lines]
-} -result {0 30 30 {{lag_q0_fc = 0.7} {lag_slope = 0.98} {lead_q0_fc = 1.2} {lead_slope = 1.02} {off_hi_pa = 2} {off_pa = 0.5}}}
+} -result {0 30 30 {{lag_q0_fc = 0.700} {lag_slope = 0.98} {lead_q0_fc = 1.200} {lead_slope = 1.02} {off_hi_pa = 2} {off_pa = 0.5}}}
 
 test pump-command-missing {bin/ludel pump on a missing file exits with 1 and names the file} -body {
     lassign [ludel_run pump [file join [temporaryDirectory] none_command.dat]] code output
@@ -274,19 +274,19 @@ test disc-lag-hand {a LAG pulse 53 ns wide at a spacing of 50 ns is 3 ns too wid
 
 test disc-lead-max-last {the printed LEAD figure is the larger of two runs, larger last} -body {
     ludel::bench::disc [disc_file max_last.dat [list [disc_lead 3.1055e-05] [disc_lead 3.10621e-05]]]
-} -output "exclusive = 1\nlead_extra_ns = 10.1\nrst_ns = 30\np2_first = 1\n"
+} -output "exclusive = 1\nlead_extra_ns = 10.10\nrst_ns = 30\np2_first = 1\n"
 
 test disc-lead-max-first {the printed LEAD figure is the larger of two runs, larger first} -body {
     ludel::bench::disc [disc_file max_first.dat [list [disc_lead 3.10621e-05] [disc_lead 3.1055e-05]]]
-} -output "exclusive = 1\nlead_extra_ns = 10.1\nrst_ns = 30\np2_first = 1\n"
+} -output "exclusive = 1\nlead_extra_ns = 10.10\nrst_ns = 30\np2_first = 1\n"
 
 test disc-rst-min-last {the printed RST width is the smaller of two runs, smaller last} -body {
     ludel::bench::disc [disc_file rst_last.dat [list [disc_lag 3.1055e-05 3.1082e-05] [disc_lag 3.1055e-05 3.1077e-05]]]
-} -output "exclusive = 1\nlag_extra_ns = 3\nrst_ns = 25\np2_first = 1\n"
+} -output "exclusive = 1\nlag_extra_ns = 3.00\nrst_ns = 25\np2_first = 1\n"
 
 test disc-rst-min-first {the printed RST width is the smaller of two runs, smaller first} -body {
     ludel::bench::disc [disc_file rst_first.dat [list [disc_lag 3.1055e-05 3.1077e-05] [disc_lag 3.1055e-05 3.1082e-05]]]
-} -output "exclusive = 1\nlag_extra_ns = 3\nrst_ns = 25\np2_first = 1\n"
+} -output "exclusive = 1\nlag_extra_ns = 3.00\nrst_ns = 25\np2_first = 1\n"
 
 test disc-overlap {LEAD and LAG high together in one run gives exclusive 0} -body {
     dict get [disc_figures [list [disc_lead 3.1055e-05] [disc_lead 3.1055e-05 3.1082e-05 1]] overlap.dat] exclusive
@@ -362,7 +362,7 @@ test disc-command {bin/ludel disc prints name = value lines} -body {
         [disc_swallow 7.024e-06] [disc_clear_run 5.5159e-06]]]
     ludel_run disc $path
 } -result [list 0 [join {
-    {exclusive = 1} {lead_extra_ns = 9.9} {rst_ns = 30} {p2_first = 1} {lag_extra_ns = 3}
+    {exclusive = 1} {lead_extra_ns = 9.90} {rst_ns = 30} {p2_first = 1} {lag_extra_ns = 3.00}
     {flag_set = 1} {flag_holds = 1} {clears = 1}} \n]]
 
 test disc-command-missing {bin/ludel disc on a missing file exits with 1 and names the file} -body {
