@@ -171,3 +171,8 @@ and the simulated time from 12.5 us to 6.45 us took it from 113 s to 98 s. A
 maximum step of 20 ns would have cost less, but the element's latches then
 settled the wrong way in one run. These cell benches stand outside the period
 budget above, which counts the loop benches alone.
+
+``.ci/run`` on a fresh clone at commit 5e4b6de, with the discriminator and the
+pump, pinned to two cores, took 1,295 s. The spec check took 1,163 s and the
+fault check 92 s. The cell benches thus took CI from about 4 minutes to about
+22, and ``disc_clear`` is most of it.

@@ -68,7 +68,7 @@ test pump-generated {the generated file reads back its own slopes and intercepts
 # 1.98 nA, so the slope is 1.98 / 1.8 = 1.1 and the intercept
 # 1.14e-14 - 1.98e-9 x 5e-6 = 1.5 fC. LAG: -1.06e-14 C and -8.35e-14 C give
 # -1.62 nA, so the slope is 0.9 and the intercept -(-1.06e-14 + 8.1e-15) = 2.5 fC.
-test pump-hand {one point written by hand gives its hand slopes and intercepts} -body {
+test pump-hand {one point worked out in the test gives those slopes and intercepts} -body {
     set lines [pump_lines]
     set first [lindex [pump_index $lines "off 1.8n 1.4 *"] 0]
     set lines [lreplace $lines $first [expr {$first + 4}] \
