@@ -35,8 +35,8 @@ Ports
      - from the delay element, high from an accepted P1 edge until ``RST``
    * - ``RST``
      - out
-     - active high, to the delay element's ``RST``; a pulse of 100 ns to
-       200 ns once both edges are in, or when a P1 edge finds DP1 high
+     - active high, to the delay element's ``RST``; a pulse of 150 ns to
+       230 ns once both edges are in, or when a P1 edge finds DP1 high
    * - ``LEAD``
      - out
      - high from DP1 to P2 when DP1 comes first; raises V_D in the pump
@@ -67,8 +67,8 @@ delayed inverse and a qualifier gives a low pulse on the rising edge only.
 
 RST is Q1 and Q2, or QC. It runs through five inverters of L = 8 um and is
 squared up by two minimum inverters into RD and RDB, which clear Q1, Q2 and QC
-at once. RST therefore lasts for the delay of the chain, 100 ns to 200 ns,
-and the latches stay cleared for the same time after it ends. F is cleared by
+at once. RST therefore lasts for the delay of the chain, 150 ns to 230 ns over
+the corners, and the latches stay cleared for the same time after it ends. F is cleared by
 DP1 or by RD, so it holds through every reset that comes before DP1.
 
 LEAD is Q1 and not Q2 and not F; LAG is Q2 and not Q1, or F. The two output

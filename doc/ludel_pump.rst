@@ -49,8 +49,9 @@ Every branch of the NMOS mirror is a stack of two units (W = 1.2 um,
 L = 4.8 um): the Q5 diode, the Q6 sink and two Q7 stacks that feed the PMOS
 mirror at twice the current. The stacks share one common-centroid row with a
 unit at each end. Stacking gives the sink a low output conductance without a
-bias: one unit of L = 8 um showed a LAG slope of 1.13 to 1.16 at 1.8 nA and
-V_D = 1.4 V, the stack 1.00 to 1.08. The PMOS mirror is P8, two units of
+bias: a single sink device of L = 8 um to 16 um showed a LAG slope of 1.13 to
+1.16 at 1.8 nA and V_D = 1.4 V on the schematic, and the stack shows 1.00 to
+1.08 extracted. The PMOS mirror is P8, two units of
 W = 4 um, L = 4 um, as a diode at 2 I_Q4, with the single unit P9 between
 them as the source.
 
@@ -157,7 +158,9 @@ of such a device leaks more than the limit at 85 C by itself. In the loop,
 I_Q4 = 180 nA comes with V_D near 1.0 V, where this current is below 1 pA;
 the leakage term of the lock error matters at 1 ms, where I_Q4 is 180 pA.
 
-Three attempts were made, each on the schematic at all 15 corners.
+Three attempts were made on the schematic. The off-state currents are
+operating points at all 15 corners, and the charge of the third is a
+transient at tt_27.
 
 .. list-table::
    :header-rows: 1
