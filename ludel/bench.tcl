@@ -12,12 +12,9 @@ namespace eval ludel::bench {
 proc ludel::bench::delay_law {path ca_ff} {
     variable delay_points
     variable delay_keys
-    set lines [split [string trim [ludel::files::read_text $path "the delay-law data"]] \n]
     set result {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [ludel::files::read_records $path "the delay-law data"] {
+        lassign $record number line words
         if {[lindex $words 0] eq "duty90"} {
             if {[dict exists $result duty90]} {
                 ludel::fail "$path:$number: duty90 given twice"
@@ -124,13 +121,10 @@ namespace eval ludel::bench {
 proc ludel::bench::pump_data {path m} {
     variable pump_currents
     variable pump_vd
-    set lines [split [string trim [ludel::files::read_text $path "the pump data"]] \n]
     set off {}
     set charges {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [ludel::files::read_records $path "the pump data"] {
+        lassign $record number line words
         set kind [lindex $words 0]
         if {$kind eq "off" && [llength $words] == 4} {
             lassign $words kind current vd value
@@ -234,13 +228,10 @@ proc ludel::bench::disc_data {path vdd} {
     variable disc_keys
     variable flag_window
     variable clear_width
-    set lines [split [string trim [ludel::files::read_text $path "the discriminator data"]] \n]
     set half [expr {$vdd / 2.0}]
     set result {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [ludel::files::read_records $path "the discriminator data"] {
+        lassign $record number line words
         set kind [lindex $words 0]
         if {![dict exists $disc_keys $kind] || [llength $words] != [llength [dict get $disc_keys $kind]] + 1} {
             ludel::fail "$path:$number: not a spacing, swallow or clear line: $line"

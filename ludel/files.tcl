@@ -14,6 +14,17 @@ proc ludel::files::read_text {path {what "the file"}} {
     return $text
 }
 
+# The lines of a data file as {number line words}, numbered from 1
+proc ludel::files::read_records {path what} {
+    set records {}
+    set number 0
+    foreach line [split [string trim [read_text $path $what]] \n] {
+        incr number
+        lappend records [list $number $line [regexp -all -inline {\S+} $line]]
+    }
+    return $records
+}
+
 proc ludel::files::read_dict {path schema} {
     set text [read_text $path]
     set body {}

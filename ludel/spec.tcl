@@ -46,20 +46,23 @@ proc ludel::spec::read {cell path} {
     ludel::fail "no spec reader for cell '$cell' (known: ludel_delay ludel_disc ludel_pump)"
 }
 
-proc ludel::spec::read_disc {path} {
-    variable disc_schema
-    set spec [ludel::files::read_dict $path $disc_schema]
+# Read against a schema, with the kit installed and every size within its limits
+proc ludel::spec::read_cell {path schema} {
+    set spec [ludel::files::read_dict $path $schema]
     check_kit $path [dict get $spec kit]
     check_sizes $path [dict get $spec devices]
     return $spec
 }
 
+proc ludel::spec::read_disc {path} {
+    variable disc_schema
+    return [read_cell $path $disc_schema]
+}
+
 # The pump's ratios are whole numbers of unit devices
 proc ludel::spec::read_pump {path} {
     variable pump_schema
-    set spec [ludel::files::read_dict $path $pump_schema]
-    check_kit $path [dict get $spec kit]
-    check_sizes $path [dict get $spec devices]
+    set spec [read_cell $path $pump_schema]
     foreach key {m pullin_units} {
         set value [dict get $spec $key]
         if {![string is integer -strict $value]} {
@@ -77,9 +80,8 @@ proc ludel::spec::read_pump {path} {
 
 proc ludel::spec::read_delay {path} {
     variable delay_schema
-    set spec [ludel::files::read_dict $path $delay_schema]
-    check_kit $path [dict get $spec kit]
-    check_devices $path [dict get $spec devices]
+    set spec [read_cell $path $delay_schema]
+    check_source $path [dict get $spec devices]
 
     # CAPACITORS
     foreach name {ca c1} {
@@ -100,10 +102,10 @@ proc ludel::spec::check_kit {path kit} {
     }
 }
 
-proc ludel::spec::check_devices {path devices} {
+# The current source keeps 180 nA in weak inversion
+proc ludel::spec::check_source {path devices} {
     variable source_min_wl
     variable source_units
-    check_sizes $path $devices
     set source [dict get $devices source]
     set ratio [expr {$source_units * [dict get $source w] / [dict get $source l]}]
     if {$ratio < $source_min_wl} {
