@@ -1,5 +1,6 @@
-# LUDEL build and checks. `make` builds the cells and prints their design
-# figures; `make test` runs the unit tests, the build and the sign-off.
+# LUDEL build and checks. `make` builds the cells, sizes the loop and prints
+# the design figures and predictions; `make test` runs the unit tests, the
+# build, the check of the predictions and the sign-off.
 
 SHELL := /bin/bash
 CELLS := ludel_delay ludel_disc ludel_pump
@@ -8,11 +9,11 @@ FIGURE_CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
 
-.PHONY: all build extract schematic layout figures install unit signoff test clean
+.PHONY: all build extract schematic layout loop sizing figures install unit check signoff test clean
 
 all: build install figures
 
-build: extract schematic layout
+build: extract schematic layout loop
 
 extract:
 	@$(LUDEL) extract
@@ -23,16 +24,30 @@ schematic:
 layout: schematic
 	@for cell in $(CELLS); do $(LUDEL) layout $$cell || exit 1; done
 
+# The loop is sized from the cells' specs, netlists and layouts, then its
+# schematic is written; `sizing` alone redoes that from the cells as built.
+loop: layout
+	@$(MAKE) --no-print-directory sizing
+
+sizing:
+	@$(LUDEL) size ludel_loop
+
 figures:
 	@for cell in $(FIGURE_CELLS); do $(LUDEL) figures $$cell || exit 1; done
+	@$(LUDEL) figures ludel_loop
 
 # Copies the extraction, the sized schematics and the symbols over the committed ones, for a commit
 install:
 	@$(LUDEL) install devices
 	@for cell in $(CELLS); do $(LUDEL) install $$cell || exit 1; done
+	@$(LUDEL) install ludel_loop
 
 unit: build
 	tclsh tests/all.tcl
+
+# The loop's predictions against a schematic-level run at tt_27
+check: build
+	@$(LUDEL) check ludel_loop
 
 # SIGNOFF OPEN (every failure on the pending list) or PASS lets the build go
 # on; FAIL and ERROR stop it. The pending list is printed either way.
@@ -46,7 +61,7 @@ signoff: build
 	  *) echo "sign-off did not pass: $$last"; exit 1 ;; \
 	esac
 
-test: unit signoff
+test: unit check signoff
 
 clean:
 	rm -rf build

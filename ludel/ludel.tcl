@@ -3,7 +3,10 @@ namespace eval ludel {
     variable usage {usage: bin/ludel COMMAND ...
   schematic CELL     write the spec's sizes into xschem/CELL.sch (as build/xschem/CELL.sch) and netlist it
   layout CELL        draw CELL with Magic from its netlist into build/mag and build/gds
-  figures CELL       print the design figures of CELL from its spec
+  figures CELL       print the design figures of CELL (ludel_delay) or the predictions (ludel_loop)
+  check ludel_loop   hold the loop's predictions against a schematic-level run at tt_27
+  size ludel_loop    size the loop from specs/ludel_loop.tcl into build/design/ludel_loop.sizing
+  cellfigures        the cell benches' figures of the last signoff run into build/design/cell_figures.tsv
   delaylaw FILE      turn the raw data of the delay-law bench into its figures
   pump FILE          turn the raw data of the pump bench into its figures
   disc FILE          turn the raw data of a discriminator bench into its figures
@@ -11,7 +14,8 @@ namespace eval ludel {
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
   install NAME       copy a cell's sized schematic and symbol from build/xschem over the committed ones,
-                     or (NAME devices) the extraction from build/design over design/}
+                     (NAME devices) the extraction from build/design over design/, or (NAME
+                     cellfigures) the cell benches' figures}
 }
 
 proc ludel::fail {message} {
@@ -31,7 +35,10 @@ proc ludel::main {root argv} {
     set table {
         schematic {1 ludel::schematic::run}
         layout    {1 ludel::layout::run}
-        figures   {1 ludel::delay::figures}
+        figures   {1 ludel::figures}
+        size      {1 ludel::loop::size}
+        check     {1 ludel::loop::check}
+        cellfigures {0 ludel::loop::cellfigures}
         delaylaw  {1 ludel::bench::delaylaw}
         pump      {1 ludel::bench::pump}
         disc      {1 ludel::bench::disc}
@@ -62,9 +69,22 @@ proc ludel::main {root argv} {
     return 0
 }
 
+proc ludel::figures {cell} {
+    if {$cell eq "ludel_loop"} {
+        ludel::loop::figures
+    } else {
+        ludel::delay::figures $cell
+    }
+}
+
 proc ludel::install {name} {
     if {$name eq "devices"} {
         ludel::extract::install
+    } elseif {$name eq "cellfigures"} {
+        ludel::loop::install_figures
+    } elseif {$name eq "ludel_loop"} {
+        ludel::loop::install_sizing
+        ludel::schematic::install $name
     } else {
         ludel::schematic::install $name
     }

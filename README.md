@@ -5,7 +5,9 @@ delays t_d from 1 us to 1 ms and beyond. It is written in Tcl and drives ngspice
 xschem and Magic. The loop follows the adaptive delay system of Liu and Mead; its
 blocks, `ludel_loop` and the PTAT bias `ludel_ptat`, are built cell by cell. The
 cells built so far are the loop's delay element `ludel_delay`, its lead-lag
-discriminator `ludel_disc` and its charge pump `ludel_pump`.
+discriminator `ludel_disc` and its charge pump `ludel_pump`. LUDEL sizes the loop
+from its equations, writes its schematic and prints its predicted figures; the
+loop's layout comes next.
 
 ## Tools
 
@@ -31,8 +33,8 @@ met or built.
 
 From the project root:
 
-    make          # size, draw and netlist the cells, then print their design figures
-    make test     # unit tests, the build and the whole sign-off run
+    make          # size, draw and netlist the cells, size the loop, print the figures
+    make test     # unit tests, the build, the check of the predictions and the sign-off
 
 `make` writes into `build/` and copies the extraction over `design/` and the
 sized schematics and symbols over `xschem/`, so a changed spec or model shows up in the
@@ -50,7 +52,20 @@ The commands behind `make` can be run one at a time:
     bin/ludel pump FILE               # figures of the pump bench from its raw data
     bin/ludel disc FILE               # figures of a discriminator bench from its raw data
 
-The same commands take `ludel_disc` and `ludel_pump`.
+The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
+
+    bin/ludel size ludel_loop         # Cb, gamma and the budgets into build/design/ludel_loop.sizing
+    bin/ludel schematic ludel_loop    # Cb into xschem/ludel_loop.sch (as build/xschem), netlist into build/spice
+    bin/ludel figures ludel_loop      # predictions at every corner, with the limit of each row
+    bin/ludel check ludel_loop        # predictions against a schematic-level run at tt_27
+    bin/ludel install ludel_loop      # sizing, schematic and symbol over the committed ones
+    bin/ludel cellfigures             # the cell benches' figures of the last signoff run
+    bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
+
+`design/cell_figures.tsv` holds kd, the pump's slopes, intercepts and off-state
+current and the discriminator's extra widths at every corner. Its first line
+names the signoff run that made it, and it is made again whenever a cell
+changes.
 
 `.ci/run` installs the Debian packages LUDEL uses (tcl8.6, tcllib, make), checks
 the versions of the tools above and runs `make test` with an empty HOME.
@@ -61,7 +76,7 @@ the versions of the tools above and runs `make test` with an empty HOME.
 |---|---|
 | `bin/`, `ludel/` | the entry point and the Tcl package |
 | `specs/` | the targets and sizes of each cell, and the devices to extract |
-| `design/` | the extracted device parameters and Id(Vgs) tables (generated) |
+| `design/` | the extracted device parameters and Id(Vgs) tables, the cell bench figures and the loop sizing (generated) |
 | `xschem/` | the schematics, with sizes written by `bin/ludel schematic` |
 | `layout/` | the placing and routing that every cell shares (`cell.tcl`), and the script and placement of each cell |
 | `benches/` | ngspice decks |
@@ -71,6 +86,7 @@ the versions of the tools above and runs `make test` with an empty HOME.
 
 Notes on the design are in `doc/`: the device extraction in
 `doc/device_extraction.rst`, the delay element in `doc/ludel_delay.rst`, the
-discriminator in `doc/ludel_disc.rst`, the pump in `doc/ludel_pump.rst`,
+discriminator in `doc/ludel_disc.rst`, the pump in `doc/ludel_pump.rst`, the
+loop's equations, sizing and predictions in `doc/ludel_loop.rst`,
 the cost of a bench run and the projected sign-off time in `doc/ci_budget.rst`,
 and the findings of the design review in `doc/design_review.rst`.
