@@ -3,6 +3,9 @@
 
 SHELL := /bin/bash
 CELLS := ludel_delay ludel_disc ludel_pump
+# The loop is netlisted after its cells, whose symbols it places; it has no
+# layout yet, so it stays out of CELLS and of signoff's cell list.
+SCHEMATIC_CELLS := $(CELLS) ludel_loop
 # Cells whose design figures bin/ludel figures prints
 FIGURE_CELLS := ludel_delay
 LUDEL := bin/ludel
@@ -18,7 +21,7 @@ extract:
 	@$(LUDEL) extract
 
 schematic:
-	@for cell in $(CELLS); do $(LUDEL) schematic $$cell || exit 1; done
+	@for cell in $(SCHEMATIC_CELLS); do $(LUDEL) schematic $$cell || exit 1; done
 
 layout: schematic
 	@for cell in $(CELLS); do $(LUDEL) layout $$cell || exit 1; done
@@ -29,7 +32,7 @@ figures:
 # Copies the extraction, the sized schematics and the symbols over the committed ones, for a commit
 install:
 	@$(LUDEL) install devices
-	@for cell in $(CELLS); do $(LUDEL) install $$cell || exit 1; done
+	@for cell in $(SCHEMATIC_CELLS); do $(LUDEL) install $$cell || exit 1; done
 
 unit: build
 	tclsh tests/all.tcl

@@ -1,12 +1,16 @@
 namespace eval ludel {
     variable root ""
     variable usage {usage: bin/ludel COMMAND ...
-  schematic CELL     write the spec's sizes into xschem/CELL.sch (as build/xschem/CELL.sch) and netlist it
+  schematic CELL     write the spec's sizes into xschem/CELL.sch (as build/xschem/CELL.sch) and netlist it;
+                     ludel_loop takes its sizes from build/design/ludel_loop.sizing
   layout CELL        draw CELL with Magic from its netlist into build/mag and build/gds
   figures CELL       print the design figures of CELL from its spec
   delaylaw FILE      turn the raw data of the delay-law bench into its figures
   pump FILE          turn the raw data of the pump bench into its figures
   disc FILE          turn the raw data of a discriminator bench into its figures
+  loopsim NAME TI_LIST PERIODS_LIST VD_START [-steps N] [-method euler|gear|trap] [-timeout S]
+                     simulate the loop's schematic at tt_27 from V_D = VD_START, with t_i stepping
+                     through TI_LIST for PERIODS_LIST periods each, in build/run/loopsim_NAME
   extract [--runs process|corner]
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
@@ -36,6 +40,7 @@ proc ludel::main {root argv} {
         pump      {1 ludel::bench::pump}
         disc      {1 ludel::bench::disc}
         extract   {{0 2} ludel::extract::run}
+        loopsim   {{4 6 8 10} ludel::loopsim::command}
         install   {1 ludel::install}
     }
     if {$command in {"" help -h --help}} {

@@ -1,11 +1,19 @@
 namespace eval ludel::schematic {
     variable kit_symbols {sky130_fd_pr/nfet_01v8.sym sky130_fd_pr/pfet_01v8.sym sky130_fd_pr/cap_mim_m3_1.sym}
+    variable loop_cells {ludel_delay ludel_disc ludel_pump}
+    variable loop_ports {VDD VSS P1 P2 DP1 VD IBIAS}
 }
 
+# The loop takes its sizes from the sizing that bin/ludel size writes, the
+# cells from their specs.
 proc ludel::schematic::paths {cell} {
     set root $ludel::root
+    set spec [file join $root specs $cell.tcl]
+    if {$cell eq "ludel_loop"} {
+        set spec [file join $root build design ludel_loop.sizing]
+    }
     return [dict create \
-        spec [file join $root specs $cell.tcl] \
+        spec $spec \
         source [file join $root xschem $cell.sch] \
         sized [file join $root build xschem $cell.sch] \
         committed_symbol [file join $root xschem $cell.sym] \
@@ -15,12 +23,69 @@ proc ludel::schematic::paths {cell} {
 }
 
 proc ludel::schematic::read_spec {cell path} {
+    if {$cell eq "ludel_loop"} {
+        return [read_loop_sizing $path]
+    }
     return [ludel::spec::read $cell $path]
+}
+
+# LOOP SIZING
+# Only kit, vdd and cb are read; bin/ludel size writes more keys, which are
+# left alone here.
+proc ludel::schematic::read_loop_sizing {path} {
+    set text [ludel::files::read_text $path "the loop sizing"]
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        ludel::fail "$path: not a dict of key and value (unbalanced braces or an odd number of words)"
+    }
+    foreach key {kit vdd cb} {
+        if {![dict exists $body $key] || [string trim [dict get $body $key]] eq ""} {
+            ludel::fail "$path: $key: missing value"
+        }
+    }
+    set kit [dict get $body kit]
+    if {[llength $kit] != 1} {
+        ludel::fail "$path: kit: '$kit' is not a kit name"
+    }
+    ludel::spec::check_kit $path $kit
+    set vdd [dict get $body vdd]
+    if {![ludel::files::is_number $vdd] || $vdd <= 0} {
+        ludel::fail "$path: vdd: '$vdd' is not a supply above zero"
+    }
+
+    set cb [dict get $body cb]
+    if {[catch {dict size $cb}]} {
+        ludel::fail "$path: cb: '$cb' is not a dict of key and value"
+    }
+    foreach key {units side} {
+        if {![dict exists $cb $key]} {
+            ludel::fail "$path: cb.$key: missing value"
+        }
+    }
+    set units [dict get $cb units]
+    if {![string is integer -strict $units] || $units < 1} {
+        ludel::fail "$path: cb.units: '$units' is not a whole number of units above zero"
+    }
+    set side [dict get $cb side]
+    if {![ludel::files::is_number $side]} {
+        ludel::fail "$path: cb.side: '$side' is not a number"
+    }
+    if {$side < $ludel::spec::mim_min || $side > $ludel::spec::mim_max} {
+        ludel::fail "$path: cb.side: $side um is outside the MIM generator's\
+            $ludel::spec::mim_min to $ludel::spec::mim_max um"
+    }
+    return [dict create kit $kit vdd $vdd cb [dict create units [expr {int($units)}] side $side]]
 }
 
 # XSCHEM
 # Every run gets a HOME of its own with a .xschem folder, because xschem exits
-# without a netlist where that folder is missing.
+# without a netlist where that folder is missing. The loop's cell symbols are
+# found in build/xschem, after the kit's libraries.
 proc ludel::schematic::xschem {kit run args} {
     global env
     if {[auto_execok xschem] eq ""} {
@@ -30,9 +95,10 @@ proc ludel::schematic::xschem {kit run args} {
     file mkdir [file join $run home .xschem]
     set saved [array get env HOME]
     set env(HOME) [file join $run home]
+    set setup [join [list {set undo_type memory} {set top_is_subckt 1} \
+        [list append XSCHEM_LIBRARY_PATH :[file join $ludel::root build xschem]]] "; "]
     set status [catch {
-        exec timeout 300 xschem -q -x --rcfile $rcfile --tcl {set undo_type memory; set top_is_subckt 1} \
-            {*}$args >& [file join $run xschem.out]
+        exec timeout 300 xschem -q -x --rcfile $rcfile --tcl $setup {*}$args >& [file join $run xschem.out]
     } message]
     unset env(HOME)
     array set env $saved
@@ -125,6 +191,50 @@ proc ludel::schematic::check_units {cell spec source lines} {
     }
 }
 
+# Cb is one instance array of MIM units, CB[N:1], so the count is its name and
+# no instance carries a multiplier. The cells are placed once each.
+proc ludel::schematic::loop_sizes {sizing source lines} {
+    variable loop_cells
+    set cells {}
+    set arrays {}
+    foreach line $lines {
+        lassign $line name symbol role
+        set cell [file rootname [file tail $symbol]]
+        if {$cell in $loop_cells} {
+            dict lappend cells $cell $name
+        } elseif {$symbol eq "sky130_fd_pr/cap_mim_m3_1.sym" && $role eq "cb"} {
+            lappend arrays $name
+        } elseif {[string match sky130_fd_pr/* $symbol]} {
+            ludel::fail "$source: instance $name uses $symbol with role '$role', which the loop sizing does not size"
+        }
+    }
+    foreach cell $loop_cells {
+        set names [expr {[dict exists $cells $cell] ? [dict get $cells $cell] : {}}]
+        if {[llength $names] != 1} {
+            ludel::fail "$source: one instance of $cell.sym expected, found [llength $names]"
+        }
+    }
+    if {[llength $arrays] != 1} {
+        ludel::fail "$source: one MIM instance with ludel_role=cb expected, found [llength $arrays]"
+    }
+    set name [lindex $arrays 0]
+    set side [dict get $sizing cb side]
+    return [list $name W $side $name L $side $name name "CB\[[dict get $sizing cb units]:1\]"]
+}
+
+# The cells' symbols are taken from build/xschem, so the loop needs them built
+proc ludel::schematic::check_loop_cells {} {
+    variable loop_cells
+    foreach cell $loop_cells {
+        set paths [paths $cell]
+        foreach key {built_symbol netlist} {
+            if {![file exists [dict get $paths $key]]} {
+                ludel::fail "[dict get $paths $key]: not built; run bin/ludel schematic $cell before ludel_loop"
+            }
+        }
+    }
+}
+
 # SYMBOL
 # xschem make_symbol saves the loaded schematic over its own file before it
 # runs make_sym.awk, so it is only given the run folder's copy. In batch it
@@ -199,17 +309,24 @@ proc ludel::schematic::run {cell} {
     if {![file readable $source]} {
         ludel::fail "$source: no such schematic"
     }
+    if {$cell eq "ludel_loop"} {
+        check_loop_cells
+    }
     file delete -force $run
     file mkdir $run
     ludel::progress "schematic $cell: reading instances"
     set kit [dict get $spec kit]
-    set sizes [sizes $cell $spec $source [instances $kit $run $source]]
+    if {$cell eq "ludel_loop"} {
+        set sizes [loop_sizes $spec $source [instances $kit $run $source]]
+    } else {
+        set sizes [sizes $cell $spec $source [instances $kit $run $source]]
+    }
 
     ludel::progress "schematic $cell: writing [expr {[llength $sizes] / 3}] sizes"
     set temporary [file join $run $cell.sch]
     set commands [list "xschem load {$source}"]
     foreach {name property value} $sizes {
-        lappend commands "xschem setprop instance {$name} $property $value fast"
+        lappend commands [list xschem setprop instance $name $property $value fast]
     }
     lappend commands "xschem saveas {$temporary} schematic" "exit 0"
     set script [file join $run write.tcl]
@@ -225,6 +342,9 @@ proc ludel::schematic::run {cell} {
     lassign [xschem $kit $run -n -s -o $folder $temporary] status message
     set written [file join $folder $cell.spice]
     check_netlist $cell $written [file join $run xschem.out]
+    if {$cell eq "ludel_loop"} {
+        loop_netlist $written $spec
+    }
 
     ludel::progress "schematic $cell: making the symbol"
     set made [symbol $cell $kit $run $temporary]
@@ -248,6 +368,61 @@ proc ludel::schematic::check_netlist {cell path log} {
     set output [ludel::files::read_text $log]
     if {[regexp -nocase -line {^.*error.*$} $output line]} {
         ludel::fail "xschem reported an error for $cell: $line"
+    }
+}
+
+# xschem writes the cells' .subckt bodies from build/xschem after the loop's
+# own. They are dropped, so that a simulation includes the cells' netlists of
+# build/spice and nothing else defines them.
+proc ludel::schematic::loop_netlist {path sizing} {
+    variable loop_cells
+    variable loop_ports
+    set text [ludel::files::read_text $path]
+    if {[regexp -line {^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING} $text -> name symbol]} {
+        ludel::fail "$path: xschem found no symbol $symbol for instance $name"
+    }
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {^\.subckt ludel_loop\s}]
+    set end [lsearch -start $start -regexp $lines {^\.ends}]
+    set kept [lrange $lines 0 $end]
+    set dropped [lmap line [lrange $lines $end+1 end] {
+        expr {[regexp {^\.subckt\s+(\S+)} $line -> name] ? $name : [continue]}
+    }]
+    foreach name $dropped {
+        if {$name ni $loop_cells} {
+            ludel::fail "$path: unexpected .subckt $name after ludel_loop"
+        }
+    }
+    ludel::files::write_atomic $path [join $kept \n]\n
+
+    set ports [subckt_ports ludel_loop $path]
+    if {$ports ne $loop_ports} {
+        ludel::fail "$path: .subckt ludel_loop has the ports $ports, expected $loop_ports"
+    }
+
+    # Cb units and multipliers
+    set units [dict get $sizing cb units]
+    set side [dict get $sizing cb side]
+    set found {}
+    foreach line [split [string map [list "\n+" " "] [join $kept \n]] \n] {
+        foreach {-> key value} [regexp -all -inline {\m(m|mult|MF)=(\S+)} $line] {
+            if {$value ne "1"} {
+                ludel::fail "$path: $key=$value on [lindex [split $line] 0]; units are repeated, never multiplied"
+            }
+        }
+        if {[regexp {^XCB\[(\d+)\]\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)} $line \
+                -> index top bottom width length]} {
+            if {$top ne "VD" || $bottom ne "VDD"} {
+                ludel::fail "$path: Cb unit $index has its top plate on $top and its bottom plate on $bottom, expected VD and VDD"
+            }
+            if {$width != $side || $length != $side} {
+                ludel::fail "$path: Cb unit $index is $width by $length um, expected $side"
+            }
+            lappend found $index
+        }
+    }
+    if {[llength [lsort -unique $found]] != $units || [llength $found] != $units} {
+        ludel::fail "$path: [llength $found] Cb units in the netlist, expected $units"
     }
 }
 

@@ -50,7 +50,14 @@ The commands behind `make` can be run one at a time:
     bin/ludel pump FILE               # figures of the pump bench from its raw data
     bin/ludel disc FILE               # figures of a discriminator bench from its raw data
 
-The same commands take `ludel_disc` and `ludel_pump`.
+The same commands take `ludel_disc` and `ludel_pump`. The loop's schematic
+places the three cells and Cb; its writer takes the Cb units from the loop
+sizing and needs the cells' schematics built first:
+
+    bin/ludel schematic ludel_loop    # Cb units into build/xschem/ludel_loop.sch, netlist into build/spice
+    bin/ludel install ludel_loop      # sized loop schematic and symbol over xschem/
+    bin/ludel loopsim NAME "97e-6 126.1e-6" "4 40" VD_START
+                                      # schematic run of the loop at tt_27, t_i stepped at a P1 edge
 
 `.ci/run` installs the Debian packages LUDEL uses (tcl8.6, tcllib, make), checks
 the versions of the tools above and runs `make test` with an empty HOME.
