@@ -4,7 +4,9 @@
 
 SHELL := /bin/bash
 CELLS := ludel_delay ludel_disc ludel_pump
-# Cells whose design figures bin/ludel figures prints
+# The loop is netlisted after its cells, whose symbols it places; it has no
+# layout yet, so it stays out of CELLS and of signoff's cell list.
+# Cells whose design figures bin/ludel figures prints, besides the loop's
 FIGURE_CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
@@ -31,6 +33,7 @@ loop: layout
 
 sizing:
 	@$(LUDEL) size ludel_loop
+	@$(LUDEL) schematic ludel_loop
 
 figures:
 	@for cell in $(FIGURE_CELLS); do $(LUDEL) figures $$cell || exit 1; done

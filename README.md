@@ -59,6 +59,8 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
     bin/ludel figures ludel_loop      # predictions at every corner, with the limit of each row
     bin/ludel check ludel_loop        # predictions against a schematic-level run at tt_27
     bin/ludel install ludel_loop      # sizing, schematic and symbol over the committed ones
+    bin/ludel loopsim NAME "97e-6 126.1e-6" "4 40" VD_START
+                                      # schematic run of the loop at tt_27, t_i stepped at a P1 edge
     bin/ludel cellfigures             # the cell benches' figures of the last signoff run
     bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
 
