@@ -2,24 +2,21 @@
 set pmos_row {
     XI1P XI7P XI8P XN1PA XN1PB XN2PA XN2PB XN3PA XN3PB XN4PA XN4PB XN5PA XN5PB
     XW1P XW2P XN7PA XN7PB XI2P XI3P XI4P XI5P XN6PA XN6PB XS1P XSWI XSWD
-    XD1 XA1 XB1 XB2 XA2 XD2
+    XTC1 XA1 XB1 XB2 XA2 XTC2
 }
 
 # NMOS ROW
 set nmos_row {
     XI1N XI7N XI8N XN1NA XN1NB XN2NA XN2NB XN3NA XN3NB XN4NA XN4NB XN5NA XN5NB
     XW1N XW2N XN7NA XN7NB XI2N XI3N XI4N XI5N XN6NA XN6NB XS1N XAZN XRS1 XRS2
-    XTAIL1 XTAIL2 XTAIL3 XTAIL4 XBIAS XTAIL5 XTAIL6 XTAIL7 XTAIL8
+    XTF1 XBIAS XTF2 XTAIL1 XTAIL2 XTD1 XTAIL3 XTAIL4
 }
 
-# Common-centroid group of the current source and its replica
+# Common-centroid group of the current source and its replica, with the two
+# tail copies at its ends
 set matched_groups {
-    {XD1 XA1 XB1 XB2 XA2 XD2}
+    {XTC1 XA1 XB1 XB2 XA2 XTC2}
 }
-
-# The gates of XD1 and XD2 stay on the VDD track, as in the signed-off layout;
-# on the rail they would free that track and move every wire of the channel.
-set dummy_gates track
 
 # MIM CAPS
 # Left edge of each bottom plate in um. Each cap is centred on its two tracks.
@@ -31,3 +28,11 @@ set cap_left {
 # Cap tracks from top to bottom. VSS lies between X and VI, so the kick of Ca
 # reaches VI only through Ca itself.
 set cap_tracks {X VSS VI}
+
+# Channel tracks from top to bottom. TB is the gate of the tail mirror and
+# settles slowly at small I_in, so it lies between the quiet tracks of TFM and
+# IBIAS, away from S1 and TAIL.
+set track_order {
+    n1 n2 n3 n4 n5 n7 n6 CN VD IQ4 X VSS VI P1B P1 P1BB P1BD RST M MB SS Q QB QBM QBD
+    CH F DPB DP1 ARM S1 TAIL RSM TFM TB IBIAS
+}

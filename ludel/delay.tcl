@@ -17,7 +17,10 @@ proc ludel::delay::figures {cell} {
     set c1 [dict get $spec derived c1_ff]
     set source [dict get $spec devices source]
     set units $ludel::spec::source_units
-    set tail_units [tail_units]
+    set counts [tail_units]
+    dict with counts {}
+    set gain [expr {double($copies) / $units * $tail / $diode}]
+    set floor [expr {[dict get $spec ibias_na] / double($stack)}]
     set measured [measured_kd]
 
     puts "$cell design figures from specs/$cell.tcl"
@@ -25,13 +28,16 @@ proc ludel::delay::figures {cell} {
     row "C1 (MIM [dict get $spec derived c1_side] um square)" $c1 fF
     row "V_I swing Ca Vdd / (Ca + C1)" [expr {$ca * $vdd / ($ca + $c1)}] V
     row "current source W/L ($units units)" [expr {$units * [dict get $source w] / [dict get $source l]}] ""
-    row "first-stage tail ($tail_units units of IBIAS)" [expr {$tail_units * [dict get $spec ibias_na]}] nA
+    row "copy of I_in ($copies end units of the group)" [expr {double($copies) / $units}] "x I_in"
+    row "first-stage tail ($tail units over $diode diode)" $gain "x I_in"
+    row "tail floor (IBIAS over $stack in series)" $floor nA
     puts ""
-    puts [format "  %-8s %14s %12s %26s" t_d "I_in predicted" "kd predicted" "kd signed off (min..max)"]
+    puts [format "  %-8s %14s %14s %12s %26s" t_d "I_in predicted" "tail predicted" "kd predicted" "kd signed off (min..max)"]
     foreach {label seconds} $points {
-        set current [expr {$ca * 1e-15 * $vdd / $seconds}]
+        set current [expr {$ca * 1e-15 * $vdd / $seconds * 1e9}]
         set range [expr {[dict exists $measured $label] ? [dict get $measured $label] : "no run"}]
-        puts [format "  %-8s %11s nA %12s %26s" $label [ludel::files::round4 [expr {$current * 1e9}]] 1 $range]
+        puts [format "  %-8s %11s nA %11s nA %12s %26s" $label [ludel::files::round4 $current] \
+            [ludel::files::round4 [expr {$gain * $current + $floor}]] 1 $range]
     }
     puts "  kd = t_d I_Q4 / (Ca Vdd), with Ca at each corner's MIM setting"
 }
@@ -40,11 +46,20 @@ proc ludel::delay::row {label value unit} {
     puts [format "  %-44s %10s %s" $label [ludel::files::round4 $value] $unit]
 }
 
-# Number of tail units on the first stage, read from the sized netlist
+# Unit counts of the first stage's tail, read from the sized netlist: the copy
+# units of the source group, the tail, its diode and the floor stack
 proc ludel::delay::tail_units {} {
     set path [file join $ludel::root build spice ludel_delay.spice]
     set text [ludel::files::read_text $path "the sized netlist (run bin/ludel schematic ludel_delay first)"]
-    return [llength [regexp -all -inline -line {^XTAIL\d+ } $text]]
+    set counts {}
+    foreach {key prefix} {copies XTC tail XTAIL diode XTD stack XTF} {
+        set count [llength [regexp -all -inline -line "^$prefix\\d+ " $text]]
+        if {$count == 0} {
+            ludel::fail "$path: no $prefix instances in the first stage's tail"
+        }
+        dict set counts $key $count
+    }
+    return $counts
 }
 
 # kd of each point over all corners, from signoff's values of the last run

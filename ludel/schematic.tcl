@@ -111,14 +111,26 @@ proc ludel::schematic::sizes {cell spec source lines} {
 # two units, with one sink stack (Q6) for one diode stack (Q5) at m = 1 and two
 # feed stacks (Q7) for the two units of the PMOS diode (P8) and the one of its
 # output (P9), and pullin_units devices in the pull-in stack (BP).
+# The delay element's tail is counted the same way: the copy units (TC) of the
+# source group, the tail's diode (TD), the tail (TAIL) and the floor stack (TF).
 proc ludel::schematic::check_units {cell spec source lines} {
-    if {$cell ne "ludel_pump"} {
-        return
+    switch -- $cell {
+        ludel_pump {
+            set pattern {[A-Z0-9]*}
+            set expected [dict create Q5 2 Q6 2 Q7 4 P8 2 P9 1 BP [dict get $spec pullin_units]]
+        }
+        ludel_delay {
+            set pattern {[0-9]+}
+            set expected [dict create TC $ludel::spec::copy_units TD [dict get $spec diode_units] \
+                TAIL [dict get $spec tail_units] TF [dict get $spec floor_units]]
+        }
+        default {
+            return
+        }
     }
     set names [lmap line $lines {lindex $line 0}]
-    set expected [dict create Q5 2 Q6 2 Q7 4 P8 2 P9 1 BP [dict get $spec pullin_units]]
     dict for {prefix count} $expected {
-        set found [llength [lsearch -all -regexp $names "^$prefix\[A-Z0-9\]*\$"]]
+        set found [llength [lsearch -all -regexp $names "^$prefix$pattern\$"]]
         if {$found != $count} {
             ludel::fail "$source: $count instances named $prefix* expected from specs/$cell.tcl, found $found"
         }

@@ -2,6 +2,7 @@ namespace eval ludel::spec {
     variable device {w positive l positive}
     variable delay_schema [dict create \
         kit string vdd positive ca_ff positive c1_ff positive ibias_na positive \
+        tail_units positive diode_units positive floor_units positive \
         devices [list dict [dict create \
             source [list dict $device] watch_p [list dict $device] watch_n [list dict $device] \
             tail [list dict $device] switch_n [list dict $device] steer_p [list dict $device] \
@@ -34,6 +35,8 @@ namespace eval ludel::spec {
     # Weak-inversion budget of the current source, total W/L
     variable source_min_wl 16.0
     variable source_units 2
+    # The end units of the source group, which copy I_in into the tail's diode
+    variable copy_units 2
 }
 
 # The spec of a cell, by its name
@@ -80,8 +83,20 @@ proc ludel::spec::read_pump {path} {
 
 proc ludel::spec::read_delay {path} {
     variable delay_schema
+    variable source_units
+    variable copy_units
     set spec [read_cell $path $delay_schema]
     check_source $path [dict get $spec devices]
+
+    # FIRST-STAGE TAIL
+    foreach key {tail_units diode_units floor_units} {
+        set value [dict get $spec $key]
+        if {![string is integer -strict $value]} {
+            ludel::fail "$path: $key: '$value' is not a whole number of unit devices"
+        }
+    }
+    dict set spec derived tail_gain [expr {double($copy_units) / $source_units * [dict get $spec tail_units] / [dict get $spec diode_units]}]
+    dict set spec derived floor_na [expr {[dict get $spec ibias_na] / double([dict get $spec floor_units])}]
 
     # CAPACITORS
     foreach name {ca c1} {

@@ -5,6 +5,12 @@ vdd 1.8
 ca_ff 100
 c1_ff 250
 ibias_na 50
+# The first-stage tail follows I_in: the two end units of the source group copy
+# I_in into diode_units, which tail_units mirror, and IBIAS over floor_units in
+# series adds a floor beside them.
+tail_units 4
+diode_units 1
+floor_units 2
 devices {
     source   {w 8 l 1}
     watch_p  {w 0.42 l 1}

@@ -48,6 +48,43 @@ test spec-missing-role {a device role left out is a missing value} -body {
     ludel::spec::read_delay [spec_variant no_tail.tcl {^\s*tail\s+.*$} {}]
 } -returnCodes error -match glob -result "*no_tail.tcl: devices.tail: missing value"
 
+# FIRST-STAGE TAIL
+test spec-tail-project {the project's tail follows I_in four times over, with IBIAS over two as its floor} -body {
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    list [dict get $spec tail_units] [dict get $spec diode_units] [dict get $spec floor_units] \
+        [dict get $spec derived tail_gain] [dict get $spec derived floor_na]
+} -result {4 1 2 4.0 25.0}
+
+test spec-tail-half-unit {a tail of 1.5 diode units is refused} -body {
+    ludel::spec::read_delay [spec_variant diode_half.tcl {^diode_units 1$} {diode_units 1.5}]
+} -returnCodes error -match glob -result "*diode_half.tcl: diode_units: '1.5' is not a whole number of unit devices"
+
+test spec-tail-missing {a spec without floor_units is a missing value} -body {
+    ludel::spec::read_delay [spec_variant no_floor.tcl {^floor_units .*$} {}]
+} -returnCodes error -match glob -result "*no_floor.tcl: floor_units: missing value"
+
+# The tail's instances of xschem/ludel_delay.sch, as the schematic writer lists them
+set delay_tail_instances {TC1 TC2 A1 A2 B1 B2 TAIL1 TAIL2 TAIL3 TAIL4 TD1 BIAS TF1 TF2}
+
+proc delay_unit_lines {names} {
+    return [lmap name $names {list $name sky130_fd_pr/nfet_01v8.sym role}]
+}
+
+test spec-tail-units-project {the delay element's tail counts agree with the project's spec} -body {
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    ludel::schematic::check_units ludel_delay $spec xschem/ludel_delay.sch [delay_unit_lines $delay_tail_instances]
+} -result {}
+
+test spec-tail-units-extra {a fifth tail unit against four in the spec is an error} -body {
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    ludel::schematic::check_units ludel_delay $spec xschem/ludel_delay.sch [delay_unit_lines [concat $delay_tail_instances TAIL5]]
+} -returnCodes error -match glob -result "*xschem/ludel_delay.sch: 4 instances named TAIL* expected from specs/ludel_delay.tcl, found 5"
+
+test spec-tail-units-floor {a floor stack of three units against two in the spec is an error} -body {
+    set spec [ludel::spec::read_delay [file join $ludel::root specs ludel_delay.tcl]]
+    ludel::schematic::check_units ludel_delay $spec xschem/ludel_delay.sch [delay_unit_lines [concat $delay_tail_instances TF3]]
+} -returnCodes error -match glob -result "*2 instances named TF* expected from specs/ludel_delay.tcl, found 3"
+
 # MIM CAPACITANCE
 test spec-mim-roundtrip {the side found for 100 fF and 250 fF gives them back within 0.5 %} -body {
     lmap farads {100 250} {

@@ -18,10 +18,10 @@ T {QBD = QB delayed by two long inverters} -120 1825 0 0 0.4 0.4 {}
 T {charging: CH = NOR(QB, F)} -120 2065 0 0 0.4 0.4 {}
 T {X = not CH, drives Ca} -120 2305 0 0 0.4 0.4 {}
 T {outputs DP1 and ARM} -120 2545 0 0 0.4 0.4 {}
-T {first stage, starved by a tail from IBIAS} -120 2785 0 0 0.4 0.4 {}
+T {first stage, starved by a tail that copies I_in, with a floor from IBIAS} -120 2785 0 0 0.4 0.4 {}
 T {autozero switch and reset of V_I} -120 3265 0 0 0.4 0.4 {}
 T {steering of the source current} -120 3505 0 0 0.4 0.4 {}
-T {current source A, replica Q4 (B), dummies D} -120 3745 0 0 0.4 0.4 {}
+T {current source A, replica Q4 (B), tail copies TC} -120 3745 0 0 0.4 0.4 {}
 T {Ca and C1} -120 3985 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=I1P
 W=0.84
@@ -903,7 +903,7 @@ spiceprefix=X
 ludel_role=tail}
 C {lab_pin.sym} 540 2850 0 1 {name=l_193 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 540 2910 0 1 {name=l_194 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 2880 0 0 {name=l_195 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 500 2880 0 0 {name=l_195 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 540 2880 0 1 {name=l_196 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 2880 0 0 {name=TAIL2
 W=1
@@ -921,7 +921,7 @@ spiceprefix=X
 ludel_role=tail}
 C {lab_pin.sym} 800 2850 0 1 {name=l_197 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 800 2910 0 1 {name=l_198 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 2880 0 0 {name=l_199 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 760 2880 0 0 {name=l_199 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 800 2880 0 1 {name=l_200 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2880 0 0 {name=TAIL3
 W=1
@@ -939,7 +939,7 @@ spiceprefix=X
 ludel_role=tail}
 C {lab_pin.sym} 1060 2850 0 1 {name=l_201 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1060 2910 0 1 {name=l_202 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 2880 0 0 {name=l_203 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1020 2880 0 0 {name=l_203 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1060 2880 0 1 {name=l_204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2880 0 0 {name=TAIL4
 W=1
@@ -957,9 +957,9 @@ spiceprefix=X
 ludel_role=tail}
 C {lab_pin.sym} 1320 2850 0 1 {name=l_205 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1320 2910 0 1 {name=l_206 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 2880 0 0 {name=l_207 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1280 2880 0 0 {name=l_207 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1320 2880 0 1 {name=l_208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2880 0 0 {name=TAIL5
+C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=BIAS
 W=1
 L=4
 nf=1
@@ -973,11 +973,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 ludel_role=tail}
-C {lab_pin.sym} 1580 2850 0 1 {name=l_209 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1580 2910 0 1 {name=l_210 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 2880 0 0 {name=l_211 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1580 2880 0 1 {name=l_212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2880 0 0 {name=TAIL6
+C {lab_pin.sym} 20 3090 0 1 {name=l_225 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 3150 0 1 {name=l_226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 3120 0 0 {name=l_227 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 3120 0 1 {name=l_228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2880 0 0 {name=TD1
 W=1
 L=4
 nf=1
@@ -991,11 +991,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 ludel_role=tail}
-C {lab_pin.sym} 1840 2850 0 1 {name=l_213 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 2910 0 1 {name=l_214 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 2880 0 0 {name=l_215 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1840 2880 0 1 {name=l_216 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=TAIL7
+C {lab_pin.sym} 1580 2850 0 1 {name=l_277 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 1580 2910 0 1 {name=l_278 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 2880 0 0 {name=l_279 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 1580 2880 0 1 {name=l_280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 3120 0 0 {name=TF1
 W=1
 L=4
 nf=1
@@ -1009,11 +1009,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 ludel_role=tail}
-C {lab_pin.sym} 20 3090 0 1 {name=l_217 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 3150 0 1 {name=l_218 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 3120 0 0 {name=l_219 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 3120 0 1 {name=l_220 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 3120 0 0 {name=TAIL8
+C {lab_pin.sym} 280 3090 0 1 {name=l_285 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 280 3150 0 1 {name=l_286 sig_type=std_logic lab=TFM}
+C {lab_pin.sym} 240 3120 0 0 {name=l_287 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 280 3120 0 1 {name=l_288 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=TF2
 W=1
 L=4
 nf=1
@@ -1027,28 +1027,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 ludel_role=tail}
-C {lab_pin.sym} 280 3090 0 1 {name=l_221 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 3150 0 1 {name=l_222 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 3120 0 0 {name=l_223 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 280 3120 0 1 {name=l_224 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=BIAS
-W=1
-L=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-ludel_role=tail}
-C {lab_pin.sym} 540 3090 0 1 {name=l_225 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 540 3150 0 1 {name=l_226 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 3120 0 0 {name=l_227 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 540 3120 0 1 {name=l_228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 3090 0 1 {name=l_289 sig_type=std_logic lab=TFM}
+C {lab_pin.sym} 540 3150 0 1 {name=l_290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 3120 0 0 {name=l_291 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 540 3120 0 1 {name=l_292 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3360 0 0 {name=AZN
 W=0.42
 L=0.5
@@ -1211,7 +1193,7 @@ C {lab_pin.sym} 800 3870 0 1 {name=l_261 sig_type=std_logic lab=IQ4}
 C {lab_pin.sym} 800 3810 0 1 {name=l_262 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 3840 0 0 {name=l_263 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 800 3840 0 1 {name=l_264 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 3840 0 0 {name=D1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 3840 0 0 {name=TC1
 W=8
 L=1
 nf=1
@@ -1225,11 +1207,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 ludel_role=source}
-C {lab_pin.sym} 1060 3870 0 1 {name=l_265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 3870 0 1 {name=l_265 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1060 3810 0 1 {name=l_266 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 3840 0 0 {name=l_267 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 3840 0 0 {name=l_267 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1060 3840 0 1 {name=l_268 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 3840 0 0 {name=D2
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3840 0 0 {name=TC2
 W=8
 L=1
 nf=1
@@ -1243,9 +1225,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 ludel_role=source}
-C {lab_pin.sym} 1320 3870 0 1 {name=l_269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 3870 0 1 {name=l_269 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1320 3810 0 1 {name=l_270 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 3840 0 0 {name=l_271 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 3840 0 0 {name=l_271 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1320 3840 0 1 {name=l_272 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4080 0 0 {name=CA model=cap_mim_m3_1 W=6.69 L=6.69 MF=1 spiceprefix=X ludel_role=ca}
 C {lab_pin.sym} 0 4050 0 0 {name=l_273 sig_type=std_logic lab=VI}
