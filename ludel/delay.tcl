@@ -62,27 +62,24 @@ proc ludel::delay::tail_units {} {
     return $counts
 }
 
-# kd of each point over all corners, from signoff's values of the last run
+# kd of each point over all corners, from the post logs of signoff's last run.
+# values.csv keeps only the distinct values of a row at a corner, so two points
+# with the same kd would merge there.
 proc ludel::delay::measured_kd {} {
     variable points
-    set path [file join $ludel::root build signoff ludel spec values.csv]
-    if {![file readable $path]} {
-        return {}
-    }
-    set lines [lrange [split [string trim [ludel::files::read_text $path]] \n] 1 end]
-    set values {}
-    foreach line $lines {
-        lassign [split $line ,] row where value
-        if {$row eq "delay_law"} {
-            dict lappend values $where $value
-        }
-    }
+    set folder [file join $ludel::root build signoff ludel spec delay_law]
     set result {}
-    dict for {where list} $values {
-        if {[llength $list] != [dict size $points]} {
-            ludel::fail "$path: $where has [llength $list] kd values, not one for each of [dict keys $points]"
+    foreach path [lsort [glob -nocomplain -directory $folder */post.log]] {
+        set values [lmap {line value} [regexp -all -inline -line {^kd = (\S+)$} [ludel::files::read_text $path]] {
+            set value
+        }]
+        if {[llength $values] != [dict size $points]} {
+            ludel::fail "$path: [llength $values] kd values, not one for each of [dict keys $points]"
         }
-        foreach value $list {label seconds} $points {
+        foreach value $values {label seconds} $points {
+            if {![ludel::files::is_number $value]} {
+                ludel::fail "$path: kd '$value' is not a number"
+            }
             dict lappend result $label $value
         }
     }

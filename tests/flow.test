@@ -111,13 +111,25 @@ test flow-delay-law-hand {the delay-law bench on forced currents agrees with the
 } -result {1 1 1 1 1 1}
 
 # DESIGN FIGURES
-test flow-figures-short-corner {a corner with fewer kd values than points in signoff's values is an error} -body {
-    set root [scratch_root figures_short]
-    file mkdir [file join $root build signoff ludel spec] [file join $root build spice]
+proc figures_root {name kd} {
+    set root [scratch_root $name]
+    set folder [file join $root build signoff ludel spec delay_law tt_27]
+    file mkdir $folder [file join $root build spice]
     file copy [built_netlist] [file join $root build spice ludel_delay.spice]
-    set channel [open [file join $root build signoff ludel spec values.csv] w]
-    puts $channel "row,where,value,unit,netlist\ndelay_law,tt_27,1.08,,layout\ndelay_law,tt_27,1.03,,layout"
+    set channel [open [file join $folder post.log] w]
+    puts $channel [join [lmap value $kd {string cat "kd = " $value}] \n]
+    puts $channel "fires_late = 1\nsingle_fire = 1"
     close $channel
+    return $root
+}
+
+test flow-figures-short-corner {a corner with fewer kd values than points in signoff's post log is an error} -body {
+    set root [figures_root figures_short {1.08 1.03}]
     set status [catch {with_root $root {ludel::delay::figures ludel_delay}} message]
-    list $status [string match "*values.csv: tt_27 has 2 kd values*" $message]
+    list $status [string match "*tt_27/post.log: 2 kd values*" $message]
 } -result {1 1}
+
+test flow-figures-equal-points {two points with the same kd at a corner both count} -body {
+    set root [figures_root figures_equal {1.1 1.05 1.05}]
+    with_root $root {ludel::delay::figures ludel_delay}
+} -match glob -output "*100u*1.05..1.05 (1 corners)*1m*1.05..1.05 (1 corners)*"
