@@ -33,8 +33,8 @@ cell, or gives its own size.
    * - ``tail``
      - ``nfet_01v8``
      - 1/4
-     - The NMOS mirror unit fed from IBIAS, size from
-       ``specs/ludel_delay.tcl``
+     - The NMOS mirror unit of IBIAS and of the delay element's first-stage
+       tail, size from ``specs/ludel_delay.tcl``
    * - ``ptat_mirror``
      - ``pfet_01v8_lvt``
      - 8/4

@@ -33,8 +33,9 @@ Ports
      - delay control voltage, on the gates of the current source and of Q4
    * - ``IBIAS``
      - in
-     - bias current (50 nA nominal), sunk into an NMOS diode. The same node
-       biases the other cells of the loop.
+     - bias current (50 nA nominal), sunk into an NMOS diode. It sets the floor
+       of the first stage's tail, and the same node biases the other cells of the
+       loop.
    * - ``IQ4``
      - out
      - drain of the replica Q4, which sources I_in into the pump's mirror
@@ -83,17 +84,135 @@ Three details came from simulation of the first draft.
   first stage, so the element fired at once when the latch was set. That gate is
   now enabled by QB delayed through two long-channel inverters, which gives V_I
   time to step down first.
-- The first stage is starved by a tail mirrored from IBIAS. With four tail
-  units kd at 1 us was 1.157 on the extracted cell at tt_27, because the stage
-  lags a fast ramp. Eight units (400 nA while the element is reset or near its
-  trip point) bring it to 1.073 (both at ngspice's default reltol).
+- The first stage was starved by a fixed tail mirrored from IBIAS. With four
+  tail units kd at 1 us was 1.157 on the extracted cell at tt_27, because the
+  stage lags a fast ramp. Eight units (400 nA while the element is reset or near
+  its trip point) brought it to 1.073 (both at ngspice's default reltol). That
+  tail has since been replaced by one that follows I_in, as the next section
+  describes.
+
+First-stage tail
+----------------
+
+The first stage draws its tail current whenever V_I sits at its trip point, that
+is for the whole autozero and near the end of each ramp. A fixed tail of 400 nA
+made it most of the element's supply current at t_i = 10 us, and at the fast and
+hot corners the PTAT bias raises it further. The tail now follows I_in instead.
+
+- The two end units of the source group, the dummies of the first draft, are
+  copy units (TC). Their gates are on V_D and their drains feed the node TB, so
+  together they carry I_in, a copy of Q4's current.
+- One NMOS unit (TD) takes that copy as a diode, and four tail units mirror it,
+  so the mirrored tail is 4 I_in.
+- Two units in series with their gates on IBIAS sit beside the tail and add a
+  floor of about IBIAS / 2, 25 nA at the nominal bias.
+
+The tail is then 4 I_in + IBIAS / 2 as drawn. The static tail current while V_I
+is autozeroed, read on the extracted cell at tt_27, is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - t_d
+     - I_in
+     - tail, 4 I_in + IBIAS / 2
+     - tail in autozero, tt_27
+   * - 1 us
+     - 180 nA
+     - 745 nA
+     - 504 nA
+   * - 10 us
+     - 18 nA
+     - 97 nA
+     - 95 nA
+   * - 100 us
+     - 1.8 nA
+     - 32 nA
+     - 33 nA
+   * - 1 ms
+     - 180 pA
+     - 26 nA
+     - 26 nA
+
+At 1 us the autozero current falls short of the mirrored value, because the
+tail's drain sits near 0.1 V there. The fixed tail did the same (366 nA of its
+400 nA).
+
+The copy units cost no area, and A and B keep the neighbours they had, so the
+group needs no further dummies. The copies now sit at the group's edges, and an
+edge error of a few percent only scales the tail. The floor sits beside the tail
+and not in the diode, because adding current into an NMOS diode needs a PMOS
+mirror (as the pump's pull-in does), while two NMOS units beside the tail give it
+directly and draw only while the stage conducts.
+
+The first plan was a tail of about twice I_in, which keeps the 400 nA of the
+fixed tail at 1 us. It made kd at 1 us worse, 1.110 at tt_27 against 1.083. The
+IBIAS diode of the fixed tail carried 50 nA on the gates of nine units, and near
+the trip its node rose by about 10 mV and lifted the tail to 500 nA. The copy
+diode carries more current and moves less. The ratios below were tried on the
+extracted netlist of the fixed tail with the new devices added to it, at all 15
+corners, with the supply probe described under Supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 18 18
+
+   * - tail
+     - kd at 1 us, corners above 1.1
+     - tail in autozero at 10 us, tt_27
+     - supply at 10 us, tt_27
+   * - fixed, 8 units of IBIAS
+     - 1.078 to 1.138, 8
+     - 366 nA
+     - 382 nA
+   * - 2 I_in + IBIAS / 2
+     - 1.104 to 1.171, 15
+     - 60 nA
+     - 219 nA
+   * - 2 I_in + IBIAS
+     - 1.103 to 1.166, 15
+     - 83 nA
+     - 235 nA
+   * - 2.67 I_in + IBIAS / 2
+     - 1.094 to 1.147, 11
+     - 72 nA
+     - 228 nA
+   * - 4 I_in + IBIAS / 2, 8 tail units over 2 diode units
+     - 1.079 to 1.122, 5
+     - 95 nA
+     - 244 nA
+   * - 4 I_in + IBIAS / 2, 4 tail units over 1 diode unit
+     - 1.087 to 1.125, 7
+     - 95 nA
+     - 243 nA
+
+We kept four tail units over one diode unit. The NMOS row of W 1 L 4 units sets
+the cell's width, while the PMOS row ends near 64 um, so eight units over two
+would have made the cell 133 um wide instead of 107 um for about 0.5 % of kd at
+1 us.
+
+A smaller tail raises the trip point V_M, because the stage's PMOS then needs a
+smaller gate drive. At tt_27 V_M is 0.76 V with the fixed tail and 0.94 V at
+1 ms with the new one (0.87 V and 1.08 V at ff_85). The charge that brings V_I
+back to V_M does not depend on V_M only while every node coupled to V_I ends a
+ramp where it started. The drain node CN of the source units starts near 0.4 V
+to 0.5 V at these currents and ends at V_M, and the output of the first stage
+starts at V_M and ends near VDD, so a higher V_M asks for more charge. On the
+extracted cell this comes to about 2 % of kd for each 0.1 V of V_M, the
+equivalent of 40 fF, and it raises kd at 100 us and 1 ms by 1 % to 6 %, most at
+the hot corners. With the fixed tail V_M stayed put, and only the fall of CN's
+starting level with I_in entered kd.
 
 Sizing
 ------
 
 The sizes come from ``specs/ludel_delay.tcl`` and are written into
 ``xschem/ludel_delay.sch`` by ``bin/ludel schematic``. Each kit device in the
-schematic carries a ``ludel_role``, and the spec sizes each role.
+schematic carries a ``ludel_role``, and the spec sizes each role. The spec also
+counts the units of the first stage's tail (``tail_units``, ``diode_units`` and
+``floor_units``), and the writer refuses a schematic whose TAIL, TD and TF
+instances differ from those counts or that has other than two TC units.
 
 .. list-table::
    :header-rows: 1
@@ -104,14 +223,16 @@ schematic carries a ``ludel_role``, and the spec sizes each role.
      - devices
    * - ``source``
      - 8 / 1
-     - two units of the current source (A), two of Q4 (B) and two dummies, drawn
-       as D A B B A D. The total W/L of 16 keeps I_in = 180 nA in weak inversion.
+     - two units of the current source (A), two of Q4 (B) and two copy units of
+       the tail (TC), drawn as TC A B B A TC. The total W/L of 16 keeps
+       I_in = 180 nA in weak inversion.
    * - ``watch_p``, ``watch_n``
      - 0.42 / 1
      - the first stage
    * - ``tail``
      - 1 / 4
-     - eight tail units of the first stage and the IBIAS diode
+     - four tail units of the first stage, their diode, the two floor units in
+       series and the IBIAS diode
    * - ``switch_n``
      - 0.42 / 0.5
      - autozero switch and the stacked V_I reset
@@ -144,58 +265,272 @@ flattened layers were equal under KLayout's XOR, and the extracted netlist was
 byte-identical. The PMOS devices sit in one n-well row, the NMOS
 devices in a row below, and each net has a met2 track in the channel between
 them. The two MIMs sit over the channel. X and V_I are kept apart by the VSS
-track between them. The cell is 110.4 um by 30.9 um.
+track between them. The copy units of the tail sit at the ends of the source
+group, where the dummies were, and the NMOS row ends with the floor stack around
+the IBIAS diode and the four tail units around their diode. TB, the gate of the
+tail mirror, settles slowly at small I_in, so its track lies between the quiet
+tracks of the floor stack's middle node and IBIAS, away from S1 and TAIL. The
+NMOS row of W 1 L 4 units sets the width. The cell is 106.6 um by 31.4 um.
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/ludel.toml`` on the extracted
-netlist of this issue's final layout, at all 15 corners.
+The figures below come from ``signoff run signoff/ludel.toml --only
+drawn,spec,rebuilt,faults`` on the extracted netlist of the tail that follows
+I_in, at all 15 corners. Those of the fixed tail come from the full sign-off run
+of the fixed tail, on its own extracted netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - figure
-     - value
+     - fixed tail
+     - tail following I_in
      - limit
    * - DRC, LVS, extraction
+     - clean
      - clean
      -
    * - area
      - 3427 um2
+     - 3362 um2
      -
    * - wiring capacitance
      - 390 fF
+     - 394 fF
      -
    * - DP1 fires after P1 has fallen (P1 at 10 % duty)
+     - 1 at every corner
      - 1 at every corner
      - 1
    * - DP1 fires once for each P1 edge, with P1 high past RST (90 % duty)
      - 1 at every corner
+     - 1 at every corner
      - 1
    * - kd at t_d near 1 us
      - 1.078 to 1.139
+     - 1.090 to 1.128
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 100 us
      - 1.018 to 1.077
+     - 1.045 to 1.135
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 1 ms
      - 1.002 to 1.084
+     - 1.018 to 1.135
      - 0.9 to 1.1 (stretch)
 
-The supply current was measured in a probe run at tt_27 on the extracted netlist,
-with the delay-law deck's header, P1 every 20 us, RST 10 us after each P1 edge (as
-the loop would give at t_i = 10 us) and V_D set for 18 nA. The element drew
-0.38 uA from VDD, the 50 nA bias included. Most of it is the first stage's tail
-while V_I is autozeroed, which row 5 (1 uA for the loop and its bias at 10 us)
-will have to carry, so the tail is the first place to look when the loop's
-current budget is closed.
+The same run passed the discriminator's clearing rows (``disc_clears`` and
+``disc_clear_exclusive``), which run this element under the discriminator, at
+every corner, and the fault ``level_set_latch`` was still caught.
+
+Supply current
+--------------
+
+The supply current was measured in a probe run on the extracted netlist of each
+tail, at all 15 corners with the corner headers of the sign-off benches. P1
+comes every 20 us at 50 % duty, V_D is set for I_Q4 = 18 nA as at t_i = 10 us,
+and 50 nA flows into IBIAS. The first probe resets the element 10 us after each
+P1 edge, as the earlier tt_27 probe did. At 18 nA t_d is 9.1 us to 10.0 us at
+the ff corners and 10.4 us to 12.5 us elsewhere, so in the first probe the
+element fires only at ff_m40 and ff_27, and at ff_85 with the fixed tail. The
+second probe resets it 0.3 us after DP1, or 10.3 us after P1 where DP1
+comes earlier, so it fires every period as in lock. The figures are the mean
+current from VDD over four periods, IBIAS included, and the mean current of the
+first stage, which is its tail.
+
+.. list-table:: RST 10 us after each P1 edge, mean currents in nA
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - fixed tail, VDD
+     - fixed tail, stage
+     - tail following I_in, VDD
+     - tail following I_in, stage
+   * - tt_27
+     - 382
+     - 235
+     - 243
+     - 77
+   * - tt_m40
+     - 267
+     - 123
+     - 220
+     - 58
+   * - tt_85
+     - 472
+     - 294
+     - 288
+     - 92
+   * - ss_m40
+     - 222
+     - 79
+     - 208
+     - 46
+   * - ss_27
+     - 325
+     - 183
+     - 230
+     - 68
+   * - ss_85
+     - 399
+     - 251
+     - 254
+     - 85
+   * - ff_m40
+     - 349
+     - 173
+     - 314
+     - 66
+   * - ff_27
+     - 512
+     - 268
+     - 451
+     - 85
+   * - ff_85
+     - 788
+     - 323
+     - 673
+     - 96
+   * - sf_m40
+     - 251
+     - 109
+     - 217
+     - 56
+   * - sf_27
+     - 371
+     - 226
+     - 241
+     - 76
+   * - sf_85
+     - 444
+     - 288
+     - 265
+     - 91
+   * - fs_m40
+     - 281
+     - 138
+     - 222
+     - 59
+   * - fs_27
+     - 395
+     - 242
+     - 251
+     - 79
+   * - fs_85
+     - 561
+     - 297
+     - 371
+     - 92
+
+.. list-table:: RST 0.3 us after DP1, mean currents in nA
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - fixed tail, VDD
+     - fixed tail, stage
+     - tail following I_in, VDD
+     - tail following I_in, stage
+   * - tt_27
+     - 435
+     - 232
+     - 331
+     - 77
+   * - tt_m40
+     - 279
+     - 122
+     - 258
+     - 58
+   * - tt_85
+     - 562
+     - 291
+     - 456
+     - 92
+   * - ss_m40
+     - 227
+     - 75
+     - 220
+     - 46
+   * - ss_27
+     - 352
+     - 177
+     - 273
+     - 68
+   * - ss_85
+     - 453
+     - 247
+     - 356
+     - 85
+   * - ff_m40
+     - 347
+     - 168
+     - 319
+     - 65
+   * - ff_27
+     - 507
+     - 262
+     - 447
+     - 84
+   * - ff_85
+     - 812
+     - 318
+     - 765
+     - 96
+   * - sf_m40
+     - 263
+     - 108
+     - 254
+     - 55
+   * - sf_27
+     - 407
+     - 222
+     - 333
+     - 76
+   * - sf_85
+     - 519
+     - 285
+     - 424
+     - 91
+   * - fs_m40
+     - 299
+     - 135
+     - 259
+     - 59
+   * - fs_27
+     - 458
+     - 238
+     - 342
+     - 79
+   * - fs_85
+     - 680
+     - 295
+     - 543
+     - 92
+
+The stage's own current falls by 1.6 to 3.4 times, to 46 nA to 96 nA. In the
+first probe the element's supply current falls by 36 % at tt_27 and by 15 % at
+ff_85. In the second, where it fires every period, it falls by 24 % at tt_27 and
+by only 6 % at ff_85. The smaller tail brings S1 down slowly through the
+threshold of the gate that reads it, F = NOR(S1, QBD), whose devices are of
+minimum length, and that gate conducts from VDD to ground meanwhile. At ff_85 it
+draws 8 uA to 12 uA for about half a microsecond before DP1 rises, 350 nA over
+the period against 160 nA with the fixed tail. Lengthening the two devices of that gate
+that S1 drives to L = 2 um cut the element's current to 279 nA at tt_27 and
+499 nA at ff_85 in the second probe, but lengthened t_d at 10 us by 3.4 %. That
+gate is the next lever for row 5, together with the leakage of the logic at
+ff_85, which is about 140 nA.
 
 kd is taken against Ca at each corner's MIM setting, which moves Ca by +14 % at
-the high-cap corners and -13 % at the low ones. At 1 us kd misses the stretch
-band at eight corners, worst at ff_85 (1.139), then sf_m40 (1.129) and ss_m40
-(1.122). That case stays on the pending list as ``miss:delay_law``.
+the high-cap corners and -13 % at the low ones. With the tail that follows
+I_in, kd at 1 us misses the stretch band at nine corners, worst at sf_m40
+(1.128), then ss_m40 and ff_85 (1.122). The worst corner improves on the fixed
+tail's 1.139 at ff_85, but tt_27 rises from 1.083 to 1.095. At 100 us and 1 ms
+kd now misses the band at tt_85, ff_85 and fs_85, worst at ff_85 (1.135 at
+both), because the smaller tail raises V_M (see First-stage tail). The pending
+row ``miss:delay_law`` still describes the fixed tail and has not been widened.
 
 The excess at 1 us is the lag of the first stage. Near its trip point the net
 current that pulls its output down is a small part of the tail current, so the
@@ -221,10 +556,13 @@ extracted cell.
    * - tail from 8 to 12 units
      - 1.078 at tt_27, 1.077 at ff_85, 1.122 at sf_m40
      - no, 50 % more tail current for a part of the excess
+   * - tail following I_in, 4 I_in + IBIAS / 2
+     - 1.095 at tt_27, 1.122 at ff_85, 1.128 at sf_m40
+     - yes, for the supply current at 10 us
 
-A shorter lag needs more tail current, and the tail already takes most of the
-element's supply current, so the miss stays until the loop's current budget is
-known.
+A tail that follows I_in makes a larger tail at 1 us cheap at 10 us, but kd at
+1 us fell only from 1.095 to 1.086 at tt_27 as the tail went from 2.67 to 4
+times I_in (see First-stage tail), so the miss at 1 us stays.
 
 Delay-law bench
 ---------------
