@@ -32,8 +32,11 @@ are built as cells of their own and are clean in DRC, LVS and extraction. Their
 benches, ``benches/disc.sp``, ``benches/disc_clear.sp`` and
 ``benches/pump.sp``, run on the extracted cells at all 15 corners and feed
 binding rows of our own (``doc/ludel_disc.rst`` and ``doc/ludel_pump.rst``).
-The loop itself is still to be built, so the tests of the loop below wait on
-a pending row.
+LUDEL now sizes the loop from its equations and writes its schematic, and
+``bin/ludel check ludel_loop`` holds the predictions against a
+schematic-level run (``doc/ludel_loop.rst``). The loop's layout and its
+benches are still to be built, so the tests of the loop below that need them
+wait on a pending row.
 
 Findings and coverage
 ---------------------
@@ -130,16 +133,22 @@ review of the revised plan, with its severity.
      - LUDEL implements both laws and uses the element's law in its
        predictions and in the Verilog model. Gamma is fitted for each
        direction, and rows 2a and 2b use the LEAD fit.
-     - Waits on ``unbuilt:step:loop_sizing`` and
-       ``unbuilt:check:verilog_model``.
+     - Tcltest cases hold the element's LAG law against a fixed-step
+       integration of the element and the pump, and show that the paper's law
+       misses it by the second period (``loop-lag-law-element-integrated``,
+       ``loop-lag-law-paper-integrated``); each direction's fit gives back a
+       known gamma (``loop-fit-lead``, ``loop-fit-lag``). ``bin/ludel check
+       ludel_loop`` fits each direction of a schematic-level run at tt_27.
+       The Verilog model waits on ``unbuilt:check:verilog_model``.
    * - R8
      - The gamma floor assumed a 30 % start error, but the down step starts at
        42.9 %. A sizing with gamma = 0.07 would pass and leave 2.9 %.
      - moderate
      - The floor comes from the true start error of each direction at every
        corner, which gives 0.082.
-     - Tcltest cases at gamma = 0.075 (refused) and 0.09 (accepted) wait on
-       ``unbuilt:step:loop_sizing``.
+     - ``loop-step-floor`` computes the floor as 0.082, ``loop-step-left``
+       shows that 0.075 leaves more than 2 % after 40 periods and 0.09 less,
+       and ``loop-window-floor`` refuses a gamma at the floor.
    * - R9
      - At 1 us on the fast and hot corners the current leaves weak inversion.
        A single exponential then puts V_D at least 21 mV off, beyond the 20 mV
@@ -147,8 +156,12 @@ review of the revised plan, with its severity.
      - moderate
      - V_D and the local gain are predicted from the swept Id(Vsg) table of
        the chosen device at each corner.
-     - Waits on ``unbuilt:step:device_extraction`` and
-       ``ludel:spec:acc_lock_vd``.
+     - ``loop-table-dropped`` finds every other point of the tt_27 table from
+       its neighbours within 1 mV, and ``loop-table-gain-low`` and
+       ``loop-table-gain-falls`` hold the local gain to kappa/UT at the
+       table's low end. The check of the predictions holds the lock V_D of a
+       schematic-level run at tt_27 to 20 mV. The row ``acc_lock_vd`` at every
+       corner waits on ``ludel:spec:acc_lock_vd``.
    * - R10
      - A tool that uses UT in place of UT/kappa predicts gamma = 0.2 while the
        loop has 0.14. Row 2a then reads about 0.70, which is its limit, so the
@@ -156,8 +169,11 @@ review of the revised plan, with its severity.
      - moderate
      - A test of our own holds the predicted gamma, step trajectory and lock
        V_D against a schematic run at tt within 10 %.
-     - Waits on ``unbuilt:fault:ut_for_ut_over_kappa``, whose command is that
-       test.
+     - The fault ``ut_for_ut_over_kappa`` (``tests/faults/``), whose command
+       is ``bin/ludel check ludel_loop``: the check of the predicted gamma of
+       each direction, t_d of the first 10 periods after each step and the
+       lock V_D against a schematic-level run at tt_27, each within 10 %
+       (20 mV for V_D).
    * - S1
      - A P2 edge with no P1 before it (P2 first at power-up, or a swallowed
        P1) pairs each P2 with the DP1 of the next period. LAG then holds V_D
@@ -248,5 +264,7 @@ review of the revised plan, with its severity.
      - moderate
      - The gamma window has a floor of 0.2 at every corner, which LUDEL
        checks.
-     - Tcltest cases at gamma = 0.19 (refused) and 0.21 (accepted) wait on
-       ``unbuilt:step:loop_sizing``.
+     - ``loop-window-low`` refuses gamma = 0.19, ``loop-window-inside``
+       accepts 0.21 and 0.49 and ``loop-window-high`` refuses 0.5.
+       ``bin/ludel size ludel_loop`` applies the window at every corner, t_i
+       and direction.

@@ -579,17 +579,6 @@ proc ludel::loop::switched_ff {netlists} {
     return [expr {$area * $cox_ff_um2 * $wiring_factor}]
 }
 
-# TAIL
-# The first stage's tail: its units mirror the IBIAS diode one to one
-proc ludel::loop::tail_units {path} {
-    set text [ludel::files::read_text $path "the sized netlist of the delay element (run bin/ludel schematic ludel_delay first)"]
-    set count [llength [regexp -all -inline -line {^XTAIL\d+ } $text]]
-    if {$count == 0} {
-        ludel::fail "$path: no tail units XTAIL*"
-    }
-    return $count
-}
-
 # AREA
 # Cell bounding boxes from the layout logs, "CELL: W um x H um"
 proc ludel::loop::cell_area {cell} {
@@ -772,7 +761,7 @@ proc ludel::loop::predict {inputs context corner row} {
     set terms [dict create \
         bias $bias \
         ptat [expr {2 * $bias + $ptat_startup}] \
-        tail [expr {[tail_units [lindex $netlists 0]] * $bias}] \
+        tail [expr {[dict get $delay derived tail_gain] * $current + $bias / [dict get $delay floor_units]}] \
         source_q4 [expr {2 * $current}] \
         pump [expr {2 * $current}] \
         switching [expr {$switched * $vdd / (2 * $seconds)}]]
@@ -1094,10 +1083,38 @@ namespace eval ludel::loop {
     variable check_band 0.10
     variable check_periods 10
     variable check_vd_band 0.020
-    variable check_settle 4
+    variable check_settle 2
     variable lock_point 1e-4
-    variable lock_periods 16
+    variable lock_periods 10
     variable lock_start 1.1
+}
+
+# kd of the element's schematic at the target corner: the delay-law deck
+# with the model files of the loop runs and the sized netlist. The extracted
+# element's kd is larger by the wiring that couples X into V_I, so the
+# predictions that a schematic-level run is held against take this kd.
+proc ludel::loop::schematic_kd {inputs} {
+    variable target_corner
+    set root $ludel::root
+    dict with inputs {}
+    set kit [dict get $spec kit]
+    set run [file join $root build run check_delay_law]
+    file delete -force $run
+    file mkdir $run
+    set body [lrange [split [ludel::files::read_text [file join $root benches delay_law.sp] "the delay-law deck"] \n] 1 end]
+    set netlist [file join $root build spice ludel_delay.spice]
+    if {![file readable $netlist]} {
+        ludel::fail "$netlist: no netlist; run bin/ludel schematic ludel_delay first"
+    }
+    set temp [dict get $corners $target_corner temp]
+    set lines [list "delay law of the ludel_delay schematic at $target_corner" {*}[ludel::loopsim::model_lines $kit] \
+        ".option seed=1 reltol=1e-4" ".temp $temp" ".param vdd=[dict get $spec vdd]" ".include $netlist" {*}$body]
+    ludel::files::write_atomic [file join $run delay_law.sp] [join $lines \n]\n
+    ludel::progress "check ludel_loop: kd of the element's schematic at $target_corner"
+    ludel::loopsim::simulate $run [file join $run delay_law.sp] 600
+    set ca [ludel::spec::mim_ff [dict get $delay derived ca_side] $target_corner $kit]
+    set law [ludel::bench::delay_law [file join $run delay_law.dat] $ca]
+    return [dict create kd_1u [dict get $law 1u kd] kd_100u [dict get $law 100u kd] kd_1m [dict get $law 1m kd]]
 }
 
 # V_D of a delay at a corner, from the table
@@ -1166,39 +1183,63 @@ proc ludel::loop::check {cell} {
     set corner [dict get $sizing corners $target_corner]
     set start [dict get $step start]
 
-    # RUNS
-    set start_vd [vd_for $inputs $target_corner $start]
-    set runs {}
-    foreach direction {lead lag} other {up down} {
-        ludel::progress "check ludel_loop: step [label $start] to [label [dict get $step $other]], [expr {$check_settle + $periods}] periods"
-        dict set runs $direction [ludel::loopsim::run step_$other [list $start [dict get $step $other]] \
-            [list $check_settle $periods] $start_vd]
+    # PREDICTIONS FOR THE SCHEMATIC
+    set kd [schematic_kd $inputs]
+    set schematic $inputs
+    dict for {key value} $kd {
+        dict set schematic figures $target_corner $key $value
     }
-    set lock_vd [vd_for $inputs $target_corner [expr {$lock_start * $lock_point}]]
-    ludel::progress "check ludel_loop: lock at [label $lock_point] from V_D for [expr {$lock_start}] t_i, $lock_periods periods"
-    dict set runs lock [ludel::loopsim::run lock [list $lock_point] [list $lock_periods] $lock_vd]
+    set context [dict create kit [dict get $sizing kit] vdd [dict get $sizing vdd] m [dict get $sizing m] \
+        ca_side [dict get $sizing ca side] devices [dict get $inputs devices] table [dict get $inputs table] \
+        figures [dict get $schematic figures]]
+    set cb [dict get $corner cb_ff]
+    set predicted [dict create]
+    foreach direction {lead lag} {
+        dict set predicted gamma_$direction [gamma_at $context $target_corner [step_delay $spec $direction] $direction $cb]
+    }
+    dict set predicted vd [vd_for $schematic $target_corner $lock_point]
+
+    # RUNS
+    # The three runs go side by side, as many at once as there are cores.
+    set start_vd [vd_for $schematic $target_corner $start]
+    set lock_vd [vd_for $schematic $target_corner [expr {$lock_start * $lock_point}]]
+    set jobs {}
+    foreach other {up down} {
+        lappend jobs [list step_$other [list $start [dict get $step $other]] [list $check_settle $periods] $start_vd]
+    }
+    lappend jobs [list lock [list $lock_point] [list $lock_periods] $lock_vd]
+    ludel::progress "check ludel_loop: steps from [label $start] to [label [dict get $step up]] and\
+        [label [dict get $step down]] ($check_settle + $periods periods), lock at [label $lock_point] from\
+        V_D for $lock_start t_i ($lock_periods periods)"
+    set results [ludel::loopsim::run_all $jobs]
+    set runs [dict create lead [dict get $results step_up] lag [dict get $results step_down] \
+        lock [dict get $results lock]]
 
     # COMPARISON
     set rows {}
     foreach direction {lead lag} other {up down} {
         set run [dict get $runs $direction]
         set after [lrange [dict get $run td] $check_settle end]
-        lassign [check_step $direction [dict get $corner gamma_$direction] $after $start [dict get $step $other]] \
+        lassign [check_step $direction [dict get $predicted gamma_$direction] $after $start [dict get $step $other]] \
             fitted lines
         lappend rows {*}$lines
     }
     set run [dict get $runs lock]
     set settled [lrange [dict get $run vd] end-1 end]
     set simulated [mean $settled]
-    set predicted [dict get $corner vd [label $lock_point]]
-    lappend rows [list "V_D in lock at [label $lock_point] (V)" $predicted $simulated \
-        [expr {abs($simulated - $predicted) <= $check_vd_band}]]
+    set wanted [dict get $predicted vd]
+    lappend rows [list "V_D in lock at [label $lock_point] (V)" $wanted $simulated \
+        [expr {abs($simulated - $wanted) <= $check_vd_band}]]
     set delays [lrange [dict get $run td] end-1 end]
     set lock_error [expr {([mean $delays] - $lock_point) / $lock_point}]
 
     # REPORT
     set r ludel::files::round4
     puts "check ludel_loop at $target_corner, schematic level, 50 nA into IBIAS"
+    puts "  kd of the element's schematic at 1u, 100u, 1m: [join [lmap {key value} $kd {$r $value}] {, }]\
+        (extracted: [join [lmap key {kd_1u kd_100u kd_1m} {$r [dict get $inputs figures $target_corner $key]}] {, }])"
+    puts "  sizing's gamma at $target_corner with the extracted kd: LEAD [$r [dict get $corner gamma_lead]],\
+        LAG [$r [dict get $corner gamma_lag]]"
     puts [format "  %-56s %10s %10s  %s" quantity predicted simulated result]
     set failed {}
     foreach row $rows {

@@ -94,14 +94,14 @@ proc ludel::loopsim::pwl {name node points} {
 # V_D starts from .ic, and so do the latches: the element idle and the
 # discriminator clear, because the operating point may choose a set
 # missing-edge latch. The element then autozeroes until the first P1 edge.
-proc ludel::loopsim::deck {name kit vdd vd_start method tis starts netlists control} {
+proc ludel::loopsim::deck {name kit vdd vd_start method reltol tis starts netlists control} {
     variable bench_current
     variable temp
     lassign [pulses $tis $starts $vdd] p1 p2
     set lines [list "loopsim $name: ludel_loop at tt, $vdd V, $temp C"]
     lappend lines {*}[model_lines $kit]
     set integration [dict get {euler {method=gear maxord=1} gear method=gear trap method=trap} $method]
-    lappend lines ".option seed=1 reltol=1e-4 $integration" ".temp $temp"
+    lappend lines ".option seed=1 reltol=$reltol $integration" ".temp $temp"
     foreach path $netlists {
         lappend lines ".include $path"
     }
@@ -246,6 +246,7 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     variable edge
     set steps $steps_per_ti
     set method euler
+    set reltol 1e-4
     set limit ""
     if {[llength $args] % 2} {
         ludel::fail "loopsim: option '[lindex $args end]' has no value"
@@ -264,6 +265,12 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
                 }
                 set method $value
             }
+            -reltol {
+                if {$value ni {1e-3 1e-4 1e-5}} {
+                    ludel::fail "loopsim: -reltol '$value' is not 1e-3, 1e-4 or 1e-5"
+                }
+                set reltol $value
+            }
             -timeout {
                 if {![string is integer -strict $value] || $value < 1} {
                     ludel::fail "loopsim: -timeout '$value' is not a whole number of seconds"
@@ -271,7 +278,7 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
                 set limit $value
             }
             default {
-                ludel::fail "loopsim: unknown option '$option' (known: -steps -method -timeout)"
+                ludel::fail "loopsim: unknown option '$option' (known: -steps -method -reltol -timeout)"
             }
         }
     }
@@ -315,21 +322,69 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
 
     # Model load and operating point alone, for the share of the run they take
     set load [file join $run load.sp]
-    ludel::files::write_atomic $load [deck $name $kit $vdd $vd_start $method $tis $starts $netlists \
+    ludel::files::write_atomic $load [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists \
         [list "tran $step $step 0 $step"]]
     ludel::progress "loopsim $name: model load and operating point"
     set load_seconds [simulate $run $load $limit]
 
     set deck [file join $run loopsim.sp]
-    ludel::files::write_atomic $deck [deck $name $kit $vdd $vd_start $method $tis $starts $netlists \
+    ludel::files::write_atomic $deck [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists \
         [measures $tis $starts $vdd $step]]
     ludel::progress "loopsim $name: $periods periods to [format %.4g [lindex $starts end]] s, step $step s"
     set seconds [simulate $run $deck $limit]
 
     set edges [lmap start $starts {expr {$start + $edge / 2}}]
     set data [read_output [file join $run loopsim.dat] $edges]
-    return [dict create ti $tis td [dict get $data td] vd [dict get $data vd] periods $periods \
+    set result [dict create ti $tis td [dict get $data td] vd [dict get $data vd] periods $periods \
         seconds $seconds load_seconds $load_seconds]
+    ludel::files::write_atomic [file join $run result.txt] $result\n
+    return $result
+}
+
+# PARALLEL RUNS
+# Each job {name ti_list periods_list vd_start} runs as its own bin/ludel
+# loopsim process, as many at once as there are cores, from a make job list.
+proc ludel::loopsim::run_all {jobs} {
+    set folder [file join $ludel::root build run]
+    file mkdir $folder
+    set names [lmap job $jobs {lindex $job 0}]
+    set rules [list "# made by bin/ludel check: one loopsim run a job, one ngspice thread each" \
+        ".PHONY: all $names" "all: $names"]
+    foreach job $jobs {
+        lassign $job name ti_list periods_list vd_start
+        set out [file join $folder loopsim_$name.out]
+        file delete $out [file join $folder loopsim_$name result.txt]
+        set command [list [file join $ludel::root bin ludel] loopsim $name $ti_list $periods_list $vd_start]
+        lappend rules "$name:" "	@[join [lmap word $command {shell_quote $word}] { }] > [shell_quote $out] 2>&1;\
+            echo \$\$? > [shell_quote $out.status]"
+    }
+    set path [file join $folder loopsim_jobs.mk]
+    ludel::files::write_atomic $path [join $rules \n]\n
+    set workers [expr {min([llength $jobs], [ludel::extract::cores])}]
+    ludel::progress "loopsim: [llength $jobs] runs, $workers at once"
+    if {[catch {exec make -s -j $workers -C $folder -f $path >@ stderr 2>@ stderr} message]} {
+        ludel::fail "loopsim: the job list failed: $message"
+    }
+    set results {}
+    foreach job $jobs {
+        set name [lindex $job 0]
+        set out [file join $folder loopsim_$name.out]
+        set status [string trim [ludel::files::read_text $out.status "the status of loopsim run $name"]]
+        if {$status ne "0"} {
+            set lines [split [string trim [ludel::files::read_text $out "the output of loopsim run $name"]] \n]
+            ludel::fail "loopsim run $name failed: [lindex $lines end] (see $out)"
+        }
+        set result [ludel::files::read_text [file join $folder loopsim_$name result.txt] "the result of loopsim run $name"]
+        if {[catch {dict size $result}] || ![dict exists $result td]} {
+            ludel::fail "[file join $folder loopsim_$name result.txt]: not a result dict"
+        }
+        dict set results $name $result
+    }
+    return $results
+}
+
+proc ludel::loopsim::shell_quote {word} {
+    return "'[string map {' '\\''} $word]'"
 }
 
 # bin/ludel loopsim NAME TI_LIST PERIODS_LIST VD_START ?options?

@@ -581,17 +581,17 @@ test loop-hand-supply {the tail and the source and Q4 terms at ff_85 within 1 %}
     set hot [expr {(1 + $spread) * (1 + $tc1 * 55 + $tc2 * 55 ** 2)}]
     set nominal [expr {1 + $tc1 * -3 + $tc2 * 9}]
     set bias [expr {50e-9 * (358.15 / 300.15) * $nominal / $hot}]
-    set channel [open [file join $root build spice ludel_delay.spice] r]
-    set units [llength [regexp -all -inline -line {^XTAIL\d+ } [read $channel]]]
-    close $channel
-    set tail [expr {$units * $bias}]
     # kd at 10 us, halfway in log t between the 1 us and 100 us points
     set kd [expr {([dict get $figures kd_1u] + [dict get $figures kd_100u]) / 2}]
     set ca [expr {[ludel::spec::mim_ff [dict get $result ca_side] ff_85 sky130A] * 1e-15}]
-    set source_q4 [expr {2 * $kd * $ca * $vdd / 10e-6}]
+    set current [expr {$kd * $ca * $vdd / 10e-6}]
+    # the tail: four times the copy of I_in from the group's two end units
+    # into one diode unit, and IBIAS over two units in series beside it
+    set tail [expr {4 * $current + $bias / 2}]
+    set source_q4 [expr {2 * $current}]
     set terms [dict get $result corners ff_85 supply terms]
-    list $units [within [dict get $terms tail] $tail 0.01] [within [dict get $terms source_q4] $source_q4 0.01]
-} -result {8 1 1}
+    list [within [dict get $terms tail] $tail 0.01] [within [dict get $terms source_q4] $source_q4 0.01]
+} -result {1 1}
 
 # CELL FIGURES READER
 proc figures_variant {name pattern replacement} {
