@@ -176,3 +176,25 @@ budget above, which counts the loop benches alone.
 pump, pinned to two cores, took 1,295 s. The spec check took 1,163 s and the
 fault check 92 s. The cell benches thus took CI from about 4 minutes to about
 22, and ``disc_clear`` is most of it.
+
+The loop at schematic level
+---------------------------
+
+``bin/ludel check ludel_loop`` gives the first measured cost a period of the
+whole loop. Each run is the loop's schematic netlist with the three cells at
+schematic level, the tt models and 50 nA into IBIAS, at a maximum step of
+t_i/200 and reltol 1e-4, one ngspice thread.
+
+With ngspice's default trapezoidal integration, and with gear of order 2, the
+loop lost periods. In five of six runs of 20 or 44 periods, at maximum steps
+from t_i/400 to t_i/3000, the element's firing or the DP1 edge fell inside one
+accepted step of a few nanoseconds, and either the element's latches came out
+reset instead of fired or the discriminator missed DP1. The same deck with
+the extracted cells lost 3 of 6 periods at t_i/200. Tighter tolerances
+(reltol 1e-5, trtol = 1, a smaller chgtol) did not help, and neither did
+backward Euler at reltol 1e-3. Backward Euler (``method=gear maxord=1``) at
+reltol 1e-4 ran every period of every run, and it agreed with gear at a
+maximum step of t_i/3000 within 0.06 % on the periods that both ran. The loop
+runs therefore use it.
+
+CHECK-COST

@@ -180,7 +180,8 @@ proc ludel::loop::tsv {path what columns} {
 # The committed table of the cell benches' figures at every corner
 namespace eval ludel::loop {
     variable figure_columns {corner kd_1u kd_100u kd_1m lead_slope_180n lag_slope_180n lead_slope_1n8 lag_slope_1n8
-        q0_180n_fc q0_1n8_fc off_0v4_pa off_0v9_pa off_1v4_pa lead_extra_ns lag_extra_ns}
+        q0_180n_fc q0_1n8_fc off_0v4_pa off_0v9_pa off_1v4_pa lead_extra_ns lag_extra_ns
+        idd_delay_na idd_disc_na idd_pump_na}
 }
 
 proc ludel::loop::read_cell_figures {path} {
@@ -758,18 +759,26 @@ proc ludel::loop::predict {inputs context corner row} {
     set root $ludel::root
     set netlists [lmap cell {ludel_delay ludel_disc ludel_pump} {file join $root build spice $cell.spice}]
     set switched [expr {[switched_ff $netlists] * 1e-15}]
+
+    # The cells' currents are those of the supply bench at this corner; the
+    # parts beside them are the static terms of the element and the pump and
+    # an estimate of the switching, for the record.
     set terms [dict create \
         bias $bias \
         ptat [expr {2 * $bias + $ptat_startup}] \
+        delay [expr {[dict get $cell idd_delay_na] * 1e-9}] \
+        disc [expr {[dict get $cell idd_disc_na] * 1e-9}] \
+        pump [expr {[dict get $cell idd_pump_na] * 1e-9}]]
+    set parts [dict create \
         tail [expr {[dict get $delay derived tail_gain] * $current + $bias / [dict get $delay floor_units]}] \
         source_q4 [expr {2 * $current}] \
-        pump [expr {2 * $current}] \
+        pump_feed [expr {2 * $current}] \
         switching [expr {$switched * $vdd / (2 * $seconds)}]]
     set total 0.0
     dict for {name value} $terms {
         set total [expr {$total + $value}]
     }
-    dict set row supply [dict create terms $terms total $total bias $bias]
+    dict set row supply [dict create terms $terms parts $parts total $total bias $bias]
 
     # JITTER AT 100 US
     set gamma [dict get $row gamma_lead]
@@ -870,6 +879,10 @@ proc ludel::loop::cell_figures_text {folder} {
             }
             lappend row [format %.2f [expr {[tcl::mathfunc::max {*}[dict get $widths $name]] * 1e9}]]
         }
+        set supply [ludel::bench::supply_data [file join $base cells_supply $corner cells_supply.dat]]
+        foreach name {delay disc pump} {
+            lappend row [$r [expr {[dict get $supply $name] * 1e9}]]
+        }
         foreach current {180n 1.8n} {
             foreach vd {0.4 0.9 1.4} {
                 foreach direction {lead lag} {
@@ -943,7 +956,8 @@ proc ludel::loop::sizing_text {inputs result} {
         }
         lappend lines "        static \{$static\}"
         set supply [dict get $row supply]
-        lappend lines "        supply \{total [$r [dict get $supply total]] terms \{[dict map {name value} [dict get $supply terms] {$r $value}]\}\}"
+        lappend lines "        supply \{total [$r [dict get $supply total]] terms \{[dict map {name value} [dict get $supply terms] {$r $value}]\}\
+            parts \{[dict map {name value} [dict get $supply parts] {$r $value}]\}\}"
         lappend lines "        jitter \{[dict map {name value} [dict get $row jitter] {$r $value}]\}"
         lappend lines "    \}"
     }
@@ -1087,6 +1101,9 @@ namespace eval ludel::loop {
     variable lock_point 1e-4
     variable lock_periods 10
     variable lock_start 1.1
+    # At t_i/200 a latch of the discriminator (Q2) flipped inside a 0.3 ns
+    # step 1.6 us after P2 in one run; t_i/1000 ran that period right.
+    variable check_steps 1000
 }
 
 # kd of the element's schematic at the target corner: the delay-law deck
@@ -1171,6 +1188,7 @@ proc ludel::loop::check {cell} {
     variable lock_point
     variable lock_periods
     variable lock_start
+    variable check_steps
     if {$cell ne "ludel_loop"} {
         ludel::fail "no prediction check for cell '$cell' (known: ludel_loop)"
     }
@@ -1204,10 +1222,11 @@ proc ludel::loop::check {cell} {
     set start_vd [vd_for $schematic $target_corner $start]
     set lock_vd [vd_for $schematic $target_corner [expr {$lock_start * $lock_point}]]
     set jobs {}
+    set options [list -steps $check_steps]
     foreach other {up down} {
-        lappend jobs [list step_$other [list $start [dict get $step $other]] [list $check_settle $periods] $start_vd]
+        lappend jobs [list step_$other [list $start [dict get $step $other]] [list $check_settle $periods] $start_vd $options]
     }
-    lappend jobs [list lock [list $lock_point] [list $lock_periods] $lock_vd]
+    lappend jobs [list lock [list $lock_point] [list $lock_periods] $lock_vd $options]
     ludel::progress "check ludel_loop: steps from [label $start] to [label [dict get $step up]] and\
         [label [dict get $step down]] ($check_settle + $periods periods), lock at [label $lock_point] from\
         V_D for $lock_start t_i ($lock_periods periods)"

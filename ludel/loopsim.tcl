@@ -1,3 +1,5 @@
+package require sha256
+
 namespace eval ludel::loopsim {
     variable cells {ludel_delay ludel_disc ludel_pump ludel_loop}
     variable bench_current 50e-9
@@ -316,6 +318,23 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     set run [file join $ludel::root build run loopsim_$name]
     file delete -force $run
     file mkdir $run
+
+    # REUSE
+    # A deck whose text and netlists equal those of an earlier run in this
+    # build gives the same result, so that run's result is taken.
+    set text [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists [measures $tis $starts $vdd $step]]
+    set key [sha2::sha256 -hex [join [concat [list $text] [lmap path $netlists {ludel::files::read_text $path}]] \n]]
+    set cached [file join $ludel::root build run loopsim_cache $key.txt]
+    if {[file exists $cached]} {
+        set result [ludel::files::read_text $cached "a cached loop result"]
+        if {[catch {dict size $result}] || ![dict exists $result td] || [dict get $result periods] != [llength $tis]} {
+            ludel::fail "$cached: not a result of $periods periods"
+        }
+        ludel::progress "loopsim $name: the same deck and netlists ran before in this build; its result is taken"
+        dict set result reused 1
+        ludel::files::write_atomic [file join $run result.txt] $result\n
+        return $result
+    }
     ludel::files::write_atomic [file join $run .spiceinit] [join {
         "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
     } \n]\n
@@ -338,11 +357,12 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     set result [dict create ti $tis td [dict get $data td] vd [dict get $data vd] periods $periods \
         seconds $seconds load_seconds $load_seconds]
     ludel::files::write_atomic [file join $run result.txt] $result\n
+    ludel::files::write_atomic $cached $result\n
     return $result
 }
 
 # PARALLEL RUNS
-# Each job {name ti_list periods_list vd_start} runs as its own bin/ludel
+# Each job {name ti_list periods_list vd_start ?options?} runs as its own bin/ludel
 # loopsim process, as many at once as there are cores, from a make job list.
 proc ludel::loopsim::run_all {jobs} {
     set folder [file join $ludel::root build run]
@@ -351,10 +371,10 @@ proc ludel::loopsim::run_all {jobs} {
     set rules [list "# made by bin/ludel check: one loopsim run a job, one ngspice thread each" \
         ".PHONY: all $names" "all: $names"]
     foreach job $jobs {
-        lassign $job name ti_list periods_list vd_start
+        lassign $job name ti_list periods_list vd_start options
         set out [file join $folder loopsim_$name.out]
         file delete $out [file join $folder loopsim_$name result.txt]
-        set command [list [file join $ludel::root bin ludel] loopsim $name $ti_list $periods_list $vd_start]
+        set command [list [file join $ludel::root bin ludel] loopsim $name $ti_list $periods_list $vd_start {*}$options]
         lappend rules "$name:" "	@[join [lmap word $command {shell_quote $word}] { }] > [shell_quote $out] 2>&1;\
             echo \$\$? > [shell_quote $out.status]"
     }

@@ -589,8 +589,8 @@ test loop-hand-supply {the tail and the source and Q4 terms at ff_85 within 1 %}
     # into one diode unit, and IBIAS over two units in series beside it
     set tail [expr {4 * $current + $bias / 2}]
     set source_q4 [expr {2 * $current}]
-    set terms [dict get $result corners ff_85 supply terms]
-    list [within [dict get $terms tail] $tail 0.01] [within [dict get $terms source_q4] $source_q4 0.01]
+    set parts [dict get $result corners ff_85 supply parts]
+    list [within [dict get $parts tail] $tail 0.01] [within [dict get $parts source_q4] $source_q4 0.01]
 } -result {1 1}
 
 # CELL FIGURES READER
