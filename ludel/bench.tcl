@@ -299,3 +299,77 @@ proc ludel::bench::disc {path} {
         }
     }
 }
+
+# SUPPLY CURRENT OF THE CELLS
+# Reads the lines of benches/cells_supply.sp, one for each measured period,
+# and returns the mean over the periods of t_d, the Q4 current and the supply
+# current of each cell and of the bias source, in seconds and amperes. A
+# period must hold one DP1 edge and one reset, or its currents are not those
+# of the loop.
+namespace eval ludel::bench {
+    variable supply_periods {3 4}
+    variable supply_keys {vd dp1 rst td iq4 delay disc pump bias}
+}
+
+proc ludel::bench::supply_data {path} {
+    variable supply_periods
+    variable supply_keys
+    set periods {}
+    set records [ludel::files::read_records $path "the supply data"]
+    if {[llength $records] == 0} {
+        ludel::fail "$path: no period lines"
+    }
+    foreach record $records {
+        lassign $record number line words
+        if {[lindex $words 0] ne "period" || [llength $words] != 2 + 2 * [llength $supply_keys]} {
+            ludel::fail "$path:$number: not a period line: $line"
+        }
+        set period [lindex $words 1]
+        if {$period ni $supply_periods} {
+            ludel::fail "$path:$number: unknown period '$period' (measured: $supply_periods)"
+        }
+        if {[dict exists $periods $period]} {
+            ludel::fail "$path:$number: period $period given twice"
+        }
+        set values [lrange $words 2 end]
+        foreach {key value} $values expected $supply_keys {
+            if {$key ne $expected} {
+                ludel::fail "$path:$number: expected '$expected', found '$key'"
+            }
+            if {![ludel::files::is_number $value]} {
+                ludel::fail "$path:$number: $key '$value' is not a number"
+            }
+        }
+        foreach key {dp1 rst} name {"DP1 edges" "resets"} {
+            set count [expr {round([dict get $values $key])}]
+            if {$count != 1} {
+                ludel::fail "$path:$number: period $period has $count $name, not one"
+            }
+        }
+        dict set periods $period $values
+    }
+    foreach period $supply_periods {
+        if {![dict exists $periods $period]} {
+            ludel::fail "$path: period $period is missing"
+        }
+    }
+    set result {}
+    foreach key {td iq4 delay disc pump bias} {
+        set sum 0.0
+        foreach period $supply_periods {
+            set sum [expr {$sum + [dict get $periods $period $key]}]
+        }
+        dict set result $key [expr {$sum / [llength $supply_periods]}]
+    }
+    return $result
+}
+
+proc ludel::bench::supply {path} {
+    set result [supply_data [run_file $path]]
+    dict with result {}
+    foreach name {delay disc pump bias} {
+        puts "idd_${name}_na = [ludel::files::round4 [expr {[set $name] * 1e9}]]"
+    }
+    puts "idd_cells_ua = [ludel::files::round4 [expr {($delay + $disc + $pump) * 1e6}]]"
+    puts "td_us = [ludel::files::round4 [expr {$td * 1e6}]]"
+}

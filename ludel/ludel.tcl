@@ -11,6 +11,7 @@ namespace eval ludel {
   delaylaw FILE      turn the raw data of the delay-law bench into its figures
   pump FILE          turn the raw data of the pump bench into its figures
   disc FILE          turn the raw data of a discriminator bench into its figures
+  supply FILE        turn the raw data of the cells' supply bench into their mean currents
   loopsim NAME TI_LIST PERIODS_LIST VD_START [-steps N] [-method euler|gear|trap] [-timeout S]
                      simulate the loop's schematic at tt_27 from V_D = VD_START, with t_i stepping
                      through TI_LIST for PERIODS_LIST periods each, in build/run/loopsim_NAME
@@ -46,6 +47,7 @@ proc ludel::main {root argv} {
         delaylaw  {1 ludel::bench::delaylaw}
         pump      {1 ludel::bench::pump}
         disc      {1 ludel::bench::disc}
+        supply    {1 ludel::bench::supply}
         extract   {{0 2} ludel::extract::run}
         loopsim   {{4 6 8 10} ludel::loopsim::command}
         install   {1 ludel::install}
