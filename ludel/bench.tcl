@@ -32,15 +32,7 @@ proc ludel::bench::delay_law {path ca_ff} {
         if {[dict exists $result $point]} {
             ludel::fail "$path:$number: point $point given twice"
         }
-        set values [lrange $words 2 end]
-        foreach {key value} $values expected $delay_keys {
-            if {$key ne $expected} {
-                ludel::fail "$path:$number: expected '$expected', found '$key'"
-            }
-            if {![ludel::files::is_number $value]} {
-                ludel::fail "$path:$number: $key '$value' is not a number"
-            }
-        }
+        set values [keyed $path $number [lrange $words 2 end] $delay_keys]
         dict with values {}
         set td [expr {$dp1_rise - $p1_rise}]
         if {$td <= 0} {
@@ -58,6 +50,19 @@ proc ludel::bench::delay_law {path ca_ff} {
         }
     }
     return $result
+}
+
+# Pairs of key and number in the order of keys
+proc ludel::bench::keyed {path number values keys} {
+    foreach {key value} $values expected $keys {
+        if {$key ne $expected} {
+            ludel::fail "$path:$number: expected '$expected', found '$key'"
+        }
+        if {![ludel::files::is_number $value]} {
+            ludel::fail "$path:$number: $key '$value' is not a number"
+        }
+    }
+    return $values
 }
 
 # The 90 % duty run: ARM must rise within 100 ns of each P1 edge, and DP1 once
@@ -331,15 +336,7 @@ proc ludel::bench::supply_data {path} {
         if {[dict exists $periods $period]} {
             ludel::fail "$path:$number: period $period given twice"
         }
-        set values [lrange $words 2 end]
-        foreach {key value} $values expected $supply_keys {
-            if {$key ne $expected} {
-                ludel::fail "$path:$number: expected '$expected', found '$key'"
-            }
-            if {![ludel::files::is_number $value]} {
-                ludel::fail "$path:$number: $key '$value' is not a number"
-            }
-        }
+        set values [keyed $path $number [lrange $words 2 end] $supply_keys]
         foreach key {dp1 rst} name {"DP1 edges" "resets"} {
             set count [expr {round([dict get $values $key])}]
             if {$count != 1} {

@@ -26,7 +26,12 @@ proc ludel::files::read_records {path what} {
 }
 
 proc ludel::files::read_dict {path schema} {
-    set text [read_text $path]
+    return [check_dict $path "" [read_body $path] $schema]
+}
+
+# A dict file without its comment lines
+proc ludel::files::read_body {path {what "the file"}} {
+    set text [read_text $path $what]
     set body {}
     foreach line [split $text \n] {
         if {[string index [string trimleft $line] 0] ne "#"} {
@@ -36,7 +41,7 @@ proc ludel::files::read_dict {path schema} {
     if {[catch {dict size $body}]} {
         ludel::fail "$path: not a dict of key and value (unbalanced braces or an odd number of words)"
     }
-    return [check_dict $path "" $body $schema]
+    return $body
 }
 
 proc ludel::files::check_dict {path prefix value schema} {

@@ -967,11 +967,7 @@ proc ludel::loop::sizing_text {inputs result} {
 
 # Reads a sizing file back, with the keys the predictions table needs
 proc ludel::loop::read_sizing {path} {
-    set text [ludel::files::read_text $path "the loop sizing (run bin/ludel size ludel_loop first)"]
-    set body [join [lmap line [split $text \n] {expr {[string index $line 0] eq "#" ? [continue] : $line}}] \n]
-    if {[catch {dict size $body}]} {
-        ludel::fail "$path: not a dict of key and value"
-    }
+    set body [ludel::files::read_body $path "the loop sizing (run bin/ludel size ludel_loop first)"]
     foreach key {kit vdd m ca cb cb_ff gamma_target step_floor area corners} {
         if {![dict exists $body $key]} {
             ludel::fail "$path: $key: missing value"

@@ -239,7 +239,8 @@ proc ludel::loopsim::simulate {run deck limit} {
 # had a period in which the element's firing or the DP1 edge fell inside one
 # step of a few nanoseconds: the element's latches came out reset instead of
 # fired, or the discriminator missed DP1. Euler at t_i/200 ran every period of
-# the same runs and agreed with gear at t_i/3000 within 0.06 %.
+# the same runs and agreed with gear at t_i/3000 within 0.06 %, but in a later
+# run it too let a latch of the discriminator flip, which t_i/1000 did not.
 proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     variable cells
     variable steps_per_ti

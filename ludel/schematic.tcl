@@ -33,16 +33,7 @@ proc ludel::schematic::read_spec {cell path} {
 # Only kit, vdd and cb are read; bin/ludel size writes more keys, which are
 # left alone here.
 proc ludel::schematic::read_loop_sizing {path} {
-    set text [ludel::files::read_text $path "the loop sizing"]
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body}]} {
-        ludel::fail "$path: not a dict of key and value (unbalanced braces or an odd number of words)"
-    }
+    set body [ludel::files::read_body $path "the loop sizing"]
     foreach key {kit vdd cb} {
         if {![dict exists $body $key] || [string trim [dict get $body $key]] eq ""} {
             ludel::fail "$path: $key: missing value"
