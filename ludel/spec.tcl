@@ -7,6 +7,7 @@ namespace eval ludel::spec {
             source [list dict $device] watch_p [list dict $device] watch_n [list dict $device] \
             tail [list dict $device] switch_n [list dict $device] steer_p [list dict $device] \
             logic_p [list dict $device] logic_n [list dict $device] \
+            read_p [list dict $device] read_n [list dict $device] \
             delay_p [list dict $device] delay_n [list dict $device]]]]
     variable disc_schema [dict create \
         kit string vdd positive \

@@ -11,6 +11,8 @@ ibias_na 50
 tail_units 4
 diode_units 1
 floor_units 2
+# S1 falls slowly through the trip of the gate that reads it, which then
+# conducts from VDD to ground. Its PMOS on S1 is longer to cut that current.
 devices {
     source   {w 8 l 1}
     watch_p  {w 0.42 l 1}
@@ -20,6 +22,8 @@ devices {
     steer_p  {w 0.42 l 0.15}
     logic_p  {w 0.84 l 0.15}
     logic_n  {w 0.42 l 0.15}
+    read_p   {w 0.84 l 0.2}
+    read_n   {w 0.42 l 0.15}
     delay_p  {w 0.84 l 2}
     delay_n  {w 0.42 l 2}
 }

@@ -511,7 +511,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l_107 sig_type=std_logic lab=QBD}
 C {lab_pin.sym} 20 1680 0 1 {name=l_108 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1680 0 0 {name=N6PB
 W=0.84
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -522,7 +522,7 @@ nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
-ludel_role=logic_p}
+ludel_role=read_p}
 C {lab_pin.sym} 280 1710 0 1 {name=l_109 sig_type=std_logic lab=F}
 C {lab_pin.sym} 280 1650 0 1 {name=l_110 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 240 1680 0 0 {name=l_111 sig_type=std_logic lab=S1}
@@ -558,7 +558,7 @@ nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-ludel_role=logic_n}
+ludel_role=read_n}
 C {lab_pin.sym} 800 1650 0 1 {name=l_117 sig_type=std_logic lab=F}
 C {lab_pin.sym} 800 1710 0 1 {name=l_118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 1680 0 0 {name=l_119 sig_type=std_logic lab=S1}
