@@ -204,6 +204,98 @@ equivalent of 40 fF, and it raises kd at 100 us and 1 ms by 1 % to 6 %, most at
 the hot corners. With the fixed tail V_M stayed put, and only the fall of CN's
 starting level with I_in entered kd.
 
+The gate that reads the first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the smaller tail, the output S1 of the first stage falls slowly through the
+gate that reads it, F = NOR(S1, QBD). In the supply probe at ff_85 (see Supply
+current) S1 takes about 0.8 us to fall from 1.7 V to 0.9 V before F trips. All
+that time the NMOS of F on S1 is fully on and holds F low, while the PMOS on S1
+turns on and carries up to 20 uA from VDD to ground. Once F trips, X rises and
+kicks V_I up. S1 then falls as fast as the tail lets it, and the current of F
+dies away within about 0.1 us. We measured the current of each PMOS on VDD
+through a 0 V source of its own. The PMOS pair of F drew 311 nA of the element's
+765 nA at ff_85 and 88 nA of 331 nA at tt_27.
+
+The two devices of F whose gates are on S1 now have roles of their own,
+``read_p`` and ``read_n``. The PMOS is 0.84 / 0.2 um, and the NMOS keeps the
+logic size of 0.42 / 0.15 um. The PMOS is the device that sets the current while
+S1 falls, and the longer channel raises its threshold as well, so going from
+0.15 um to 0.2 um cut the current of F by 2.4 times at ff_85.
+
+Every change to this gate slows the element at 1 us, where the first stage
+already lags the ramp (see Supply current). A longer device loads S1, and a
+weaker PMOS lowers the trip of F, so that S1 has further to fall. The corner
+that limits us is ss_m40. At 1 us the delay-law bench ends its run 1.285 us
+after the P1 edge, just before its RST at 1.3 t_d. At ss_m40, where Ca is 14 %
+above nominal, DP1 came 1.275 us after P1 with the gate at minimum length, so
+10 ns were left. Both devices at L = 2 um, as first tried, delay DP1 there by
+64 ns, past the end of the run, and the bench then reads nothing at that corner.
+They also slow the rise of F itself, and the gate CH and the inverter that read
+F then draw about 30 nA more at ff_85.
+
+The trials below were run on the extracted netlist of the tail at commit
+3ee8208, with the sizes of F edited in the netlist. A device that a row does not
+name keeps its minimum length. The change of t_d is taken from a copy of the
+delay-law bench whose RST comes at 1.5 t_d, so that a late DP1 is still seen.
+The supply currents come from the supply probe in lock (see Supply current), run
+with the 0 V sources in place, which moves them by up to 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - F, devices on S1 (W / L in um)
+     - t_d at 1 us, ss_m40
+     - supply at 10 us, ff_85
+     - supply at 10 us, tt_27
+   * - PMOS 0.84 / 0.15, NMOS 0.42 / 0.15
+     - before this change
+     - 765 nA
+     - 333 nA
+   * - PMOS 0.84 / 2, NMOS 0.42 / 2
+     - +64 ns
+     - 499 nA
+     - 279 nA
+   * - NMOS 0.42 / 2
+     - +20 ns
+     - 603 nA
+     - 303 nA
+   * - NMOS 0.42 / 0.5
+     - +5 ns
+     - 649 nA
+     - 316 nA
+   * - PMOS 0.84 / 0.18
+     - +4 ns
+     - 619 nA
+     - 293 nA
+   * - PMOS 0.84 / 0.2
+     - +6.5 ns
+     - 577 nA
+     - 279 nA
+   * - PMOS 0.84 / 0.25
+     - +9.5 ns
+     - 537 nA
+     - 284 nA
+   * - PMOS 0.84 / 0.3
+     - +12 ns
+     - 520 nA
+     - 266 nA
+   * - PMOS 0.84 / 0.3, NMOS 0.42 / 0.5
+     - +17 ns
+     - 493 nA
+     - 278 nA
+   * - PMOS of F on QBD 0.42 / 4, which does not load S1
+     - +12.5 ns
+     - 556 nA
+     - 296 nA
+
+We kept the PMOS at 0.84 / 0.2 um. It uses about 6 ns of the 10 ns at ss_m40 and
+gives most of the cut of the longer trials. A long PMOS on QBD limits the
+current without loading S1, but F then trips lower and the delay grows as much.
+On the extracted cell of this change DP1 at ss_m40 comes 1.281 us after P1,
+4 ns before the bench's run ends.
+
 Sizing
 ------
 
@@ -245,6 +337,11 @@ instances differ from those counts or that has other than two TC units.
    * - ``logic_p``, ``logic_n``
      - 0.84 / 0.15, 0.42 / 0.15
      - latches and gates
+   * - ``read_p``, ``read_n``
+     - 0.84 / 0.2, 0.42 / 0.15
+     - the two devices of F = NOR(S1, QBD) whose gates are on S1. The longer
+       PMOS cuts the current that F draws while S1 falls slowly (see First-stage
+       tail).
 
 Ca is 100 fF and C1 is 250 fF, so the step of V_I is 0.51 V. Each is a square
 ``cap_mim_m3_1`` with V_I on its top plate. Its side is found from the kit's MIM
@@ -270,72 +367,161 @@ group, where the dummies were, and the NMOS row ends with the floor stack around
 the IBIAS diode and the four tail units around their diode. TB, the gate of the
 tail mirror, settles slowly at small I_in, so its track lies between the quiet
 tracks of the floor stack's middle node and IBIAS, away from S1 and TAIL. The
-NMOS row of W 1 L 4 units sets the width. The cell is 106.6 um by 31.4 um.
+NMOS row of W 1 L 4 units sets the width. The cell is 106.7 um by 31.4 um.
 
 Figures
 -------
 
 The figures below come from ``signoff run signoff/ludel.toml --only
-drawn,spec,rebuilt,faults`` on the extracted netlist of the tail that follows
-I_in, at all 15 corners. Those of the fixed tail come from the full sign-off run
-of the fixed tail, on its own extracted netlist.
+drawn,spec,rebuilt,faults`` at all 15 corners, each on its own extracted
+netlist. The tail that follows I_in was run at commit 3ee8208, and the longer
+PMOS of F (see First-stage tail) at commit 3510c56. Those of the fixed tail come
+from the full sign-off run of the fixed tail.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - figure
      - fixed tail
      - tail following I_in
+     - PMOS of F at L = 0.2 um
      - limit
    * - DRC, LVS, extraction
+     - clean
      - clean
      - clean
      -
    * - area
      - 3427 um2
      - 3362 um2
+     - 3363 um2
      -
    * - wiring capacitance
      - 390 fF
      - 394 fF
+     - 394 fF
      -
    * - DP1 fires after P1 has fallen (P1 at 10 % duty)
+     - 1 at every corner
      - 1 at every corner
      - 1 at every corner
      - 1
    * - DP1 fires once for each P1 edge, with P1 high past RST (90 % duty)
      - 1 at every corner
      - 1 at every corner
+     - 1 at every corner
      - 1
    * - kd at t_d near 1 us
      - 1.078 to 1.139
      - 1.090 to 1.128
+     - 1.094 to 1.133
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 100 us
      - 1.018 to 1.077
      - 1.045 to 1.135
+     - 1.043 to 1.137
      - 0.9 to 1.1 (stretch)
    * - kd at t_d near 1 ms
      - 1.002 to 1.084
      - 1.018 to 1.135
+     - 1.020 to 1.135
      - 0.9 to 1.1 (stretch)
 
-The same run passed the discriminator's clearing rows (``disc_clears`` and
-``disc_clear_exclusive``), which run this element under the discriminator, at
-every corner, and the fault ``level_set_latch`` was still caught.
+Both runs of the tail that follows I_in passed the discriminator's clearing rows
+(``disc_clears`` and ``disc_clear_exclusive``), which run this element under the
+discriminator, at every corner. The run at commit 3510c56 passed every other
+row of the discriminator and of the pump at every corner too, and the faults
+``level_set_latch`` and ``reset_on_every_p1`` were caught. The fault
+``ut_for_ut_over_kappa`` of the loop sizing failed in that run. Its check of the
+predictions stopped with an error when the faulted loop let DP1 come after the
+next P1 edge, instead of reporting a failed prediction. It stops the same way
+with the gate at minimum length.
+
+kd per corner in the run at commit 3510c56, read from each corner's log of the
+delay-law bench, is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - kd at 1 us
+     - kd at 100 us
+     - kd at 1 ms
+   * - tt_27
+     - 1.100
+     - 1.080
+     - 1.065
+   * - tt_m40
+     - 1.119
+     - 1.050
+     - 1.027
+   * - tt_85
+     - 1.106
+     - 1.113
+     - 1.104
+   * - ss_m40
+     - 1.127
+     - 1.043
+     - 1.020
+   * - ss_27
+     - 1.100
+     - 1.063
+     - 1.049
+   * - ss_85
+     - 1.094
+     - 1.091
+     - 1.081
+   * - ff_m40
+     - 1.114
+     - 1.063
+     - 1.042
+   * - ff_27
+     - 1.106
+     - 1.101
+     - 1.088
+   * - ff_85
+     - 1.128
+     - 1.137
+     - 1.135
+   * - sf_m40
+     - 1.133
+     - 1.052
+     - 1.021
+   * - sf_27
+     - 1.109
+     - 1.064
+     - 1.047
+   * - sf_85
+     - 1.104
+     - 1.095
+     - 1.100
+   * - fs_m40
+     - 1.108
+     - 1.063
+     - 1.047
+   * - fs_27
+     - 1.103
+     - 1.102
+     - 1.084
+   * - fs_85
+     - 1.117
+     - 1.131
+     - 1.122
 
 Supply current
 --------------
 
 The supply current was measured in a probe run on the extracted netlist of each
-tail, at all 15 corners with the corner headers of the sign-off benches. P1
-comes every 20 us at 50 % duty, V_D is set for I_Q4 = 18 nA as at t_i = 10 us,
-and 50 nA flows into IBIAS. The first probe resets the element 10 us after each
-P1 edge, as the earlier tt_27 probe did. At 18 nA t_d is 9.1 us to 10.0 us at
-the ff corners and 10.4 us to 12.5 us elsewhere, so in the first probe the
-element fires only at ff_m40 and ff_27, and at ff_85 with the fixed tail. The
-second probe resets it 0.3 us after DP1, or 10.3 us after P1 where DP1
+design, at all 15 corners with the corner headers of the sign-off benches. For
+the longer PMOS of F it is the netlist that the sign-off run at commit 3510c56
+extracted. P1 comes every 20 us at 50 % duty, V_D is set for I_Q4 = 18 nA as at
+t_i = 10 us, and 50 nA flows into IBIAS. The first probe resets the element 10
+us after each P1 edge, as the earlier tt_27 probe did. At 18 nA t_d is 9.1 us to
+10.0 us at the ff corners and 10.4 us to 12.5 us elsewhere, so in the first
+probe the element fires only at ff_m40 and ff_27, and at ff_85 with the fixed
+tail. The second probe resets it 0.3 us after DP1, or 10.3 us after P1 where DP1
 comes earlier, so it fires every period as in lock. The figures are the mean
 current from VDD over four periods, IBIAS included, and the mean current of the
 first stage, which is its tail.
@@ -427,117 +613,142 @@ first stage, which is its tail.
 
 .. list-table:: RST 0.3 us after DP1, mean currents in nA
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 16 16 16 20
 
    * - corner
      - fixed tail, VDD
      - fixed tail, stage
      - tail following I_in, VDD
      - tail following I_in, stage
+     - PMOS of F at L = 0.2 um, VDD
    * - tt_27
      - 435
      - 232
      - 331
      - 77
+     - 279
    * - tt_m40
      - 279
      - 122
      - 258
      - 58
+     - 230
    * - tt_85
      - 562
      - 291
      - 456
      - 92
+     - 361
    * - ss_m40
      - 227
      - 75
      - 220
      - 46
+     - 215
    * - ss_27
      - 352
      - 177
      - 273
      - 68
+     - 249
    * - ss_85
      - 453
      - 247
      - 356
      - 85
+     - 296
    * - ff_m40
      - 347
      - 168
      - 319
      - 65
+     - 253
    * - ff_27
      - 507
      - 262
      - 447
      - 84
+     - 335
    * - ff_85
      - 812
      - 318
      - 765
      - 96
+     - 577
    * - sf_m40
      - 263
      - 108
      - 254
      - 55
+     - 229
    * - sf_27
      - 407
      - 222
      - 333
      - 76
+     - 289
    * - sf_85
      - 519
      - 285
      - 424
      - 91
+     - 350
    * - fs_m40
      - 299
      - 135
      - 259
      - 59
+     - 235
    * - fs_27
      - 458
      - 238
      - 342
      - 79
+     - 284
    * - fs_85
      - 680
      - 295
      - 543
      - 92
+     - 431
 
 The stage's own current falls by 1.6 to 3.4 times, to 46 nA to 96 nA. In the
 first probe the element's supply current falls by 36 % at tt_27 and by 15 % at
-ff_85. In the second, where it fires every period, it falls by 24 % at tt_27 and
-by only 6 % at ff_85. The smaller tail brings S1 down slowly through the
-threshold of the gate that reads it, F = NOR(S1, QBD), whose devices are of
-minimum length, and that gate conducts from VDD to ground meanwhile. At ff_85 it
-draws 8 uA to 12 uA for about half a microsecond before DP1 rises, 350 nA over
-the period against 160 nA with the fixed tail. Lengthening the two devices of that gate
-that S1 drives to L = 2 um cut the element's current to 279 nA at tt_27 and
-499 nA at ff_85 in the second probe, but lengthened t_d at 10 us by 3.4 %. That
-gate is the next lever for row 5, together with the leakage of the logic at
-ff_85, which is about 140 nA.
+ff_85. In the second, where it fires every period, the tail alone cut it by
+24 % at tt_27 and by only 6 % at ff_85. The smaller tail brings S1 down slowly
+through the gate that reads it, F = NOR(S1, QBD), and that gate conducts from
+VDD to ground meanwhile (see First-stage tail).
+
+With the PMOS of F on S1 at L = 0.2 um, the element draws 279 nA at tt_27 and
+577 nA at ff_85 in the second probe, 16 % and 25 % less than with the tail
+alone, and 215 nA to 577 nA over the corners. The current of the first stage is
+unchanged. F itself now draws 128 nA at ff_85 and 34 nA at tt_27, against
+311 nA and 88 nA before. t_d at 10 us is up to 0.6 % longer. The first probe
+was not repeated. At ff_85 the rest of the 577 nA is the first stage (about
+115 nA), the source units with Q4 and the copy units (54 nA), IBIAS (50 nA) and
+about 230 nA in the other gates, of which the leakage of the logic is about
+140 nA.
 
 kd is taken against Ca at each corner's MIM setting, which moves Ca by +14 % at
 the high-cap corners and -13 % at the low ones. With the tail that follows
-I_in, kd at 1 us misses the stretch band at nine corners, worst at sf_m40
-(1.128), then ss_m40 and ff_85 (1.122). The worst corner improves on the fixed
-tail's 1.139 at ff_85, but tt_27 rises from 1.083 to 1.095. At 100 us and 1 ms
-kd now misses the band at tt_85, ff_85 and fs_85, worst at ff_85 (1.135 at
-both), because the smaller tail raises V_M (see First-stage tail). The pending
-row ``miss:delay_law`` still describes the fixed tail and has not been widened.
+I_in, kd at 1 us missed the stretch band at nine corners, worst at sf_m40
+(1.128), then ss_m40 and ff_85 (1.122). The worst corner improved on the fixed
+tail's 1.139 at ff_85, but tt_27 rose from 1.083 to 1.095. At 100 us and 1 ms
+kd missed the band at tt_85, ff_85 and fs_85, worst at ff_85 (1.135 at both),
+because the smaller tail raises V_M (see First-stage tail).
+
+The longer PMOS of F adds 0.4 % to 0.6 % to kd at 1 us. kd at 1 us now misses
+the band at twelve corners, worst at sf_m40 (1.133), then ff_85 (1.128) and
+ss_m40 (1.127), and tt_27 reads 1.100. At 100 us it misses at five corners and
+at 1 ms at three, worst at ff_85 (1.137 and 1.135). The pending row
+``miss:delay_law`` still describes the fixed tail and has not been widened.
 
 The excess at 1 us is the lag of the first stage. Near its trip point the net
 current that pulls its output down is a small part of the tail current, so the
 output follows the ramp of V_I late by roughly the square root of
 2 (UT/kappa) C_S1 dV_S1 / (r I_tail), where r is the slope of the ramp. With
 15 fF on the output, a 1 V swing, 0.5 V/us and 400 nA this is about 70 ns, and
-the waveform at tt_27 shows 65 ns. Three attempts are recorded, each on the
+the waveform at tt_27 shows 65 ns. The attempts below were each made on the
 extracted cell.
 
 .. list-table::
@@ -558,6 +769,9 @@ extracted cell.
      - no, 50 % more tail current for a part of the excess
    * - tail following I_in, 4 I_in + IBIAS / 2
      - 1.095 at tt_27, 1.122 at ff_85, 1.128 at sf_m40
+     - yes, for the supply current at 10 us
+   * - PMOS of F on S1 from L = 0.15 um to 0.2 um
+     - 1.100 at tt_27, 1.128 at ff_85, 1.133 at sf_m40
      - yes, for the supply current at 10 us
 
 A tail that follows I_in makes a larger tail at 1 us cheap at 10 us, but kd at
