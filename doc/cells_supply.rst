@@ -159,9 +159,12 @@ Figures
 -------
 
 The figures come from ``signoff run signoff/ludel.toml --only spec`` at
-commit 329a798, on the extracted cells, at all 15 corners. The bias source
-gives its 50 nA at every corner, and the three cells draw 0.46 uA to 1.40 uA.
-The stretch row misses at ff_85 and fs_85.
+commit 5a36a7a, on the extracted cells, at all 15 corners, with the element
+whose gate F has the longer PMOS. The bias source gives its 50 nA at every
+corner, and the three cells draw 0.45 uA to 1.21 uA. The stretch row misses
+at ff_85 and is listed as ``miss:cells_supply`` in ``signoff/pending``. The
+first run of the bench, at commit 329a798 before that change, read
+1.395 uA at ff_85 and 1.118 uA at fs_85.
 
 .. list-table:: Mean currents over periods 3 and 4
    :header-rows: 1
@@ -177,130 +180,131 @@ The stretch row misses at ff_85 and fs_85.
      - three cells, uA
    * - tt_27
      - 1.041
-     - 10.97
-     - 391.5
+     - 11.00
+     - 332.6
      - 175.2
      - 38.16
      - 50
-     - 0.605
+     - 0.546
    * - tt_m40
      - 0.888
-     - 10.78
-     - 296.2
-     - 163.6
-     - 37.73
+     - 10.81
+     - 268.8
+     - 163.7
+     - 37.74
      - 50
-     - 0.498
+     - 0.470
    * - tt_85
      - 1.160
-     - 11.24
-     - 523.2
-     - 250.8
+     - 11.28
+     - 424.9
+     - 250.4
      - 38.93
      - 50
-     - 0.813
+     - 0.714
    * - ss_m40
      - 0.875
-     - 12.22
-     - 257.7
-     - 165.2
+     - 12.25
+     - 248.2
+     - 165.3
      - 37.61
      - 50
-     - 0.461
+     - 0.451
    * - ss_27
      - 1.028
-     - 12.31
-     - 323.4
+     - 12.36
+     - 295.4
      - 169.7
-     - 38.05
+     - 38.03
      - 50
-     - 0.531
+     - 0.503
    * - ss_85
      - 1.147
-     - 12.59
-     - 404.6
-     - 188.9
+     - 12.62
+     - 353.5
+     - 189.0
      - 38.29
      - 50
-     - 0.632
+     - 0.581
    * - ff_m40
      - 0.901
-     - 9.478
-     - 358.5
+     - 9.51
+     - 294.5
      - 165.8
-     - 41.03
+     - 40.94
      - 50
-     - 0.565
+     - 0.501
    * - ff_27
      - 1.054
-     - 9.800
-     - 506.6
+     - 9.84
+     - 391.9
      - 209.0
-     - 40.57
+     - 40.46
      - 50
-     - 0.756
+     - 0.641
    * - ff_85
      - 1.173
-     - 10.08
-     - 782.4
-     - 571.3
-     - 41.49
+     - 10.12
+     - 601.6
+     - 570.8
+     - 41.53
      - 50
-     - 1.395
+     - 1.214
    * - sf_m40
      - 0.845
-     - 10.90
-     - 282.8
+     - 10.93
+     - 258.9
      - 163.6
      - 37.62
      - 50
-     - 0.484
+     - 0.460
    * - sf_27
      - 0.998
-     - 10.92
-     - 376.8
-     - 172.6
+     - 10.95
+     - 321.0
+     - 170.8
      - 38.04
      - 50
-     - 0.587
+     - 0.530
    * - sf_85
      - 1.117
-     - 11.15
-     - 478.6
-     - 195.4
+     - 11.18
+     - 394.6
+     - 195.1
      - 38.31
      - 50
-     - 0.712
+     - 0.628
    * - fs_m40
      - 0.931
-     - 10.79
-     - 309.2
+     - 10.82
+     - 278.0
      - 164.1
      - 37.81
      - 50
-     - 0.511
+     - 0.480
    * - fs_27
      - 1.084
-     - 11.15
-     - 413.2
-     - 192.4
+     - 11.18
+     - 346.0
+     - 192.5
      - 38.43
      - 50
-     - 0.644
+     - 0.577
    * - fs_85
      - 1.203
-     - 11.43
-     - 625.0
-     - 449.4
-     - 43.91
+     - 11.47
+     - 506.1
+     - 449.6
+     - 43.92
      - 50
-     - 1.118
+     - 1.000
 
 Where the current goes
 ----------------------
 
-A probe run at tt_27 with the waveforms written, on the same netlists and
-numerics, splits each cell's charge of a period (20 us).
+A probe run at tt_27 with the waveforms written, on the netlists and
+numerics of the run at commit 329a798, splits each cell's charge of a period
+(20 us). The gate F has since been changed, which cut its share.
 
 - The element takes 7.8 pC. 3.0 pC is its steady 150 nA between events: the
   tail of about 95 nA and three copies of I_in (the source, the tail's copy

@@ -197,4 +197,28 @@ reltol 1e-4 ran every period of every run, and it agreed with gear at a
 maximum step of t_i/3000 within 0.06 % on the periods that both ran. The loop
 runs therefore use it.
 
-CHECK-COST
+A lock run at t_i/200 later lost a period to a latch that flipped inside one
+step (``doc/ludel_loop.rst``, Numerics), so the check runs at a maximum step of
+t_i/1000. Its three runs, side by side on an otherwise quiet machine of eight
+cores, took 1,043 s for 94 periods: 11.1 s a period with the model load and
+the operating point, 11.07 s without them. The load and operating point take
+about 1.2 s a run. At t_i/200 the same runs had cost 7.3 s a period on a
+loaded machine, and the cell benches' decks of the element alone cost about
+0.4 s a period, so the loop's logic edges are where the time goes: about 4,000
+timepoints a period at 2 ms each.
+
+The check is part of ``make test`` and of the fault ``ut_for_ut_over_kappa``,
+whose clean copy takes the check's results from the same build and whose
+patched copy runs the three runs again. On two cores that is about 9 minutes
+of the check and 9 of the fault.
+
+The period budget of the architecture counts 6,850 periods of the loop
+benches at 0.8 s a period, 46 minutes on two cores. At the measured 11.1 s a
+period the same periods take 76,000 core-s, about 10.6 hours on two cores,
+and at t_i/200 about 6.9 hours. The extracted loop has more nodes and will
+cost more. The loop benches as planned therefore cannot run in CI. The cost a
+period has to fall about tenfold, or the periods, before the lock, step and
+jitter benches are written. The places to look are the integration (the
+trapezoidal rule at t_i/200 cost 2.7 s a period, but lost periods), the
+events of a period (each logic edge costs some hundred timepoints), and the
+periods each bench needs.

@@ -103,9 +103,12 @@ the paper's LAG law, is below 2 % only for gamma above 0.082. The up step's
 23.1 % needs 0.061.
 
 The gain falls at the short end of the range, so gamma spans more than the
-ratio of UT over the corners. A target of 0.30 at tt_27 left 0.183 at ss_85
-and 1 us, below 0.2. The spec's target is 0.36, which places the span of
-gamma in the middle of the window (RUN-SIZING-WINDOW).
+ratio of UT over the corners. With the cell figures of the element with its
+fixed tail, a target of 0.30 at tt_27 left 0.183 at ss_85 and 1 us, below 0.2. The spec's target is
+0.36, which places the span of gamma in the middle of the window. With the
+cell figures of the sign-off run at commit 5a36a7a the sizing draws Cb as
+9 units of 28.82 um (15.35 pF), and gamma spans 0.213 (ss_85, 1 us, LEAD) to
+0.446 (fs_m40, 1 ms, LAG).
 
 Budgets
 -------
@@ -118,7 +121,11 @@ lock error from three terms:
 - switching charge, the pump bench's largest intercept over m kd Ca Vdd;
 - discriminator skew, the discriminator bench's largest extra width over t_i.
 
-The supply current at 10 us is the sum of these terms:
+The supply current at 10 us is the sum of the terms below. The sizing also
+writes, for the record, the static parts of the element and the pump (the
+first-stage tail, 4 I_in plus half of IBIAS, the source and Q4, the pump's
+feed at 2 I_in) and an estimate of the switching from the gate area of every
+device whose gate moves, with as much again for the wiring.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +138,10 @@ The supply current at 10 us is the sum of these terms:
    * - PTAT core
      - two branches at the bias current and a start-up of 5 nA, until the PTAT
        is sized
-   * - cells
-     - SUPPLY-TERMS
+   * - the three cells
+     - the currents that the supply bench measures on the extracted cells at
+       the corner, with 50 nA into IBIAS (Supply current of the loop's cells
+       at 10 us)
 
 Until the PTAT is sized, IBIAS at a corner is 50 nA scaled from tt_27 by the
 absolute temperature and by the kit's ``res_xhigh_po`` at the corner's
@@ -143,9 +152,139 @@ quarter for routing.
 Predictions
 -----------
 
-PREDICTIONS
+``bin/ludel figures ludel_loop`` prints every figure at every corner with the
+limit of its row. The table gives their range over the corners, from the
+sizing made with the cell figures of the sign-off run at commit 5a36a7a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 18 46
+
+   * - figure
+     - limit
+     - prediction over the 15 corners
+   * - gamma of the LEAD step (row 2b)
+     - 0.5 max
+     - 0.321 (sf_85) to 0.406 (ff_m40)
+   * - gamma of the LAG step
+     - 0.5 max
+     - 0.316 (ss_85) to 0.393 (fs_m40)
+   * - V_D in lock, 1 us to 1 ms
+     -
+     - 0.729 V (sf_m40, 1 us) to 1.393 V (fs_85, 1 ms)
+   * - static lock error (row 1)
+     - 5 % max
+     - 1.74 % at most (ff_85, 1 ms), of which leakage 1.35 %
+   * - error in the 40th period after either step (row 3)
+     - 2 % max
+     - 0.50 % at most (ff_85), all of it static: the step's own error
+       is gone by then
+   * - supply current at 10 us (row 5)
+     - 1.0 uA max
+     - 0.547 uA (ss_m40) to 1.447 uA (ff_85), over the limit at ff_85 and
+       fs_85 (1.198 uA)
+   * - delay jitter from shot noise and Cb (row 4)
+     - 0.5 % max
+     - 0.128 % at most, without flicker noise, which waits on the noise
+       budget
+   * - area (row 6)
+     - 15,000 um2
+     - 16,720 um2, the three cells with a quarter for routing; the Cb array
+       alone is 8,068 um2
+
+Two budgets are not met. The supply current at ff_85 is 0.602 uA in the
+element and 0.571 uA in the discriminator, most of it leakage of their logic
+at 85 C. The first-stage tail that follows I_in and the longer PMOS of the
+gate that reads S1 took the element at ff_85 from 812 nA to 577 nA in the
+lock-like probe of the delay element's note, and the discriminator is the
+next lever. The area is set by
+the discriminator's single row (8,054 um2), which a folded placement in the
+loop's layout must shrink.
 
 Check of the predictions
 ------------------------
 
-CHECK
+``bin/ludel check ludel_loop`` runs the loop's schematic at tt_27, with the
+cells at schematic level, the tt models and 50 nA into IBIAS, and holds the
+predictions against it. ``make test`` runs it before the sign-off.
+
+- A step of t_i from 97 us to 126.1 us (LEAD) and one to 67.9 us (LAG). Each
+  starts at the predicted V_D for 97 us, settles two periods and runs 40
+  periods after the step.
+- A lock at 100 us, started at the predicted V_D for 110 us, for 10 periods.
+
+The check fails unless the gamma fitted to the first 10 periods after each
+step lies within 10 % of the prediction of its direction, t_d of each of those
+periods within 10 % of the predicted t_d, and the lock V_D (the mean of the
+last two periods) within 20 mV of the prediction. The LEAD fit is the least
+squares of D[n+1] = (1 - gamma) D[n]. The LAG fit finds, for each trial
+gamma, the start error of every period from its measured pulse under the
+element's law, and takes the gamma for which D[n+1] = D[n] - gamma tau[n]
+fits best.
+
+The extracted element's kd is about 10 % larger than its schematic's, because
+the wiring couples X into V_I. The check therefore runs the delay-law deck on
+the element's schematic at tt_27 first, and its predictions take that kd in
+place of the extracted one. Everything else is the sizing's own: Cb as drawn,
+the pump's slopes and the table.
+
+.. list-table:: Check at commit 5a36a7a with the cell figures of its sign-off run
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - predicted
+     - simulated
+     - band
+   * - kd of the element, 1 us, 100 us, 1 ms
+     - 1.100, 1.080, 1.065 extracted
+     - 0.969, 0.973, 0.963 schematic
+     -
+   * - gamma, LEAD
+     - 0.3282
+     - 0.3275
+     - 10 %
+   * - gamma, LAG
+     - 0.3203
+     - 0.3195
+     - 10 %
+   * - t_d, worst of the first 10 periods after the up step
+     - 97.00 us
+     - 96.25 us (period 0)
+     - 10 %
+   * - t_d, worst of the first 10 periods after the down step
+     - 95.65 us
+     - 94.90 us (period 0)
+     - 10 %
+   * - V_D in lock at 100 us
+     - 1.1347 V
+     - 1.1354 V
+     - 20 mV
+
+The sizing's own gamma at tt_27, with the extracted kd, is 0.3599 for LEAD
+and 0.3555 for LAG. The worst t_d of each step is its first period, which
+carries the start error left after two periods of settling.
+
+The fault ``ut_for_ut_over_kappa`` (``tests/faults/``) makes LUDEL take UT
+where UT/kappa belongs. In a run of the patched copy at commit 02f1953, with
+the cell figures of the element before its gate F was changed, its sizing
+drew Cb as 11 units (20.0 pF), and its check read gamma 0.250 for LEAD and
+0.246 for LAG against a predicted 0.342 and 0.334, a ratio of about kappa,
+and failed with "the prediction check failed". t_d of the first 10 periods stays inside its band under the fault,
+so gamma is what catches it.
+
+Numerics
+--------
+
+ngspice's trapezoidal integration and gear of order 2 lost periods of the
+loop (``doc/ci_budget.rst``, The loop at schematic level), so the loop runs
+use backward Euler at reltol 1e-4. At a maximum step of t_i/200 one lock run
+still lost a period: a latch of the discriminator (Q2, set by P2) flipped
+inside a 0.3 ns step 1.6 us after P2, so DP1 then set LEAD with no P2 to end
+it, and V_D jumped by 8 mV. The latch's nodes hold about 2 fF, so their
+charge lies below ngspice's default chgtol of 1e-14 C and the step control
+does not see the flip. chgtol of 1e-15 C or 1e-16 C ran that period right at
+2.2 and 4.3 times the cost, and so did a maximum step of t_i/1000 at 1.3
+times, which the check uses. A run whose deck and netlists equal those of an
+earlier run in the same build takes that run's result, so the fault's clean
+copy does not simulate again.

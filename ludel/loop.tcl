@@ -757,7 +757,7 @@ proc ludel::loop::predict {inputs context corner row} {
     set current [expr {$kd * $ca * $vdd / $seconds}]
     set bias [bias_current $kit $corners $corner [expr {[dict get $spec ibias_na] * 1e-9}]]
     set root $ludel::root
-    set netlists [lmap cell {ludel_delay ludel_disc ludel_pump} {file join $root build spice $cell.spice}]
+    set netlists [lmap name {ludel_delay ludel_disc ludel_pump} {file join $root build spice $name.spice}]
     set switched [expr {[switched_ff $netlists] * 1e-15}]
 
     # The cells' currents are those of the supply bench at this corner; the
@@ -1264,6 +1264,8 @@ proc ludel::loop::check {cell} {
             lappend failed $name
         }
     }
+    puts "  lock V_D [format %.4f $simulated] V against [format %.4f $wanted] V predicted,\
+        [format %.1f [expr {1000 * ($simulated - $wanted)}]] mV apart (band [expr {round(1000 * $check_vd_band)}] mV)"
     puts "  lock error at [label $lock_point] over the last two periods: [format %.2f [expr {100 * $lock_error}]] %"
     set total 0.0
     set load 0.0
