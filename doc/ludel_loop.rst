@@ -57,8 +57,9 @@ by gamma D with
 
    gamma = m kd Ca Vdd kappa / (Cb UT).
 
-The LEAD error then shrinks as D[n] = (1 - gamma)^n D[0], which is the paper's
-law. On the LAG side the paper's law is D[n] = D[0] / (1 + gamma)^n, but our
+The LEAD error then shrinks as D[n] = (1 - gamma)^n D[0], the law of Liu and
+Mead (Continuous-Time Adaptive Delay System, section III-A). On the LAG side
+the paper's law is D[n] = D[0] / (1 + gamma)^n, but our
 element keeps integrating while LAG lowers V_D, so the pulse of a period that
 starts with the error D and the delay t_d = t_i + D lasts
 
@@ -67,9 +68,9 @@ starts with the error D and the delay t_d = t_i + D lasts
 and the next error is D - gamma tau, about (1 - gamma) of the last. LUDEL
 implements all three laws (``ludel/loop.tcl``) and predicts the LAG side with
 the element's law. V_D after n periods follows from the delays of each law. The
-paper's equation 12 is the LEAD case; its printed LAG counterpart turns the
-signs over and agrees with its own law only to first order, so LUDEL takes both
-cases from the delays.
+paper's V_D trajectory (section III-B) is the LEAD case; its printed LAG
+counterpart turns the signs over and agrees with its own law only to first
+order, so LUDEL takes both cases from the delays.
 
 kappa/UT is the gain of the source in weak inversion. The extracted Id(Vsg)
 table of the source shows its slope falling well before the current leaves the
@@ -104,8 +105,9 @@ the paper's LAG law, is below 2 % only for gamma above 0.082. The up step's
 
 The gain falls at the short end of the range, so gamma spans more than the
 ratio of UT over the corners. With the cell figures of the element with its
-fixed tail, a target of 0.30 at tt_27 left 0.183 at ss_85 and 1 us, below 0.2. The spec's target is
-0.36, which places the span of gamma in the middle of the window. With the
+fixed tail, a target of 0.30 at tt_27 left 0.183 at ss_85 and 1 us, below
+0.2. The spec's target is 0.36, which places the span of gamma in the middle
+of the window. With the
 cell figures of the sign-off run at commit 5a36a7a the sizing draws Cb as
 9 units of 28.82 um (15.35 pF), and gamma spans 0.213 (ss_85, 1 us, LEAD) to
 0.446 (fs_m40, 1 ms, LAG).
@@ -266,11 +268,11 @@ and 0.3555 for LAG. The worst t_d of each step is its first period, which
 carries the start error left after two periods of settling.
 
 The fault ``ut_for_ut_over_kappa`` (``tests/faults/``) makes LUDEL take UT
-where UT/kappa belongs. In a run of the patched copy at commit 02f1953, with
-the cell figures of the element before its gate F was changed, its sizing
-drew Cb as 11 units (20.0 pF), and its check read gamma 0.250 for LEAD and
-0.246 for LAG against a predicted 0.342 and 0.334, a ratio of about kappa,
-and failed with "the prediction check failed". t_d of the first 10 periods stays inside its band under the fault,
+where UT/kappa belongs. In a run of the patched copy at commit 4af478b, its
+sizing drew Cb as 12 units of 29.18 um (20.98 pF) and still printed gamma
+0.36 at tt_27, and its check read gamma 0.239 for LEAD and 0.236 for LAG
+against a predicted 0.328 and 0.320, a ratio of about kappa, and failed with
+"the prediction check failed". t_d of the first 10 periods stays inside its band under the fault,
 so gamma is what catches it.
 
 Numerics

@@ -36,7 +36,7 @@ test loop-lag-law-paper {the paper's LAG law divides the error by 1 + gamma a pe
 
 # t_d = 130 us: tau = (130 us / 0.3)(1 - exp(-0.3 x 30/130)) = 28.985 us, and
 # the next error is 30 - 0.3 x 28.985 = 21.304 us
-test loop-lag-law-element-hand {the element's first LAG pulse and the next error by hand} -body {
+test loop-lag-law-element-hand {the element's first LAG pulse and the next error against their closed form} -body {
     set taus [ludel::loop::lag_law_element 0.3 100e-6 30e-6 2]
     set tau [expr {(130e-6 / 0.3) * (1 - exp(-0.3 * 30.0 / 130))}]
     set next [expr {30e-6 - 0.3 * $tau}]
@@ -592,6 +592,59 @@ test loop-hand-supply {the tail and the source and Q4 terms at ff_85 within 1 %}
     set parts [dict get $result corners ff_85 supply parts]
     list [within [dict get $parts tail] $tail 0.01] [within [dict get $parts source_q4] $source_q4 0.01]
 } -result {1 1}
+
+# The supply at 10 us is the bias, the PTAT core (two branches and a 5 nA
+# start-up) and the three cells' currents of the supply bench
+test loop-hand-supply-total {the supply total at ff_85 against the bias, the PTAT core and the bench's cells within 1 %} -body {
+    lassign [loop_result] root inputs result
+    set figures [raw_row [file join $root design cell_figures.tsv] ff_85]
+    set supply [dict get $result corners ff_85 supply]
+    set bias [dict get $supply bias]
+    set cells [expr {([dict get $figures idd_delay_na] + [dict get $figures idd_disc_na] + [dict get $figures idd_pump_na]) * 1e-9}]
+    set total [expr {$bias + 2 * $bias + 5e-9 + $cells}]
+    list [within [dict get $supply total] $total 0.01] [expr {[dict get $supply total] > 1e-6}]
+} -result {1 1}
+
+# Cb units on a square grid at a pitch of the side and 0.84 um, against the
+# cells' boxes with a quarter for routing
+test loop-hand-area {the area against the Cb grid and the cells' boxes within 1 %} -body {
+    lassign [loop_result] root inputs result
+    set units [dict get $result units]
+    set side [dict get $result side]
+    set columns [expr {int(ceil(sqrt($units)))}]
+    set rows [expr {int(ceil(double($units) / $columns))}]
+    set pitch [expr {$side + 0.84}]
+    set array [expr {($columns * $pitch + 0.84) * ($rows * $pitch + 0.84)}]
+    set cells 0.0
+    foreach cell {ludel_delay ludel_disc ludel_pump} {
+        set channel [open [file join $root build run layout_$cell.out] r]
+        regexp -line "^$cell: (\\S+) um x (\\S+) um" [read $channel] -> width height
+        close $channel
+        set cells [expr {$cells + $width * $height}]
+    }
+    set area [dict get $result area]
+    list [within [dict get $area array] $array 0.01] [within [dict get $area cells] [expr {1.25 * $cells}] 0.01] \
+        [within [dict get $area total] [expr {max($array, 1.25 * $cells)}] 0.01]
+} -result {1 1 1}
+
+# sqrt(q / (Ca Vdd)) and kappa sqrt(kT / Cb) / UT, root-summed and scaled by
+# the loop factor 1 + gamma / (2 - gamma) on the variance
+test loop-hand-jitter {the shot and Cb jitter terms at tt_27 within 1 %} -body {
+    lassign [loop_result] root inputs result
+    set device [raw_row [file join $root build design devices.tsv] tt_27]
+    set kappa [dict get $device kappa]
+    set ut [expr {[dict get $device ut_mv] * 1e-3}]
+    set row [dict get $result corners tt_27]
+    set ca [expr {[ludel::spec::mim_ff [dict get $result ca_side] tt_27 sky130A] * 1e-15}]
+    set cb [expr {[dict get $row cb_ff] * 1e-15}]
+    set shot [expr {sqrt(1.602176634e-19 / ($ca * 1.8))}]
+    set plate [expr {$kappa * sqrt(1.380649e-23 * 300.15 / $cb) / $ut}]
+    set gamma [dict get $row gamma_lead]
+    set total [expr {sqrt(($shot ** 2 + $plate ** 2) * (1 + $gamma / (2 - $gamma)))}]
+    set jitter [dict get $row jitter]
+    list [within [dict get $jitter shot] $shot 0.01] [within [dict get $jitter cb] $plate 0.01] \
+        [within [dict get $jitter total] $total 0.01]
+} -result {1 1 1}
 
 # CELL FIGURES READER
 proc figures_variant {name pattern replacement} {

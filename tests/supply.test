@@ -18,7 +18,7 @@ proc supply_run {path} {
     return [list $code [string map {\n " "} [string trim $output]]]
 }
 
-# By hand: delay (390 + 380) / 2 = 385 nA, disc (175 + 165) / 2 = 170 nA,
+# Expected sums: delay (390 + 380) / 2 = 385 nA, disc (175 + 165) / 2 = 170 nA,
 # pump (38 + 36) / 2 = 37 nA, so the cells draw 0.592 uA; t_d is 11 us.
 test supply-hand {the means over both periods and the sum of the three cells, against a hand sum} -body {
     supply_run [supply_file made.dat $supply_made]

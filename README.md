@@ -51,6 +51,7 @@ The commands behind `make` can be run one at a time:
     bin/ludel install ludel_delay     # sized schematic and symbol over xschem/ludel_delay.sch and .sym
     bin/ludel pump FILE               # figures of the pump bench from its raw data
     bin/ludel disc FILE               # figures of a discriminator bench from its raw data
+    bin/ludel supply FILE             # the cells' supply currents from the supply bench's raw data
 
 The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
 
@@ -65,7 +66,8 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
     bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
 
 `design/cell_figures.tsv` holds kd, the pump's slopes, intercepts and off-state
-current and the discriminator's extra widths at every corner. Its first line
+current, the discriminator's extra widths and the three cells' supply currents
+at 10 us at every corner. Its first line
 names the signoff run that made it, and it is made again whenever a cell
 changes.
 
