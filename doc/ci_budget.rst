@@ -207,10 +207,15 @@ loaded machine, and the cell benches' decks of the element alone cost about
 0.4 s a period, so the loop's logic edges are where the time goes: about 4,000
 timepoints a period at 2 ms each.
 
-The check is part of ``make test`` and of the fault ``ut_for_ut_over_kappa``,
-whose clean copy takes the check's results from the same build and whose
-patched copy runs the three runs again. On two cores that is about 9 minutes
-of the check and 9 of the fault.
+The check is part of ``make test`` and of the fault ``ut_for_ut_over_kappa``.
+In CI on two cores the check's runs took 881 s of ngspice for 94 periods,
+9.4 s a period, about 8 minutes of wall time. signoff gives a fault's copy
+one core. A first CI run at commit 4af478b ran out of time there, because the
+clean copy's runs did not find those of the build (their decks name the
+project's folder) and both copies ran all three runs one after another. The
+key of a run now leaves the folder out, and the check stops after the first
+stage that fails, so the clean copy takes the build's results and the
+patched copy runs the LEAD step alone, about 7 minutes on one core.
 
 The period budget of the architecture counts 6,850 periods of the loop
 benches at 0.8 s a period, 46 minutes on two cores. At the measured 11.1 s a

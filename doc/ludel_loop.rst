@@ -288,5 +288,7 @@ charge lies below ngspice's default chgtol of 1e-14 C and the step control
 does not see the flip. chgtol of 1e-15 C or 1e-16 C ran that period right at
 2.2 and 4.3 times the cost, and so did a maximum step of t_i/1000 at 1.3
 times, which the check uses. A run whose deck and netlists equal those of an
-earlier run in the same build takes that run's result, so the fault's clean
-copy does not simulate again.
+earlier run in the same build, the project's folder aside, takes that run's
+result, so the fault's clean copy does not simulate again. The runs go in
+stages of as many as there are cores, the steps first, and the check stops at
+the first stage that fails, since its verdict is then decided.

@@ -1214,39 +1214,51 @@ proc ludel::loop::check {cell} {
     dict set predicted vd [vd_for $schematic $target_corner $lock_point]
 
     # RUNS
-    # The three runs go side by side, as many at once as there are cores.
+    # The runs go in stages of as many as there are cores, the steps first,
+    # and the check stops at the first stage that fails: its verdict is then
+    # decided.
     set start_vd [vd_for $schematic $target_corner $start]
     set lock_vd [vd_for $schematic $target_corner [expr {$lock_start * $lock_point}]]
-    set jobs {}
     set options [list -steps $check_steps]
-    foreach other {up down} {
-        lappend jobs [list step_$other [list $start [dict get $step $other]] [list $check_settle $periods] $start_vd $options]
+    set jobs [dict create]
+    foreach direction {lead lag} other {up down} {
+        dict set jobs $direction [list step_$other [list $start [dict get $step $other]] \
+            [list $check_settle $periods] $start_vd $options]
     }
-    lappend jobs [list lock [list $lock_point] [list $lock_periods] $lock_vd $options]
+    dict set jobs lock [list lock [list $lock_point] [list $lock_periods] $lock_vd $options]
+    set cores [ludel::extract::cores]
+    set stages [expr {$cores >= 3 ? {{lead lag lock}} : $cores == 2 ? {{lead lag} lock} : {lead lag lock}}]
     ludel::progress "check ludel_loop: steps from [label $start] to [label [dict get $step up]] and\
         [label [dict get $step down]] ($check_settle + $periods periods), lock at [label $lock_point] from\
-        V_D for $lock_start t_i ($lock_periods periods)"
-    set results [ludel::loopsim::run_all $jobs]
-    set runs [dict create lead [dict get $results step_up] lag [dict get $results step_down] \
-        lock [dict get $results lock]]
+        V_D for $lock_start t_i ($lock_periods periods), in [llength $stages] stage(s)"
 
-    # COMPARISON
     set rows {}
-    foreach direction {lead lag} other {up down} {
-        set run [dict get $runs $direction]
-        set after [lrange [dict get $run td] $check_settle end]
-        lassign [check_step $direction [dict get $predicted gamma_$direction] $after $start [dict get $step $other]] \
-            fitted lines
-        lappend rows {*}$lines
+    set runs [dict create]
+    set left {}
+    foreach stage $stages {
+        if {[lsearch -index 3 $rows 0] >= 0} {
+            lappend left {*}$stage
+            continue
+        }
+        set results [ludel::loopsim::run_all [lmap name $stage {dict get $jobs $name}]]
+        foreach name $stage {
+            set run [dict get $results [lindex [dict get $jobs $name] 0]]
+            dict set runs $name $run
+            if {$name eq "lock"} {
+                set lock_simulated [mean [lrange [dict get $run vd] end-1 end]]
+                set lock_wanted [dict get $predicted vd]
+                set lock_error [expr {([mean [lrange [dict get $run td] end-1 end]] - $lock_point) / $lock_point}]
+                lappend rows [list "V_D in lock at [label $lock_point] (V)" $lock_wanted $lock_simulated \
+                    [expr {abs($lock_simulated - $lock_wanted) <= $check_vd_band}]]
+                continue
+            }
+            set other [expr {$name eq "lead" ? "up" : "down"}]
+            set after [lrange [dict get $run td] $check_settle end]
+            lassign [check_step $name [dict get $predicted gamma_$name] $after $start [dict get $step $other]] \
+                fitted lines
+            lappend rows {*}$lines
+        }
     }
-    set run [dict get $runs lock]
-    set settled [lrange [dict get $run vd] end-1 end]
-    set simulated [mean $settled]
-    set wanted [dict get $predicted vd]
-    lappend rows [list "V_D in lock at [label $lock_point] (V)" $wanted $simulated \
-        [expr {abs($simulated - $wanted) <= $check_vd_band}]]
-    set delays [lrange [dict get $run td] end-1 end]
-    set lock_error [expr {([mean $delays] - $lock_point) / $lock_point}]
 
     # REPORT
     set r ludel::files::round4
@@ -1258,26 +1270,35 @@ proc ludel::loop::check {cell} {
     puts [format "  %-56s %10s %10s  %s" quantity predicted simulated result]
     set failed {}
     foreach row $rows {
-        lassign $row name predicted simulated pass
-        puts [format "  %-56s %10s %10s  %s" $name [$r $predicted] [$r $simulated] [expr {$pass ? "pass" : "FAIL"}]]
+        lassign $row name value measured pass
+        puts [format "  %-56s %10s %10s  %s" $name [$r $value] [$r $measured] [expr {$pass ? "pass" : "FAIL"}]]
         if {!$pass} {
             lappend failed $name
         }
     }
-    puts "  lock V_D [format %.4f $simulated] V against [format %.4f $wanted] V predicted,\
-        [format %.1f [expr {1000 * ($simulated - $wanted)}]] mV apart (band [expr {round(1000 * $check_vd_band)}] mV)"
-    puts "  lock error at [label $lock_point] over the last two periods: [format %.2f [expr {100 * $lock_error}]] %"
+    if {[dict exists $runs lock]} {
+        puts "  lock V_D [format %.4f $lock_simulated] V against [format %.4f $lock_wanted] V predicted,\
+            [format %.1f [expr {1000 * ($lock_simulated - $lock_wanted)}]] mV apart (band [expr {round(1000 * $check_vd_band)}] mV)"
+        puts "  lock error at [label $lock_point] over the last two periods: [format %.2f [expr {100 * $lock_error}]] %"
+    }
+    if {[llength $left] > 0} {
+        puts "  not run, as the check had already failed: [join $left {, }]"
+    }
     set total 0.0
     set load 0.0
     set count 0
+    set reused 0
     dict for {name run} $runs {
+        if {[dict exists $run reused]} {
+            incr reused
+        }
         set total [expr {$total + [dict get $run seconds]}]
         set load [expr {$load + [dict get $run load_seconds]}]
         incr count [dict get $run periods]
     }
     puts "  ngspice: $count periods in [format %.1f $total] s,\
         [format %.3f [expr {$total / $count}]] s a period with the model load,\
-        [format %.3f [expr {($total - $load) / $count}]] s without"
+        [format %.3f [expr {($total - $load) / $count}]] s without[expr {$reused ? ", $reused run(s) taken from an earlier identical run" : ""}]"
     if {[llength $failed] > 0} {
         ludel::fail "check ludel_loop: the prediction check failed on: [join $failed {; }]"
     }

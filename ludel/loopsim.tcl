@@ -324,7 +324,11 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     # A deck whose text and netlists equal those of an earlier run in this
     # build gives the same result, so that run's result is taken.
     set text [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists [measures $tis $starts $vdd $step]]
-    set key [sha2::sha256 -hex [join [concat [list $text] [lmap path $netlists {ludel::files::read_text $path}]] \n]]
+    # The key leaves out the project's folder, so that a copy of the build
+    # elsewhere (a fault's clean copy) finds the runs made here.
+    set plain [string map [list [file normalize $ludel::root] ROOT] \
+        [join [concat [list $text] [lmap path $netlists {ludel::files::read_text $path}]] \n]]
+    set key [sha2::sha256 -hex $plain]
     set cached [file join $ludel::root build run loopsim_cache $key.txt]
     if {[file exists $cached]} {
         set result [ludel::files::read_text $cached "a cached loop result"]
