@@ -324,11 +324,15 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     # A deck whose text and netlists equal those of an earlier run in this
     # build gives the same result, so that run's result is taken.
     set text [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists [measures $tis $starts $vdd $step]]
-    # The key leaves out the project's folder, so that a copy of the build
+    # The key leaves out the project's folder and the netlists' comment lines,
+    # which name the folder they were written in, so that a copy of the build
     # elsewhere (a fault's clean copy) finds the runs made here.
-    set plain [string map [list [file normalize $ludel::root] ROOT] \
-        [join [concat [list $text] [lmap path $netlists {ludel::files::read_text $path}]] \n]]
-    set key [sha2::sha256 -hex $plain]
+    set parts [list [string map [list [file normalize $ludel::root] ROOT] $text]]
+    foreach path $netlists {
+        set lines [split [ludel::files::read_text $path] \n]
+        lappend parts [join [lmap line $lines {expr {[string index $line 0] eq "*" ? [continue] : $line}}] \n]
+    }
+    set key [sha2::sha256 -hex [join $parts \n]]
     set cached [file join $ludel::root build run loopsim_cache $key.txt]
     if {[file exists $cached]} {
         set result [ludel::files::read_text $cached "a cached loop result"]
