@@ -1,6 +1,7 @@
 # LUDEL build and checks. `make` builds the cells, sizes the loop and prints
 # the design figures and predictions; `make test` runs the unit tests, the
-# build, the check of the predictions and the sign-off.
+# build, the check of the predictions and the sign-off in the CI form;
+# `make release` runs the sign-off in the release form.
 
 SHELL := /bin/bash
 CELLS := ludel_delay ludel_disc ludel_pump
@@ -11,7 +12,7 @@ FIGURE_CELLS := ludel_delay
 LUDEL := bin/ludel
 SIGNOFF_CONFIG := signoff/ludel.toml
 
-.PHONY: all build extract schematic layout loop sizing figures install unit check signoff test clean
+.PHONY: all build extract schematic layout loop sizing figures install unit check signoff release test clean
 
 all: build install figures
 
@@ -53,16 +54,25 @@ check: build
 	@$(LUDEL) check ludel_loop
 
 # SIGNOFF OPEN (every failure on the pending list) or PASS lets the build go
-# on; FAIL and ERROR stop it. The pending list is printed either way.
-signoff: build
+# on; FAIL and ERROR stop it. The pending list is printed either way. `signoff`
+# runs the CI form of the lock, `release` the release form (every loop row at
+# all 15 corners and the 30-sample Monte Carlo), which CI does not run.
+define run_signoff
 	@mkdir -p build
-	@set -o pipefail; status=0; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
+	@set -o pipefail; status=0; signoff run $(SIGNOFF_CONFIG) -D form=$(1) 2>&1 | tee build/signoff-$(1).out || status=$$?; \
 	echo; echo "== signoff/pending"; cat signoff/pending; echo; \
-	last=$$(tail -n 1 build/signoff.out); \
+	last=$$(tail -n 1 build/signoff-$(1).out); \
 	case "$$last" in \
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || { echo "signoff exited $$status"; exit 1; } ;; \
 	  *) echo "sign-off did not pass: $$last"; exit 1 ;; \
 	esac
+endef
+
+signoff: build
+	$(call run_signoff,ci)
+
+release: build
+	$(call run_signoff,release)
 
 test: unit check signoff
 

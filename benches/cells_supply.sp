@@ -30,6 +30,7 @@ Xpump VPUMP VSS IQ4P VD LEAD LAG MISS IBIAS ludel_pump
 .ic v(xel.q)=0 v(xel.qb)={vdd}
 + v(xdisc.q1)=0 v(xdisc.q1b)={vdd} v(xdisc.q2)=0 v(xdisc.q2b)={vdd}
 + v(xdisc.qc)=0 v(xdisc.qcb)={vdd} v(xdisc.f)=0 v(xdisc.fb)={vdd}
++ v(xdisc.m1)=0 v(xdisc.m2)=0 v(xdisc.mc)=0 v(xdisc.mf)=0
 
 .control
 set num_threads=1

@@ -16,11 +16,12 @@ Vp2 P2 0 PULSE(0 {vdd} {t0-ti} 10n 10n {2*ti*duty-10n} {2*ti})
 Varm ARM 0 PULSE(0 {vdd} {t0+2n} 1n 1n {armw} {period})
 Vdp DP1 0 PULSE(0 {vdd} {t0+td} 1n 1n {dpw} {period})
 Xdut VDD VSS P1 P2 DP1 ARM RST LEAD LAG MISS ludel_disc
-* Every run starts with the latches clear. At ss_m40 the operating point chose
-* the missing-edge latch set; the latch states of power-up are cleared in
-* benches/disc_clear.sp.
+* Every run starts with the flip-flops clear, masters and slaves. The operating
+* point alone may choose any of their states; the latch states of power-up are
+* cleared in benches/disc_clear.sp.
 .ic v(xdut.q1)=0 v(xdut.q1b)={vdd} v(xdut.q2)=0 v(xdut.q2b)={vdd}
 + v(xdut.qc)=0 v(xdut.qcb)={vdd} v(xdut.f)=0 v(xdut.fb)={vdd}
++ v(xdut.m1)=0 v(xdut.m2)=0 v(xdut.mc)=0 v(xdut.mf)=0
 
 .control
 set num_threads=1

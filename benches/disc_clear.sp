@@ -8,10 +8,11 @@ lead-lag discriminator and delay element: clearing from set latch states
 * 3 element armed, V_I low, DP1 and reset latches set
 * 4 element idle, DP1 and missing-edge latches set
 * 5 element armed, P2 and missing-edge latches set
+* 6 element idle, the four masters set and the slaves clear
 * Each state runs at P1 duties of 10 %, 50 % and 90 %.
 
 .param ti=1u duty=0.5 t0=0.5u
-.param eq=0 eqb=1.8 evi=0 q1=0 q2=0 qc=0 f=0
+.param eq=0 eqb=1.8 evi=0 q1=0 q2=0 qc=0 f=0 m=0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vp1 P1 0 PULSE(0 {vdd} {t0} 10n 10n {2*ti*duty-10n} {2*ti})
@@ -24,6 +25,7 @@ Xdisc VDD VSS P1 P2 DP1 ARM RST LEAD LAG MISS ludel_disc
 .ic v(xel.q)={eq} v(xel.qb)={eqb} v(xel.vi)={evi}
 + v(xdisc.q1)={q1} v(xdisc.q1b)={vdd-q1} v(xdisc.q2)={q2} v(xdisc.q2b)={vdd-q2}
 + v(xdisc.qc)={qc} v(xdisc.qcb)={vdd-qc} v(xdisc.f)={f} v(xdisc.fb)={vdd-f}
++ v(xdisc.m1)={m} v(xdisc.m2)={m} v(xdisc.mc)={m} v(xdisc.mf)={m}
 
 .control
 set num_threads=1
@@ -36,7 +38,7 @@ meas dc vd_half when iq4=360n
 set vd = $&vd_half
 alter vvd dc = $vd
 
-foreach state 1 2 3 4 5
+foreach state 1 2 3 4 5 6
   foreach duty 0.1 0.5 0.9
     alterparam duty = $duty
     alterparam eq = 1.8
@@ -46,6 +48,7 @@ foreach state 1 2 3 4 5
     alterparam q2 = 0
     alterparam qc = 0
     alterparam f = 0
+    alterparam m = 0
     if $state = 2
       alterparam q2 = 1.8
       alterparam f = 1.8
@@ -66,6 +69,12 @@ foreach state 1 2 3 4 5
       alterparam evi = 0
       alterparam q2 = 1.8
       alterparam f = 1.8
+    end
+    if $state = 6
+      alterparam eq = 0
+      alterparam eqb = 1.8
+      alterparam evi = 0
+      alterparam m = 1.8
     end
     reset
     alter vvd dc = $vd

@@ -67,7 +67,7 @@ proc ludel::delay::tail_units {} {
 # with the same kd would merge there.
 proc ludel::delay::measured_kd {} {
     variable points
-    set folder [file join $ludel::root build signoff ludel spec delay_law]
+    set folder [file join [ludel::signoff_folder] spec delay_law]
     set result {}
     foreach path [lsort [glob -nocomplain -directory $folder */post.log]] {
         set values [lmap {line value} [regexp -all -inline -line {^kd = (\S+)$} [ludel::files::read_text $path]] {

@@ -914,7 +914,7 @@ proc ludel::loop::mean {values} {
 
 proc ludel::loop::cellfigures {} {
     set root $ludel::root
-    set text [cell_figures_text [file join $root build signoff ludel]]
+    set text [cell_figures_text [ludel::signoff_folder]]
     set path [file join $root build design cell_figures.tsv]
     ludel::files::write_atomic $path $text
     puts "cellfigures: $path ([llength [split [string trim $text] \n]] lines); bin/ludel install cellfigures copies it to design/"

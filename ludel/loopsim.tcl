@@ -112,7 +112,8 @@ proc ludel::loopsim::deck {name kit vdd vd_start method reltol tis starts netlis
     lappend lines "Xloop VDD VSS P1 P2 DP1 VD IBIAS ludel_loop"
     lappend lines ".ic v(vd)=$vd_start v(xloop.xdelay.q)=0 v(xloop.xdelay.qb)=$vdd" \
         "+ v(xloop.xdisc.q1)=0 v(xloop.xdisc.q1b)=$vdd v(xloop.xdisc.q2)=0 v(xloop.xdisc.q2b)=$vdd" \
-        "+ v(xloop.xdisc.qc)=0 v(xloop.xdisc.qcb)=$vdd v(xloop.xdisc.f)=0 v(xloop.xdisc.fb)=$vdd"
+        "+ v(xloop.xdisc.qc)=0 v(xloop.xdisc.qcb)=$vdd v(xloop.xdisc.f)=0 v(xloop.xdisc.fb)=$vdd" \
+        "+ v(xloop.xdisc.m1)=0 v(xloop.xdisc.m2)=0 v(xloop.xdisc.mc)=0 v(xloop.xdisc.mf)=0"
     lappend lines "" ".control" "set num_threads=1" {*}$control ".endc" ".end"
     return [join $lines \n]\n
 }

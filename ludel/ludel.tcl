@@ -23,6 +23,12 @@ namespace eval ludel {
                      cellfigures) the cell benches' figures}
 }
 
+# signoff writes each form of the lock into its own folder. The cells' rows are
+# the same in both forms, so their figures are read from the CI form's run.
+proc ludel::signoff_folder {} {
+    return [file join $ludel::root build signoff ludel-ci]
+}
+
 proc ludel::fail {message} {
     return -code error -errorcode LUDEL $message
 }

@@ -13,7 +13,6 @@ namespace eval ludel::spec {
         kit string vdd positive \
         devices [list dict [dict create \
             logic_p [list dict $device] logic_n [list dict $device] \
-            edge_p [list dict $device] edge_n [list dict $device] \
             hold_p [list dict $device] hold_n [list dict $device]]]]
     variable pump_schema [dict create \
         kit string vdd positive m positive ibias_na positive pullin_units positive \

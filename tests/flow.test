@@ -113,7 +113,7 @@ test flow-delay-law-hand {the delay-law bench on forced currents agrees with the
 # DESIGN FIGURES
 proc figures_root {name kd} {
     set root [scratch_root $name]
-    set folder [file join $root build signoff ludel spec delay_law tt_27]
+    set folder [file join $root build signoff ludel-ci spec delay_law tt_27]
     file mkdir $folder [file join $root build spice]
     file copy [built_netlist] [file join $root build spice ludel_delay.spice]
     set channel [open [file join $folder post.log] w]

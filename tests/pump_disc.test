@@ -410,11 +410,11 @@ test pump-spec-width-below {a pump switch just under the kit's 0.42 um is refuse
 test disc-spec-project {the project's discriminator spec is read} -body {
     set spec [ludel::spec::read_disc [file join $ludel::root specs ludel_disc.tcl]]
     list [dict get $spec vdd] [dict get $spec devices hold_n]
-} -result {1.8 {w 0.42 l 8}}
+} -result {1.8 {w 0.42 l 7}}
 
-test disc-spec-width-below {a discriminator edge device just under the kit's 0.42 um is refused} -body {
-    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_w.tcl {^(\s*edge_n\s+.w) 0.42} {\1 0.419}]}
-} -match glob -result "LUDEL: *disc_w.tcl: devices.edge_n.w: 0.419 um is below the kit's 0.42 um"
+test disc-spec-width-below {a device of the reset chain just under the kit's 0.42 um is refused} -body {
+    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_w.tcl {^(\s*hold_n\s+.w) 0.42} {\1 0.419}]}
+} -match glob -result "LUDEL: *disc_w.tcl: devices.hold_n.w: 0.419 um is below the kit's 0.42 um"
 
 test disc-spec-unknown-key {an unknown device role in the discriminator spec is refused} -body {
     ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_key.tcl {^(\s*hold_n .*)$} "\\1\n    reset_n {w 0.42 l 1}"]}

@@ -29,12 +29,26 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 on the list in `signoff/pending`, which holds every row, part and check not yet
 met or built.
 
+The specification is locked in two forms, which share the corners, the limits
+and the cells' rows:
+
+| form | command | loop rows |
+|---|---|---|
+| `ci` (default) | `signoff run signoff/ludel.toml`, run by `make test` and CI | at tt_27 and at the corners where the sizing puts each row's extremes; the Monte Carlo as 5 fixed-seed samples at 1 us and 1 ms |
+| `release` | `signoff run signoff/ludel.toml -D form=release`, run by `make release` outside CI | every loop row at all 15 corners; the 30-sample Monte Carlo at four t_i |
+
+Each report names its form (`ludel-ci` or `ludel-release`). A release is cut only
+by `signoff run signoff/ludel.toml -D form=release --release` ending in
+`SIGNOFF PASS`, never from the CI form. A miss that only the release form shows
+stands in `signoff/pending` as a row narrowed to `ludel-release`.
+
 ## Use
 
 From the project root:
 
     make          # size, draw and netlist the cells, size the loop, print the figures
-    make test     # unit tests, the build, the check of the predictions and the sign-off
+    make test     # unit tests, the build, the check of the predictions and the sign-off (CI form)
+    make release  # the build and the sign-off in the release form, outside CI
 
 `make` writes into `build/` and copies the extraction over `design/` and the
 sized schematics and symbols over `xschem/`, so a changed spec or model shows up in the
