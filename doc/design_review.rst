@@ -44,7 +44,8 @@ Findings and coverage
 Rows R1 to R10 are the findings of the design review of the plan, with the
 severity it gave. Rows S1 to S4 are the cases of the second review of the
 plan, graded here on the same scale. Rows R11 to R15 are the findings of the
-review of the revised plan, with its severity.
+review of the revised plan, and rows R16 to R20 those of the review of the
+logic rules and the two forms of the lock, each with its severity.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,59 @@ review of the revised plan, with its severity.
        accepts 0.21 and 0.49 and ``loop-window-high`` refuses 0.5.
        ``bin/ludel size ludel_loop`` applies the window at every corner, t_i
        and direction.
+   * - R16
+     - CI runs past 60 minutes even at the budgeted cost a period: the step
+       bench was counted at 84 periods a corner instead of 88, jitter away
+       from tt_27 at 40 periods instead of 60, and neither the start search
+       of each run nor five Magic builds of the MIM array were counted.
+     - serious
+     - The plan recounts 1,862 CI periods at 1.2 s a period, about 5 s of
+       overhead a run and five builds of the loop layout, about 29 minutes of
+       loop benches, and asks the cell benches and the rest to come down to
+       20 minutes.
+     - Each issue's closing note gives the measured CI time on two cores.
+       The table of the loop runs' cost a period against a reference is not
+       yet written; it comes with the choice of integration and step for the
+       loop runs.
+   * - R17
+     - The logic rules do not cure the lost period that was traced: a latch
+       node of about 2 fF flipped 1.6 us after P2 under backward Euler at
+       t_i/200, because its charge lies under chgtol (10 fC).
+     - serious
+     - Two causes are named, a race within one step and a node under chgtol.
+       The cost budget is counted with the chgtol and step that keep every
+       period right, against a reference at chgtol 1e-16 C.
+     - The redrawn discriminator showed the second cause at schematic level
+       (``doc/ludel_disc.rst``, Numerics). The setting table of the loop runs,
+       at four t_i against the reference, is not yet written.
+   * - R18
+     - A release can be cut on the CI form, which judges the loop rows at a
+       few corners and 5 samples, and no report says which form made it.
+     - serious
+     - The configuration is named ``ludel-$form``; a release is cut only with
+       ``-D form=release --release``; a miss of the release form alone is a
+       pending row narrowed to ``ludel-release``.
+     - ``signoff/ludel.toml`` includes ``signoff/ludel.$form.toml`` and is
+       named ``ludel-$form``; the README gives the release command, and
+       ``make release`` runs the release form. The first release-form run
+       belongs to the first review with loop benches.
+   * - R19
+     - The CI corners missed the extremes of the sizing: jitter is greatest
+       at ff_m40 and least at ss_85, and ss_m40 has the largest
+       strong-inversion correction of V_D.
+     - moderate
+     - The CI form holds jitter at tt_27, ss_85 and ff_m40, rows 1 and 5 and
+       the V_D acceptance at ss_m40 too, and the step rows where gamma and
+       the static error are greatest and least.
+     - The locked ``signoff/ludel.ci.toml``, compared by ``signoff lock`` in
+       every sign-off run. The rows themselves wait on their pending rows.
+   * - R20
+     - "Most of the supply at ff_85 is leakage" was false: leakage was about
+       0.52 uA of the predicted 1.45 uA, and without it ff_85 still predicted
+       0.93 uA against the 0.7 uA budget.
+     - moderate
+     - The plan gives the parts of the ff_85 current and names the reset's
+       length, the slow chains and the gate that reads S1 as levers of the
+       same rank as leakage.
+     - The cells' supply bench at 15 corners after the redraw, with the
+       parts of the ff_85 current in ``doc/cells_supply.rst``.
