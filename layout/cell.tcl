@@ -36,7 +36,9 @@ proc to_internal {um} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    set low [frame_y $y1]
+    set high [frame_y $y2]
+    box values $x1 [expr {min($low, $high)}] $x2 [expr {max($low, $high)}]
     paint $layer
 }
 
@@ -182,15 +184,14 @@ proc read_netlist {path cell models} {
 }
 
 # PLACEMENT
+# A placement gives one row pair (pmos_row, nmos_row, cap_left, cap_tracks and an
+# optional track_order) or several in row_pairs, each a dict with the keys pmos and
+# nmos and optionally track_order, cap_left and cap_tracks. Pairs are listed from
+# the bottom of the cell up.
 proc read_placement {path devices} {
     namespace eval ::placement {}
     if {[catch {namespace eval ::placement [list source $path]} message]} {
         error "cannot read placement $path: $message"
-    }
-    foreach variable {pmos_row nmos_row matched_groups cap_left cap_tracks} {
-        if {![info exists ::placement::$variable]} {
-            error "$path: '$variable' is not set"
-        }
     }
     if {![info exists ::placement::dummy_gates]} {
         set ::placement::dummy_gates rail
@@ -198,23 +199,84 @@ proc read_placement {path devices} {
     if {$::placement::dummy_gates ni {rail track}} {
         error "$path: dummy_gates is '$::placement::dummy_gates' (known: rail track)"
     }
-    set rows [dict create pmos $::placement::pmos_row nmos $::placement::nmos_row \
-        cap [dict keys $::placement::cap_left]]
+
+    set pairs {}
+    if {[info exists ::placement::row_pairs]} {
+        foreach variable {pmos_row nmos_row cap_left cap_tracks track_order} {
+            if {[info exists ::placement::$variable]} {
+                error "$path: '$variable' belongs to the single-pair form; with row_pairs give it inside each pair"
+            }
+        }
+        if {![info exists ::placement::matched_groups]} {
+            set ::placement::matched_groups {}
+        }
+        set number 0
+        foreach entry $::placement::row_pairs {
+            incr number
+            if {[catch {dict size $entry}]} {
+                error "$path: row pair $number is not a list of keys and values"
+            }
+            dict for {key value} $entry {
+                if {$key ni {pmos nmos track_order cap_left cap_tracks}} {
+                    error "$path: row pair $number has an unknown key '$key' (known: pmos nmos track_order cap_left cap_tracks)"
+                }
+            }
+            foreach kind {pmos nmos} {
+                if {![dict exists $entry $kind] || [llength [dict get $entry $kind]] == 0} {
+                    error "$path: row pair $number has no $kind row"
+                }
+            }
+            set pair [dict create pmos [dict get $entry pmos] nmos [dict get $entry nmos] \
+                cap_left {} cap_tracks {} where "$path: row pair $number"]
+            foreach key {cap_left cap_tracks track_order} {
+                if {[dict exists $entry $key]} {
+                    dict set pair $key [dict get $entry $key]
+                }
+            }
+            lappend pairs $pair
+        }
+        if {[llength $pairs] == 0} {
+            error "$path: row_pairs holds no pair"
+        }
+    } else {
+        foreach variable {pmos_row nmos_row matched_groups cap_left cap_tracks} {
+            if {![info exists ::placement::$variable]} {
+                error "$path: '$variable' is not set"
+            }
+        }
+        set pair [dict create pmos $::placement::pmos_row nmos $::placement::nmos_row \
+            cap_left $::placement::cap_left cap_tracks $::placement::cap_tracks where $path]
+        if {[info exists ::placement::track_order]} {
+            dict set pair track_order $::placement::track_order
+        }
+        lappend pairs $pair
+    }
 
     set placed {}
-    dict for {kind names} $rows {
-        foreach name $names {
-            if {![dict exists $devices $name]} {
-                error "$path: $name is not an instance of the netlist"
+    set owner {}
+    set number 0
+    foreach pair $pairs {
+        incr number
+        dict set pair cap [dict keys [dict get $pair cap_left]]
+        lset pairs [expr {$number - 1}] $pair
+        foreach kind {pmos nmos cap} {
+            foreach name [dict get $pair $kind] {
+                if {![dict exists $devices $name]} {
+                    error "$path: $name is not an instance of the netlist"
+                }
+                if {$name in $placed} {
+                    if {[llength $pairs] > 1} {
+                        error "$path: $name is placed twice, in row pairs [dict get $owner $name] and $number"
+                    }
+                    error "$path: $name is placed twice"
+                }
+                set actual [dict get $devices $name kind]
+                if {$actual ne $kind} {
+                    error "$path: $name is a $actual device but is placed as $kind"
+                }
+                lappend placed $name
+                dict set owner $name $number
             }
-            if {$name in $placed} {
-                error "$path: $name is placed twice"
-            }
-            set actual [dict get $devices $name kind]
-            if {$actual ne $kind} {
-                error "$path: $name is a $actual device but is placed as $kind"
-            }
-            lappend placed $name
         }
     }
     foreach name [dict keys $devices] {
@@ -242,14 +304,17 @@ proc read_placement {path devices} {
             error "$path: matched group '$group' must start with a transistor of the PMOS or NMOS row"
         }
         set kind [dict get $devices $first kind]
-        set names [dict get $rows $kind]
+        set names [dict get [lindex $pairs [dict get $owner $first]-1] $kind]
         set start [lsearch -exact $names $first]
         if {[lrange $names $start [expr {$start + [llength $group] - 1}]] ne $group} {
+            if {[llength $pairs] > 1} {
+                error "$path: the [string toupper $kind] row of pair [dict get $owner $first] does not hold '$group' in this order and adjacent"
+            }
             error "$path: the [string toupper $kind] row does not hold '$group' in this order and adjacent"
         }
         lappend groups $group
     }
-    return [list $rows $groups]
+    return [list $pairs $groups]
 }
 
 # DEVICE GENERATION
@@ -387,47 +452,13 @@ proc terminals {device geometry supply} {
     return $result
 }
 
-proc main {} {
-    global cell netlist_path place_path models
-    global stub_half stub_pitch stub_gap via_overhang track_half track_pitch track_overhang
-    global li_half device_gap rail_height tap_clearance channel_margin row_start strap_x
-    global scratch_x scratch_pitch island_gap island_width plate_via_offset cap_spacing
-
-    lassign [read_netlist $netlist_path $cell $models] ports devices
-    lassign [read_placement $place_path $devices] rows groups
-    set supply {pmos VDD nmos VSS}
-    foreach {kind net} $supply {
-        if {$net ni $ports} {
-            error "$netlist_path: $net is not a port of $cell"
-        }
-        foreach name [dict get $rows $kind] {
-            if {[dict get $devices $name net b] ne $net} {
-                error "$netlist_path:[dict get $devices $name line]: $name has its bulk on\
-                    [dict get $devices $name net b], but the $kind row is tied to $net"
-            }
-        }
-    }
-
-    units internal
-    snap internal
-    load $cell
-    drc off
-
-    # DEVICES
-    # Each device is generated and measured in a free slot left of the cell, then moved in.
-    set geometry {}
-    set slot 0
-    foreach name [dict keys $devices] {
-        set device [dict get $devices $name]
-        set bounds [generate $name $device [expr {$scratch_x - $slot * $scratch_pitch}]]
-        incr slot
-        if {[dict get $device kind] eq "cap"} {
-            dict set geometry $name [measure_cap $name $bounds]
-        } else {
-            dict set geometry $name [measure_mos $name $device $bounds]
-        }
-        dict set geometry $name origin [lrange $bounds 0 1]
-    }
+# PAIR PLAN
+# Track order, heights and device origins of one row pair, in the pair's own frame
+# with its VSS rail at the bottom.
+proc plan_pair {pair devices geometry groups supply} {
+    global stub_half stub_pitch stub_gap track_pitch rail_height tap_clearance channel_margin
+    global row_start device_gap island_gap island_width cap_spacing
+    set where [dict get $pair where]
 
     # TRACK ORDER
     # Nets of the PMOS row only go on top and nets of the NMOS row only at the bottom,
@@ -435,7 +466,7 @@ proc main {} {
     # each cap can sit over both of its tracks.
     set sides {}
     foreach kind {pmos nmos} {
-        foreach name [dict get $rows $kind] {
+        foreach name [dict get $pair $kind] {
             foreach terminal [terminals [dict get $devices $name] [dict get $geometry $name] \
                     [dict get $supply $kind]] {
                 lassign $terminal role net x route
@@ -446,7 +477,7 @@ proc main {} {
         }
     }
     set cap_nets {}
-    foreach name [dict get $rows cap] {
+    foreach name [dict get $pair cap] {
         foreach pin {top bottom} {
             set net [dict get $devices $name net $pin]
             if {$net ni $cap_nets} {
@@ -459,11 +490,12 @@ proc main {} {
             dict set sides $net {}
         }
     }
-    if {[lsort $::placement::cap_tracks] ne [lsort $cap_nets]} {
-        error "$place_path: cap_tracks '$::placement::cap_tracks' must list the cap nets '$cap_nets' once each"
+    set cap_tracks [dict get $pair cap_tracks]
+    if {[lsort $cap_tracks] ne [lsort $cap_nets]} {
+        error "$where: cap_tracks '$cap_tracks' must list the cap nets '$cap_nets' once each"
     }
     set upper {}
-    set middle $::placement::cap_tracks
+    set middle $cap_tracks
     set lower {}
     dict for {net kinds} $sides {
         if {$net in $cap_nets} {
@@ -481,22 +513,21 @@ proc main {} {
 
     # A placement may fix the order of the tracks, top to bottom, to keep
     # switching nets away from high-impedance ones.
-    if {[info exists ::placement::track_order]} {
-        if {[lsort $::placement::track_order] ne [lsort $order]} {
-            error "$place_path: track_order must list the channel nets '[lsort $order]' once each"
+    if {[dict exists $pair track_order]} {
+        if {[lsort [dict get $pair track_order]] ne [lsort $order]} {
+            error "$where: track_order must list the channel nets '[lsort $order]' once each"
         }
-        set order $::placement::track_order
+        set order [dict get $pair track_order]
     }
-    puts "tracks of $cell, top to bottom: $order"
     set track_count [llength $order]
 
     # ROWS IN Y
     set nmos_height 0
-    foreach name [dict get $rows nmos] {
+    foreach name [dict get $pair nmos] {
         set nmos_height [expr {max($nmos_height, [dict get $geometry $name height])}]
     }
     set pmos_height 0
-    foreach name [dict get $rows pmos] {
+    foreach name [dict get $pair pmos] {
         set pmos_height [expr {max($pmos_height, [dict get $geometry $name height])}]
     }
     set vss_tap [expr {$rail_height / 2}]
@@ -522,11 +553,10 @@ proc main {} {
     # group moves as one block, so no gap opens inside it.
     set placed {}
     set stubs {}
-    set points {}
     set width 0
     foreach kind {pmos nmos} {
         set units {}
-        set names [dict get $rows $kind]
+        set names [dict get $pair $kind]
         for {set index 0} {$index < [llength $names]} {incr index} {
             set unit [list [lindex $names $index]]
             foreach group $groups {
@@ -597,7 +627,7 @@ proc main {} {
 
     # MIM CAPS
     set caps {}
-    foreach name [dict get $rows cap] {
+    foreach name [dict get $pair cap] {
         set local [dict get $geometry $name]
         set top_net [dict get $devices $name net top]
         set bottom_net [dict get $devices $name net bottom]
@@ -605,10 +635,10 @@ proc main {} {
         set bottom_y [dict get $track_y $bottom_net]
         lassign [dict get $local capm] c1 c2 c3 c4
         lassign [dict get $local plate] p1 p2 p3 p4
-        set x0 [to_internal [dict get $::placement::cap_left $name]]
+        set x0 [to_internal [dict get $pair cap_left $name]]
         set y0 [expr {($top_y + $bottom_y) / 2 - ($c2 + $c4) / 2}]
         if {$x0 + $c1 - $island_gap - $island_width < $row_start} {
-            error "$place_path: $name at [dict get $::placement::cap_left $name] um leaves no room for its top plate contact"
+            error "$where: $name at [dict get $pair cap_left $name] um leaves no room for its top plate contact"
         }
         foreach y [list $top_y $bottom_y] {
             if {$y - 60 < $y0 + $p2 || $y + 60 > $y0 + $p4} {
@@ -625,163 +655,405 @@ proc main {} {
             lassign [dict get $caps $first] a1 a2
             lassign [dict get $caps $second] b1 b2
             if {$a1 <= $b1 && $a2 + $cap_spacing > $b1} {
-                error "$place_path: $first and $second are too close"
+                error "$where: $first and $second are too close"
             }
         }
     }
 
-    foreach name [dict keys $placed] {
-        lassign [dict get $geometry $name origin] ox oy
-        lassign [dict get $placed $name] x0 y0
-        move_instance $name [expr {$x0 - $ox}] [expr {$y0 - $oy}]
+    return [dict create order $order track_y $track_y placed $placed width $width \
+        vss_tap $vss_tap pmos_base $pmos_base vdd_bottom $vdd_bottom vdd_tap $vdd_tap \
+        cell_top $cell_top]
+}
+
+# FRAMES
+# Each pair is planned and drawn in its own frame. A mirrored pair is turned upside
+# down about its own height and shares its rail with the pair below it.
+set frame {0 0 0}
+
+proc frame_y {y} {
+    lassign $::frame offset height mirror
+    expr {$mirror ? $offset + $height - $y : $offset + $y}
+}
+
+proc enter_frame {plan} {
+    set ::frame [list [dict get $plan offset] [dict get $plan height] [dict get $plan mirror]]
+}
+
+proc main {} {
+    global cell netlist_path place_path models
+    global stub_half stub_pitch stub_gap via_overhang track_half track_pitch track_overhang
+    global li_half device_gap rail_height tap_clearance channel_margin row_start strap_x
+    global scratch_x scratch_pitch island_gap island_width plate_via_offset cap_spacing
+
+    lassign [read_netlist $netlist_path $cell $models] ports devices
+    lassign [read_placement $place_path $devices] pairs groups
+    set supply {pmos VDD nmos VSS}
+    foreach {kind net} $supply {
+        if {$net ni $ports} {
+            error "$netlist_path: $net is not a port of $cell"
+        }
+        foreach pair $pairs {
+            foreach name [dict get $pair $kind] {
+                if {[dict get $devices $name net b] ne $net} {
+                    error "$netlist_path:[dict get $devices $name line]: $name has its bulk on\
+                        [dict get $devices $name net b], but the $kind row is tied to $net"
+                }
+            }
+        }
+    }
+
+    units internal
+    snap internal
+    load $cell
+    drc off
+
+    # DEVICES
+    # Each device is generated and measured in a free slot left of the cell, then moved in.
+    set geometry {}
+    set slot 0
+    foreach name [dict keys $devices] {
+        set device [dict get $devices $name]
+        set bounds [generate $name $device [expr {$scratch_x - $slot * $scratch_pitch}]]
+        incr slot
+        if {[dict get $device kind] eq "cap"} {
+            dict set geometry $name [measure_cap $name $bounds]
+        } else {
+            dict set geometry $name [measure_mos $name $device $bounds]
+        }
+        dict set geometry $name origin [lrange $bounds 0 1]
+    }
+
+    # PAIRS
+    set plans {}
+    set number 0
+    set several [expr {[llength $pairs] > 1}]
+    foreach pair $pairs {
+        incr number
+        set plan [plan_pair $pair $devices $geometry $groups $supply]
+        if {$several} {
+            puts "tracks of $cell, pair $number, top to bottom: [dict get $plan order]"
+        } else {
+            puts "tracks of $cell, top to bottom: [dict get $plan order]"
+        }
+        lappend plans [dict merge $pair $plan]
+    }
+
+    # STACKING
+    # Every second pair is mirrored, so two neighbours share one rail, one tap and
+    # one well edge, and each boundary repeats the rail of a single pair.
+    set offset 0
+    set width 0
+    for {set index 0} {$index < [llength $plans]} {incr index} {
+        set plan [lindex $plans $index]
+        set height [expr {[dict get $plan vdd_bottom] + $rail_height}]
+        dict set plan offset $offset
+        dict set plan height $height
+        dict set plan mirror [expr {$index % 2}]
+        lset plans $index $plan
+        set offset [expr {$offset + $height - $rail_height}]
+        set width [expr {max($width, [dict get $plan width])}]
+    }
+
+    # Nets with tracks in more than one pair meet on risers beside the rows.
+    set crossing {}
+    if {$several} {
+        set seen {}
+        foreach plan $plans {
+            foreach net [dict get $plan order] {
+                if {$net ni {VDD VSS}} {
+                    dict incr seen $net
+                }
+            }
+        }
+        dict for {net count} $seen {
+            if {$count > 1} {
+                lappend crossing $net
+            }
+        }
+        set crossing [lsort $crossing]
+        puts "nets between pairs of $cell: [llength $crossing] ($crossing)"
+    }
+
+    foreach plan $plans {
+        enter_frame $plan
+        dict for {name origin} [dict get $plan placed] {
+            lassign [dict get $geometry $name origin] ox oy
+            lassign $origin x0 y0
+            if {[dict get $plan mirror]} {
+                select cell $name
+                upsidedown
+                lassign [select bbox] ox oy
+                select clear
+                set low [frame_y [expr {$y0 + [dict get $geometry $name height]}]]
+            } else {
+                set low [frame_y $y0]
+            }
+            move_instance $name [expr {$x0 - $ox}] [expr {$low - $oy}]
+        }
     }
 
     # TRANSISTOR WIRING
-    foreach kind {pmos nmos} {
-        foreach name [dict get $rows $kind] {
-            set device [dict get $devices $name]
-            set local [dict get $geometry $name]
-            lassign [dict get $placed $name] x0 y0
-            set sd_bottom [expr {$y0 + [dict get $local sd_bottom]}]
-            set sd_top [expr {$y0 + [dict get $local sd_top]}]
-            lassign [dict get $local gate] g1 g2 g3 g4
-            set gx [expr {$x0 + [dict get $local gate_x]}]
+    set index 0
+    foreach plan $plans {
+        enter_frame $plan
+        set track_y [dict get $plan track_y]
+        set placed [dict get $plan placed]
+        set vss_tap [dict get $plan vss_tap]
+        set vdd_tap [dict get $plan vdd_tap]
+        set points {}
+        foreach kind {pmos nmos} {
+            foreach name [dict get $plan $kind] {
+                set device [dict get $devices $name]
+                set local [dict get $geometry $name]
+                lassign [dict get $placed $name] x0 y0
+                set sd_bottom [expr {$y0 + [dict get $local sd_bottom]}]
+                set sd_top [expr {$y0 + [dict get $local sd_top]}]
+                lassign [dict get $local gate] g1 g2 g3 g4
+                set gx [expr {$x0 + [dict get $local gate_x]}]
 
-            # gate contact to the left, then along the device to its channel side
-            if {$kind eq "pmos"} {
-                set pad_bottom $sd_bottom
-            } else {
-                set pad_bottom [expr {$sd_top - 2 * $li_half}]
-            }
-            set pad_top [expr {$pad_bottom + 2 * $li_half}]
-            rect locali [expr {$gx - $li_half}] [expr {$y0 + $g2}] [expr {$x0 + $g3}] [expr {$y0 + $g4}]
-            rect locali [expr {$gx - $li_half}] [expr {min($pad_bottom, $y0 + $g2)}] \
-                [expr {$gx + $li_half}] [expr {max($pad_top, $y0 + $g4)}]
-            rect mcon [expr {$gx - $li_half}] $pad_bottom [expr {$gx + $li_half}] $pad_top
-
-            foreach terminal [terminals $device $local [dict get $supply $kind]] {
-                lassign $terminal role net x route
-                set cx [expr {$x0 + $x}]
-                if {$role eq "gate"} {
-                    set reach_low [expr {$pad_bottom - 13}]
-                    set reach_high [expr {$pad_top + 13}]
-                } else {
-                    set reach_low $sd_bottom
-                    set reach_high $sd_top
-                }
-                if {$route eq "rail"} {
-                    if {$kind eq "pmos"} {
-                        rect metal1 [expr {$cx - $stub_half}] $reach_low [expr {$cx + $stub_half}] $vdd_tap
-                    } else {
-                        rect metal1 [expr {$cx - $stub_half}] $vss_tap [expr {$cx + $stub_half}] $reach_high
-                    }
-                    continue
-                }
-                set ty [dict get $track_y $net]
+                # gate contact to the left, then along the device to its channel side
                 if {$kind eq "pmos"} {
-                    rect metal1 [expr {$cx - $stub_half}] [expr {$ty - $stub_half - $via_overhang}] \
-                        [expr {$cx + $stub_half}] $reach_high
+                    set pad_bottom $sd_bottom
                 } else {
-                    rect metal1 [expr {$cx - $stub_half}] $reach_low \
-                        [expr {$cx + $stub_half}] [expr {$ty + $stub_half + $via_overhang}]
+                    set pad_bottom [expr {$sd_top - 2 * $li_half}]
                 }
-                rect via1 [expr {$cx - $stub_half}] [expr {$ty - $stub_half}] \
-                    [expr {$cx + $stub_half}] [expr {$ty + $stub_half}]
-                dict lappend points $net $cx
+                set pad_top [expr {$pad_bottom + 2 * $li_half}]
+                rect locali [expr {$gx - $li_half}] [expr {$y0 + $g2}] [expr {$x0 + $g3}] [expr {$y0 + $g4}]
+                rect locali [expr {$gx - $li_half}] [expr {min($pad_bottom, $y0 + $g2)}] \
+                    [expr {$gx + $li_half}] [expr {max($pad_top, $y0 + $g4)}]
+                rect mcon [expr {$gx - $li_half}] $pad_bottom [expr {$gx + $li_half}] $pad_top
+
+                foreach terminal [terminals $device $local [dict get $supply $kind]] {
+                    lassign $terminal role net x route
+                    set cx [expr {$x0 + $x}]
+                    if {$role eq "gate"} {
+                        set reach_low [expr {$pad_bottom - 13}]
+                        set reach_high [expr {$pad_top + 13}]
+                    } else {
+                        set reach_low $sd_bottom
+                        set reach_high $sd_top
+                    }
+                    if {$route eq "rail"} {
+                        if {$kind eq "pmos"} {
+                            rect metal1 [expr {$cx - $stub_half}] $reach_low [expr {$cx + $stub_half}] $vdd_tap
+                        } else {
+                            rect metal1 [expr {$cx - $stub_half}] $vss_tap [expr {$cx + $stub_half}] $reach_high
+                        }
+                        continue
+                    }
+                    set ty [dict get $track_y $net]
+                    if {$kind eq "pmos"} {
+                        rect metal1 [expr {$cx - $stub_half}] [expr {$ty - $stub_half - $via_overhang}] \
+                            [expr {$cx + $stub_half}] $reach_high
+                    } else {
+                        rect metal1 [expr {$cx - $stub_half}] $reach_low \
+                            [expr {$cx + $stub_half}] [expr {$ty + $stub_half + $via_overhang}]
+                    }
+                    rect via1 [expr {$cx - $stub_half}] [expr {$ty - $stub_half}] \
+                        [expr {$cx + $stub_half}] [expr {$ty + $stub_half}]
+                    dict lappend points $net $cx
+                }
             }
         }
+
+        # CAP CONTACTS
+        # The bottom plate drops through via2 beside the capm. The top plate reaches over
+        # the bottom plate in met4 to a met3 island at the bottom plate spacing.
+        foreach name [dict get $plan cap] {
+            set local [dict get $geometry $name]
+            lassign [dict get $placed $name] x0 y0
+            lassign [dict get $local capm] c1 c2 c3 c4
+            lassign [dict get $local plate] p1 p2 p3 p4
+            set top_y [dict get $track_y [dict get $devices $name net top]]
+            set bottom_y [dict get $track_y [dict get $devices $name net bottom]]
+
+            set bx [expr {$x0 + $c3 + $plate_via_offset}]
+            rect via2 [expr {$bx - 28}] [expr {$bottom_y - 28}] [expr {$bx + 28}] [expr {$bottom_y + 28}]
+            dict lappend points [dict get $devices $name net bottom] $bx
+
+            set island_right [expr {$x0 + $c1 - $island_gap}]
+            set island_left [expr {$island_right - $island_width}]
+            set via3_x [expr {$island_right - 10 - 32}]
+            set via2_x [expr {$island_left + 10 + 28}]
+            rect metal3 $island_left [expr {$top_y - 38}] $island_right [expr {$top_y + 38}]
+            rect via3 [expr {$via3_x - 32}] [expr {$top_y - 32}] [expr {$via3_x + 32}] [expr {$top_y + 32}]
+            rect metal4 [expr {$via3_x - 33}] [expr {$top_y - 33}] [expr {$x0 + $p1 + 20}] [expr {$top_y + 33}]
+            rect via2 [expr {$via2_x - 28}] [expr {$top_y - 28}] [expr {$via2_x + 28}] [expr {$top_y + 28}]
+            dict lappend points [dict get $devices $name net top] $via2_x
+        }
+        dict set plan points $points
+        lset plans $index $plan
+        incr index
     }
 
-    # CAP CONTACTS
-    # The bottom plate drops through via2 beside the capm. The top plate reaches over
-    # the bottom plate in met4 to a met3 island at the bottom plate spacing.
-    foreach name [dict get $rows cap] {
-        set local [dict get $geometry $name]
-        lassign [dict get $placed $name] x0 y0
-        lassign [dict get $local capm] c1 c2 c3 c4
-        lassign [dict get $local plate] p1 p2 p3 p4
-        set top_y [dict get $track_y [dict get $devices $name net top]]
-        set bottom_y [dict get $track_y [dict get $devices $name net bottom]]
-
-        set bx [expr {$x0 + $c3 + $plate_via_offset}]
-        rect via2 [expr {$bx - 28}] [expr {$bottom_y - 28}] [expr {$bx + 28}] [expr {$bottom_y + 28}]
-        dict lappend points [dict get $devices $name net bottom] $bx
-
-        set island_right [expr {$x0 + $c1 - $island_gap}]
-        set island_left [expr {$island_right - $island_width}]
-        set via3_x [expr {$island_right - 10 - 32}]
-        set via2_x [expr {$island_left + 10 + 28}]
-        rect metal3 $island_left [expr {$top_y - 38}] $island_right [expr {$top_y + 38}]
-        rect via3 [expr {$via3_x - 32}] [expr {$top_y - 32}] [expr {$via3_x + 32}] [expr {$top_y + 32}]
-        rect metal4 [expr {$via3_x - 33}] [expr {$top_y - 33}] [expr {$x0 + $p1 + 20}] [expr {$top_y + 33}]
-        rect via2 [expr {$via2_x - 28}] [expr {$top_y - 28}] [expr {$via2_x + 28}] [expr {$top_y + 28}]
-        dict lappend points [dict get $devices $name net top] $via2_x
+    # RISER COLUMN
+    # Right of every stub, each crossing track ends on a via1 and a met1 jog at its own
+    # height takes it to a met2 riser, so no met2 crosses another net's track. The
+    # VSS and VDD risers join the rails of all pairs.
+    set right [expr {$width + 60}]
+    set risers {}
+    if {$several} {
+        set reach 0
+        foreach plan $plans {
+            dict for {net xs} [dict get $plan points] {
+                set reach [expr {max($reach, [tcl::mathfunc::max {*}$xs])}]
+            }
+        }
+        set track_end [expr {max($reach + 100, $width + 40)}]
+        set x [expr {$track_end + 110}]
+        foreach net $crossing {
+            dict set risers $net $x
+            incr x $track_pitch
+        }
+        foreach net {VSS VDD} {
+            set rails {}
+            foreach plan $plans {
+                enter_frame $plan
+                set center [frame_y [dict get $plan [expr {$net eq "VSS" ? "vss_tap" : "vdd_tap"}]]]
+                if {$center ni $rails} {
+                    lappend rails $center
+                }
+            }
+            set ::frame {0 0 0}
+            if {[llength $rails] < 2} {
+                continue
+            }
+            dict set risers $net $x
+            set rails [lsort -integer $rails]
+            rect metal2 [expr {$x - $track_half}] [expr {[lindex $rails 0] - $track_half - $track_overhang}] \
+                [expr {$x + $track_half}] [expr {[lindex $rails end] + $track_half + $track_overhang}]
+            foreach center $rails {
+                rect via1 [expr {$x - $stub_half}] [expr {$center - $stub_half}] \
+                    [expr {$x + $stub_half}] [expr {$center + $stub_half}]
+            }
+            incr x $track_pitch
+        }
+        set right [expr {max($right, $x - $track_pitch + $track_half + 60)}]
     }
 
     # RAILS, TAPS AND WELL
-    set right [expr {$width + 60}]
-    rect metal1 0 0 $right $rail_height
-    rect metal1 0 $vdd_bottom $right [expr {$vdd_bottom + $rail_height}]
-    foreach {diffusion contact center} [list psd psc $vss_tap nsd nsc $vdd_tap] {
-        rect $diffusion 40 [expr {$center - 41}] [expr {$right - 40}] [expr {$center + 41}]
-        rect locali 48 [expr {$center - $li_half}] [expr {$right - 48}] [expr {$center + $li_half}]
-        rect $contact 64 [expr {$center - $li_half}] [expr {$right - 64}] [expr {$center + $li_half}]
-        rect mcon 64 [expr {$center - $li_half}] [expr {$right - 64}] [expr {$center + $li_half}]
+    foreach plan $plans {
+        enter_frame $plan
+        set vss_tap [dict get $plan vss_tap]
+        set vdd_tap [dict get $plan vdd_tap]
+        set vdd_bottom [dict get $plan vdd_bottom]
+        rect metal1 0 0 $right $rail_height
+        rect metal1 0 $vdd_bottom $right [expr {$vdd_bottom + $rail_height}]
+        foreach {diffusion contact center} [list psd psc $vss_tap nsd nsc $vdd_tap] {
+            rect $diffusion 40 [expr {$center - 41}] [expr {$right - 40}] [expr {$center + 41}]
+            rect locali 48 [expr {$center - $li_half}] [expr {$right - 48}] [expr {$center + $li_half}]
+            rect $contact 64 [expr {$center - $li_half}] [expr {$right - 64}] [expr {$center + $li_half}]
+            rect mcon 64 [expr {$center - $li_half}] [expr {$right - 64}] [expr {$center + $li_half}]
+        }
+        rect nwell 0 [dict get $plan pmos_base] $right [dict get $plan cell_top]
     }
-    rect nwell 0 $pmos_base $right $cell_top
 
     # Straps join the rails to the VDD and VSS tracks at the left edge.
-    foreach {net x} $strap_x {
-        if {![dict exists $track_y $net]} {
-            continue
+    set index 0
+    foreach plan $plans {
+        enter_frame $plan
+        set track_y [dict get $plan track_y]
+        foreach {net x} $strap_x {
+            if {![dict exists $track_y $net]} {
+                continue
+            }
+            set ty [dict get $track_y $net]
+            if {$net eq "VDD"} {
+                rect metal1 [expr {$x - $stub_half}] [expr {$ty - $stub_half - $via_overhang}] \
+                    [expr {$x + $stub_half}] [dict get $plan vdd_tap]
+            } else {
+                rect metal1 [expr {$x - $stub_half}] [dict get $plan vss_tap] \
+                    [expr {$x + $stub_half}] [expr {$ty + $stub_half + $via_overhang}]
+            }
+            rect via1 [expr {$x - $stub_half}] [expr {$ty - $stub_half}] [expr {$x + $stub_half}] [expr {$ty + $stub_half}]
+            set points [dict get $plan points]
+            dict lappend points $net $x
+            dict set plan points $points
         }
-        set ty [dict get $track_y $net]
-        if {$net eq "VDD"} {
-            rect metal1 [expr {$x - $stub_half}] [expr {$ty - $stub_half - $via_overhang}] \
-                [expr {$x + $stub_half}] $vdd_tap
-        } else {
-            rect metal1 [expr {$x - $stub_half}] $vss_tap \
-                [expr {$x + $stub_half}] [expr {$ty + $stub_half + $via_overhang}]
-        }
-        rect via1 [expr {$x - $stub_half}] [expr {$ty - $stub_half}] [expr {$x + $stub_half}] [expr {$ty + $stub_half}]
-        dict lappend points $net $x
+        lset plans $index $plan
+        incr index
     }
 
     # TRACKS
-    set track_left {}
-    foreach net $order {
-        if {![dict exists $points $net]} {
-            error "net $net has a track but nothing on it"
+    set index 0
+    set spans {}
+    foreach plan $plans {
+        enter_frame $plan
+        set track_y [dict get $plan track_y]
+        set points [dict get $plan points]
+        set track_left {}
+        foreach net [dict get $plan order] {
+            if {![dict exists $points $net]} {
+                error "net $net has a track but nothing on it"
+            }
+            set xs [lsort -integer [dict get $points $net]]
+            set ty [dict get $track_y $net]
+            if {[dict exists $risers $net]} {
+                set rx [dict get $risers $net]
+                lappend xs $track_end
+                rect via1 [expr {$track_end - $stub_half}] [expr {$ty - $stub_half}] \
+                    [expr {$track_end + $stub_half}] [expr {$ty + $stub_half}]
+                rect metal1 [expr {$track_end - $stub_half - $via_overhang}] [expr {$ty - $stub_half}] \
+                    [expr {$rx + $stub_half + $via_overhang}] [expr {$ty + $stub_half}]
+                rect via1 [expr {$rx - $stub_half}] [expr {$ty - $stub_half}] \
+                    [expr {$rx + $stub_half}] [expr {$ty + $stub_half}]
+                dict lappend spans $net [frame_y $ty]
+            }
+            set x1 [expr {[lindex $xs 0] - $track_half - $track_overhang}]
+            set x2 [expr {[lindex $xs end] + $track_half + $track_overhang}]
+            rect metal2 $x1 [expr {$ty - $track_half}] $x2 [expr {$ty + $track_half}]
+            dict set track_left $net $x1
         }
-        set xs [lsort -integer [dict get $points $net]]
-        set ty [dict get $track_y $net]
-        set x1 [expr {[lindex $xs 0] - $track_half - $track_overhang}]
-        set x2 [expr {[lindex $xs end] + $track_half + $track_overhang}]
-        rect metal2 $x1 [expr {$ty - $track_half}] $x2 [expr {$ty + $track_half}]
-        dict set track_left $net $x1
+        dict set plan track_left $track_left
+        lset plans $index $plan
+        incr index
+    }
+    set ::frame {0 0 0}
+    dict for {net ys} $spans {
+        set x [dict get $risers $net]
+        set ys [lsort -integer $ys]
+        rect metal2 [expr {$x - $track_half}] [expr {[lindex $ys 0] - $track_half - $track_overhang}] \
+            [expr {$x + $track_half}] [expr {[lindex $ys end] + $track_half + $track_overhang}]
     }
 
     # PORTS
+    # Supply ports go on the rails of the first pair, the others on the left end
+    # of their track in the first pair that has one.
     set index 0
     foreach port $ports {
         incr index
+        set first [lindex $plans 0]
+        enter_frame $first
         if {$port eq "VDD"} {
-            box values 0 $vdd_bottom 200 [expr {$vdd_bottom + $rail_height}]
+            set bottom [dict get $first vdd_bottom]
+            set box [list 0 [frame_y $bottom] 200 [frame_y [expr {$bottom + $rail_height}]]]
             set layer metal1
         } elseif {$port eq "VSS"} {
-            box values 0 0 200 $rail_height
+            set box [list 0 [frame_y 0] 200 [frame_y $rail_height]]
             set layer metal1
-        } elseif {[dict exists $track_left $port]} {
-            set x1 [dict get $track_left $port]
-            set ty [dict get $track_y $port]
-            box values $x1 [expr {$ty - $track_half}] [expr {$x1 + 2 * $track_half}] [expr {$ty + $track_half}]
-            set layer metal2
         } else {
-            error "port $port has no wire to label"
+            set box {}
+            foreach plan $plans {
+                if {[dict exists $plan track_left $port]} {
+                    enter_frame $plan
+                    set x1 [dict get $plan track_left $port]
+                    set ty [dict get $plan track_y $port]
+                    set box [list $x1 [frame_y [expr {$ty - $track_half}]] \
+                        [expr {$x1 + 2 * $track_half}] [frame_y [expr {$ty + $track_half}]]]
+                    break
+                }
+            }
+            if {$box eq ""} {
+                error "port $port has no wire to label"
+            }
+            set layer metal2
         }
+        lassign $box x1 y1 x2 y2
+        box values $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
         label $port c $layer
         port make $index
     }
+    set ::frame {0 0 0}
 
     # CHECK AND WRITE
     select top cell

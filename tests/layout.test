@@ -22,14 +22,17 @@ set cap_left {}
 set cap_tracks {}
 }
 
-proc layout_scratch {name placement} {
+proc layout_scratch {name placement {cell ludel_pump} {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist $::small_pump
+    }
     set root [file join [temporaryDirectory] $name]
     file delete -force $root
     file mkdir $root [file join $root build spice] [file join $root build gds]
     foreach folder {specs layout} {
         file copy [file join $ludel::root $folder] [file join $root $folder]
     }
-    foreach {path text} [list build/spice/ludel_pump.spice $::small_pump layout/ludel_pump.place.tcl $placement] {
+    foreach {path text} [list build/spice/$cell.spice $netlist layout/$cell.place.tcl $placement] {
         set channel [open [file join $root $path] w]
         puts -nonewline $channel $text
         close $channel
@@ -37,13 +40,13 @@ proc layout_scratch {name placement} {
     return $root
 }
 
-# Runs the layout of the stand-in inside root, over a stale GDS that a failed run must remove
-proc layout_in {root} {
-    set gds [file join $root build gds ludel_pump.gds]
+# Runs the layout of a cell inside root, over a stale GDS that a failed run must remove
+proc layout_in {root {cell ludel_pump}} {
+    set gds [file join $root build gds $cell.gds]
     close [open $gds w]
     set saved $ludel::root
     set ludel::root $root
-    set status [catch {ludel::layout::run ludel_pump} message]
+    set status [catch {ludel::layout::run $cell} message]
     set ludel::root $saved
     return [list $status $message [file exists $gds]]
 }
@@ -93,3 +96,87 @@ test layout-track-order-short {a track order that leaves out a channel net is re
     lassign [layout_in [layout_scratch layout_tracks_short $place]] status message gds
     list $status [string match "*track_order must list the channel nets 'A S Y' once each*" $message] $gds
 } -result {1 1 0}
+
+# ROW PAIRS
+# The same stand-in folded into several row pairs; every net but the supplies
+# crosses between pairs.
+set two_pairs {
+set row_pairs {
+    {pmos {XDP1 XP1} nmos {XDN1 XN1}}
+    {pmos {XP2 XDP2} nmos {XN2}}
+}
+set matched_groups {{XP2 XDP2}}
+}
+
+set three_pairs {
+set row_pairs {
+    {pmos {XDP1 XP1} nmos {XN1}}
+    {pmos {XP2} nmos {XN2} track_order {S Y A}}
+    {pmos {XDP2} nmos {XDN1}}
+}
+}
+
+test layout-two-pairs {two row pairs share a rail, join their nets on risers and draw clean} -body {
+    set root [layout_scratch layout_two_pairs $two_pairs]
+    lassign [layout_in $root] status message gds
+    set log [viewFile [file join $root build run layout_ludel_pump.out]]
+    list $status $gds [string match "*nets between pairs of ludel_pump: 3 (A S Y)*" $log]
+} -output {layout ludel_pump: ludel_pump: * um x * um, 0 DRC errors*} -match glob -result {0 1 1}
+
+test layout-three-pairs {three row pairs, one of them with no channel net, draw clean with the track order of their own} -body {
+    set root [layout_scratch layout_three_pairs $three_pairs]
+    lassign [layout_in $root] status message gds
+    set log [viewFile [file join $root build run layout_ludel_pump.out]]
+    list $status $gds [string match "*tracks of ludel_pump, pair 2, top to bottom: S Y A*" $log]
+} -output {layout ludel_pump: ludel_pump: * um x * um, 0 DRC errors*} -match glob -result {0 1 1}
+
+test layout-pairs-twice {an instance in two pairs stops the layout and leaves no GDS} -body {
+    set place [string map {{nmos {XN2}} {nmos {XN2 XN1}}} $two_pairs]
+    lassign [layout_in [layout_scratch layout_pairs_twice $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: XN1 is placed twice, in row pairs 1 and 2*" $message] $gds
+} -result {1 1 0}
+
+test layout-pairs-empty-row {a pair with an empty NMOS row stops the layout and leaves no GDS} -body {
+    set place [string map {{nmos {XN2}} {nmos {}}} $two_pairs]
+    lassign [layout_in [layout_scratch layout_pairs_empty_row $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: row pair 2 has no nmos row*" $message] $gds
+} -result {1 1 0}
+
+test layout-pairs-missing {an instance left out of every pair stops the layout and leaves no GDS} -body {
+    set place [string map {{nmos {XDN1 XN1}} {nmos {XN1}}} $two_pairs]
+    lassign [layout_in [layout_scratch layout_pairs_missing $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: instance XDN1 is not placed*" $message] $gds
+} -result {1 1 0}
+
+test layout-pairs-no-row {a pair with no PMOS row stops the layout and leaves no GDS} -body {
+    set place [string map {{pmos {XP2 XDP2} nmos} {nmos}} $two_pairs]
+    set place [string map {{{XP2 XDP2}} {}} $place]
+    lassign [layout_in [layout_scratch layout_pairs_no_row $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: row pair 2 has no pmos row*" $message] $gds
+} -result {1 1 0}
+
+test layout-pairs-track-order {a track order that does not list its own pair's nets stops the layout} -body {
+    set place [string map {{track_order {S Y A}} {track_order {A Y}}} $three_pairs]
+    lassign [layout_in [layout_scratch layout_pairs_order $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: row pair 2: track_order must list the channel nets 'A S Y' once each*" $message] $gds
+} -result {1 1 0}
+
+test layout-pairs-both-forms {row_pairs beside pmos_row stops the layout and leaves no GDS} -body {
+    set place "$two_pairs\nset pmos_row {XDP1 XP1 XP2 XDP2}\n"
+    lassign [layout_in [layout_scratch layout_pairs_both $place]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: 'pmos_row' belongs to the single-pair form*" $message] $gds
+} -result {1 1 0}
+
+# FIRST DISCRIMINATOR FOLDED
+# The first discriminator (132 devices, netlist at 43f1880) in two and in three row
+# pairs, each signal path kept in one pair.
+foreach {pairs crossing} {two 11 three 12} {
+    test layout-first-disc-$pairs "the first discriminator in $pairs row pairs draws clean with $crossing nets between pairs" -body {
+        set cases [file join $ludel::root tests cases disc_fold]
+        set root [layout_scratch layout_disc_$pairs [viewFile [file join $cases $pairs.place.tcl]] \
+            ludel_disc [viewFile [file join $cases first_disc.spice]]]
+        lassign [layout_in $root ludel_disc] status message gds
+        set log [viewFile [file join $root build run layout_ludel_disc.out]]
+        list $status $gds [regexp -line "^nets between pairs of ludel_disc: $crossing \\(" $log]
+    } -output {layout ludel_disc: ludel_disc: * um x * um, 0 DRC errors*} -match glob -result {0 1 1}
+}
