@@ -16,6 +16,7 @@ set via_overhang 8       ;# met1 past via1 at a stub end
 set track_half 28        ;# met2 tracks are 0.28 um, the via2 size
 set track_pitch 100
 set track_overhang 20    ;# met2 past the outermost via
+set track_spacing 28     ;# met2 gap between two nets on one shared track
 set li_half 17
 set gate_offset 90       ;# gate stub centre left of the first diffusion contact
 set device_gap 60
@@ -198,6 +199,12 @@ proc read_placement {path devices} {
     }
     if {$::placement::dummy_gates ni {rail track}} {
         error "$path: dummy_gates is '$::placement::dummy_gates' (known: rail track)"
+    }
+    if {![info exists ::placement::share_tracks]} {
+        set ::placement::share_tracks 0
+    }
+    if {$::placement::share_tracks ni {0 1}} {
+        error "$path: share_tracks is '$::placement::share_tracks' (known: 0 1)"
     }
 
     set pairs {}
@@ -452,12 +459,34 @@ proc terminals {device geometry supply} {
     return $result
 }
 
+# Heights of one pair above its NMOS row, for a channel of the given tracks, each a
+# list of the nets that share it, top to bottom.
+proc pair_heights {nmos_top pmos_height levels} {
+    global track_pitch channel_margin tap_clearance rail_height
+    set channel_bottom [expr {$nmos_top + $channel_margin}]
+    set channel_top [expr {$channel_bottom + [llength $levels] * $track_pitch}]
+    set pmos_base [expr {$channel_top + $channel_margin}]
+    set vdd_bottom [expr {$pmos_base + $pmos_height + $tap_clearance}]
+    set track_y {}
+    set index 0
+    foreach level $levels {
+        foreach net $level {
+            dict set track_y $net [expr {$channel_top - $track_pitch / 2 - $index * $track_pitch}]
+        }
+        incr index
+    }
+    return [dict create pmos_base $pmos_base vdd_bottom $vdd_bottom \
+        vdd_tap [expr {$vdd_bottom + $rail_height / 2}] cell_top [expr {$vdd_bottom + $rail_height + 60}] \
+        track_y $track_y]
+}
+
 # PAIR PLAN
 # Track order, heights and device origins of one row pair, in the pair's own frame
 # with its VSS rail at the bottom.
-proc plan_pair {pair devices geometry groups supply} {
+proc plan_pair {pair devices geometry groups supply crossing share} {
     global stub_half stub_pitch stub_gap track_pitch rail_height tap_clearance channel_margin
     global row_start device_gap island_gap island_width cap_spacing
+    global track_half track_overhang track_spacing strap_x
     set where [dict get $pair where]
 
     # TRACK ORDER
@@ -519,7 +548,6 @@ proc plan_pair {pair devices geometry groups supply} {
         }
         set order [dict get $pair track_order]
     }
-    set track_count [llength $order]
 
     # ROWS IN Y
     set nmos_height 0
@@ -532,20 +560,10 @@ proc plan_pair {pair devices geometry groups supply} {
     }
     set vss_tap [expr {$rail_height / 2}]
     set nmos_top [expr {$rail_height + $tap_clearance + $nmos_height}]
-    set channel_bottom [expr {$nmos_top + $channel_margin}]
-    set channel_top [expr {$channel_bottom + $track_count * $track_pitch}]
-    set pmos_base [expr {$channel_top + $channel_margin}]
-    set pmos_top [expr {$pmos_base + $pmos_height}]
-    set vdd_bottom [expr {$pmos_top + $tap_clearance}]
-    set vdd_tap [expr {$vdd_bottom + $rail_height / 2}]
-    set cell_top [expr {$vdd_bottom + $rail_height + 60}]
-
-    set track_y {}
-    set index 0
-    foreach net $order {
-        dict set track_y $net [expr {$channel_top - $track_pitch / 2 - $index * $track_pitch}]
-        incr index
-    }
+    set levels $order
+    set heights [pair_heights $nmos_top $pmos_height $levels]
+    set pmos_base [dict get $heights pmos_base]
+    set track_y [dict get $heights track_y]
 
     # ROWS IN X
     # The PMOS row is packed first. An NMOS device moves right until none of its
@@ -553,6 +571,7 @@ proc plan_pair {pair devices geometry groups supply} {
     # group moves as one block, so no gap opens inside it.
     set placed {}
     set stubs {}
+    set lower_stubs {}
     set width 0
     foreach kind {pmos nmos} {
         set units {}
@@ -595,7 +614,7 @@ proc plan_pair {pair devices geometry groups supply} {
                         } else {
                             set span [list [expr {$base + [dict get $local sd_bottom]}] [expr {$ty + $stub_half}]]
                         }
-                        lappend candidates [list [expr {$x0 + $x}] {*}$span]
+                        lappend candidates [list [expr {$x0 + $x}] {*}$span $net]
                     }
                     set next [expr {$x0 + [dict get $local width] + $device_gap}]
                 }
@@ -618,11 +637,99 @@ proc plan_pair {pair devices geometry groups supply} {
             }
             if {$kind eq "pmos"} {
                 lappend stubs {*}$candidates
+            } else {
+                lappend lower_stubs {*}$candidates
             }
             set placed [dict merge $placed $origins]
             set cursor $next
         }
         set width [expr {max($width, $cursor)}]
+    }
+
+    # SHARED TRACKS
+    # Nets whose spans do not overlap share a track, packed from the top by left edge.
+    # The rows stay where the full order put them, so the net of each PMOS stub must
+    # stay above the net of every NMOS stub within a stub pitch of it, as it was there.
+    if {$share} {
+        if {[llength [dict get $pair cap]]} {
+            error "$where: share_tracks cannot pack the tracks of a pair with MIM caps"
+        }
+        set spans {}
+        foreach stub [concat $stubs $lower_stubs] {
+            lassign $stub x low high net
+            dict lappend spans $net $x
+        }
+        foreach {net x} $strap_x {
+            if {[dict exists $spans $net]} {
+                dict lappend spans $net $x
+            }
+        }
+        set reach [expr {$track_half + $track_overhang}]
+        set left {}
+        set right {}
+        foreach net $order {
+            set xs [dict get $spans $net]
+            dict set left $net [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+            # a crossing track runs on to the risers right of every row
+            if {$net in $crossing} {
+                dict set right $net Inf
+            } else {
+                dict set right $net [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+            }
+        }
+        set above {}
+        foreach stub $stubs {
+            lassign $stub sx slow shigh upper
+            foreach lower $lower_stubs {
+                lassign $lower lx llow lhigh net
+                if {$net ne $upper && abs($sx - $lx) < $stub_pitch} {
+                    dict lappend above $net $upper
+                }
+            }
+        }
+
+        set levels {}
+        set done {}
+        set remaining $order
+        while {[llength $remaining]} {
+            set ready {}
+            foreach net $remaining {
+                set free 1
+                if {[dict exists $above $net]} {
+                    foreach upper [dict get $above $net] {
+                        if {$upper ni $done} {
+                            set free 0
+                            break
+                        }
+                    }
+                }
+                if {$free} {
+                    lappend ready [list $net [dict get $left $net]]
+                }
+            }
+            if {![llength $ready]} {
+                error "$where: the stubs leave no order for shared tracks among '$remaining'"
+            }
+            set level {}
+            set end -Inf
+            foreach entry [lsort -real -index 1 $ready] {
+                lassign $entry net start
+                if {$start - $end >= $track_spacing} {
+                    lappend level $net
+                    set end [dict get $right $net]
+                }
+            }
+            lappend levels $level
+            lappend done {*}$level
+            set remaining [lmap net $remaining {expr {$net in $level ? [continue] : $net}}]
+        }
+
+        set heights [pair_heights $nmos_top $pmos_height $levels]
+        set track_y [dict get $heights track_y]
+        foreach name [dict get $pair pmos] {
+            lassign [dict get $placed $name] x0 y0
+            dict set placed $name [list $x0 [dict get $heights pmos_base]]
+        }
     }
 
     # MIM CAPS
@@ -660,9 +767,8 @@ proc plan_pair {pair devices geometry groups supply} {
         }
     }
 
-    return [dict create order $order track_y $track_y placed $placed width $width \
-        vss_tap $vss_tap pmos_base $pmos_base vdd_bottom $vdd_bottom vdd_tap $vdd_tap \
-        cell_top $cell_top]
+    return [dict merge $heights [dict create order $order levels $levels placed $placed \
+        width $width vss_tap $vss_tap]]
 }
 
 # FRAMES
@@ -724,18 +830,61 @@ proc main {} {
     }
 
     # PAIRS
+    # Nets with channel terminals in more than one pair meet on risers beside the rows.
+    set several [expr {[llength $pairs] > 1}]
+    set crossing {}
+    if {$several} {
+        set seen {}
+        foreach pair $pairs {
+            set nets {}
+            foreach kind {pmos nmos} {
+                foreach name [dict get $pair $kind] {
+                    foreach terminal [terminals [dict get $devices $name] [dict get $geometry $name] \
+                            [dict get $supply $kind]] {
+                        lassign $terminal role net x route
+                        if {$route eq "channel" && $net ni $nets} {
+                            lappend nets $net
+                        }
+                    }
+                }
+            }
+            foreach name [dict get $pair cap] {
+                foreach pin {top bottom} {
+                    set net [dict get $devices $name net $pin]
+                    if {$net ni $nets} {
+                        lappend nets $net
+                    }
+                }
+            }
+            foreach net $nets {
+                if {$net ni {VDD VSS}} {
+                    dict incr seen $net
+                }
+            }
+        }
+        dict for {net count} $seen {
+            if {$count > 1} {
+                lappend crossing $net
+            }
+        }
+        set crossing [lsort $crossing]
+    }
+
+    set share $::placement::share_tracks
     set plans {}
     set number 0
-    set several [expr {[llength $pairs] > 1}]
     foreach pair $pairs {
         incr number
-        set plan [plan_pair $pair $devices $geometry $groups $supply]
+        set plan [plan_pair $pair $devices $geometry $groups $supply $crossing $share]
         if {$several} {
-            puts "tracks of $cell, pair $number, top to bottom: [dict get $plan order]"
+            puts "tracks of $cell, pair $number, top to bottom: [dict get $plan levels]"
         } else {
-            puts "tracks of $cell, top to bottom: [dict get $plan order]"
+            puts "tracks of $cell, top to bottom: [dict get $plan levels]"
         }
         lappend plans [dict merge $pair $plan]
+    }
+    if {$several} {
+        puts "nets between pairs of $cell: [llength $crossing] ($crossing)"
     }
 
     # STACKING
@@ -752,26 +901,6 @@ proc main {} {
         lset plans $index $plan
         set offset [expr {$offset + $height - $rail_height}]
         set width [expr {max($width, [dict get $plan width])}]
-    }
-
-    # Nets with tracks in more than one pair meet on risers beside the rows.
-    set crossing {}
-    if {$several} {
-        set seen {}
-        foreach plan $plans {
-            foreach net [dict get $plan order] {
-                if {$net ni {VDD VSS}} {
-                    dict incr seen $net
-                }
-            }
-        }
-        dict for {net count} $seen {
-            if {$count > 1} {
-                lappend crossing $net
-            }
-        }
-        set crossing [lsort $crossing]
-        puts "nets between pairs of $cell: [llength $crossing] ($crossing)"
     }
 
     foreach plan $plans {

@@ -167,16 +167,61 @@ test layout-pairs-both-forms {row_pairs beside pmos_row stops the layout and lea
     list $status [string match "*ludel_pump.place.tcl: 'pmos_row' belongs to the single-pair form*" $message] $gds
 } -result {1 1 0}
 
+# SHARED TRACKS
+# A chain of three inverters, whose first and last nets lie apart and can share a track
+set chain {.subckt ludel_pump VDD VSS A Y
+XP1 B A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP2 C B VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XN1 B A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN2 C B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN3 Y C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+}
+
+set chain_place {
+set pmos_row {XP1 XP2 XP3}
+set nmos_row {XN1 XN2 XN3}
+set matched_groups {}
+set cap_left {}
+set cap_tracks {}
+set share_tracks 1
+}
+
+test layout-shared-tracks {nets that lie apart share a track, and the layout draws clean} -body {
+    set root [layout_scratch layout_shared $chain_place ludel_pump $chain]
+    lassign [layout_in $root] status message gds
+    set log [viewFile [file join $root build run layout_ludel_pump.out]]
+    regexp -line {^tracks of ludel_pump, top to bottom: (.*)$} $log -> levels
+    list $status $gds [expr {[llength $levels] < 4}] [lsort [concat {*}$levels]]
+} -output {layout ludel_pump: ludel_pump: * um x * um, 0 DRC errors*} -match glob -result {0 1 1 {A B C Y}}
+
+test layout-shared-tracks-value {a share_tracks other than 0 or 1 stops the layout} -body {
+    set place [string map {{share_tracks 1} {share_tracks yes}} $chain_place]
+    lassign [layout_in [layout_scratch layout_shared_value $place ludel_pump $chain]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: share_tracks is 'yes' (known: 0 1)*" $message] $gds
+} -result {1 1 0}
+
+test layout-shared-tracks-caps {shared tracks in a pair with a MIM cap stop the layout} -body {
+    set netlist [string map {.ends "XC1 Y VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends"} $chain]
+    set place [string map {{cap_left {}} {cap_left {XC1 5.0}} {cap_tracks {}} {cap_tracks {Y VSS}}} $chain_place]
+    lassign [layout_in [layout_scratch layout_shared_caps $place ludel_pump $netlist]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: share_tracks cannot pack the tracks of a pair with MIM caps*" $message] $gds
+} -result {1 1 0}
+
 # FIRST DISCRIMINATOR FOLDED
 # The first discriminator (132 devices, netlist at 43f1880) in two and in three row
-# pairs, each signal path kept in one pair.
-foreach {pairs crossing} {two 11 three 12} {
-    test layout-first-disc-$pairs "the first discriminator in $pairs row pairs draws clean with $crossing nets between pairs" -body {
-        set cases [file join $ludel::root tests cases disc_fold]
-        set root [layout_scratch layout_disc_$pairs [viewFile [file join $cases $pairs.place.tcl]] \
-            ludel_disc [viewFile [file join $cases first_disc.spice]]]
-        lassign [layout_in $root ludel_disc] status message gds
-        set log [viewFile [file join $root build run layout_ludel_disc.out]]
-        list $status $gds [regexp -line "^nets between pairs of ludel_disc: $crossing \\(" $log]
-    } -output {layout ludel_disc: ludel_disc: * um x * um, 0 DRC errors*} -match glob -result {0 1 1}
+# pairs, each signal path kept in one pair, with a track for each net and with
+# shared tracks.
+foreach {pairs crossing} {two 10 three 12} {
+    foreach share {0 1} {
+        test layout-first-disc-$pairs-$share "the first discriminator in $pairs row pairs, share_tracks $share, draws clean with $crossing nets between pairs" -body {
+            set cases [file join $ludel::root tests cases disc_fold]
+            set place "[viewFile [file join $cases $pairs.place.tcl]]\nset share_tracks $share\n"
+            set root [layout_scratch layout_disc_$pairs$share $place ludel_disc [viewFile [file join $cases first_disc.spice]]]
+            lassign [layout_in $root ludel_disc] status message gds
+            set log [viewFile [file join $root build run layout_ludel_disc.out]]
+            list $status $gds [regexp -line "^nets between pairs of ludel_disc: $crossing \\(" $log]
+        } -output {layout ludel_disc: ludel_disc: * um x * um, 0 DRC errors*} -match glob -result {0 1 1}
+    }
 }
