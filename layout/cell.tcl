@@ -200,11 +200,13 @@ proc read_placement {path devices} {
     if {$::placement::dummy_gates ni {rail track}} {
         error "$path: dummy_gates is '$::placement::dummy_gates' (known: rail track)"
     }
-    if {![info exists ::placement::share_tracks]} {
-        set ::placement::share_tracks 0
-    }
-    if {$::placement::share_tracks ni {0 1}} {
-        error "$path: share_tracks is '$::placement::share_tracks' (known: 0 1)"
+    foreach option {share_tracks align_partners} {
+        if {![info exists ::placement::$option]} {
+            set ::placement::$option 0
+        }
+        if {[set ::placement::$option] ni {0 1}} {
+            error "$path: $option is '[set ::placement::$option]' (known: 0 1)"
+        }
     }
 
     set pairs {}
@@ -483,7 +485,7 @@ proc pair_heights {nmos_top pmos_height levels} {
 # PAIR PLAN
 # Track order, heights and device origins of one row pair, in the pair's own frame
 # with its VSS rail at the bottom.
-proc plan_pair {pair devices geometry groups supply crossing share} {
+proc plan_pair {pair devices geometry groups supply crossing share merge} {
     global stub_half stub_pitch stub_gap track_pitch rail_height tap_clearance channel_margin
     global row_start device_gap island_gap island_width cap_spacing
     global track_half track_overhang track_spacing strap_x
@@ -568,10 +570,15 @@ proc plan_pair {pair devices geometry groups supply crossing share} {
     # ROWS IN X
     # The PMOS row is packed first. An NMOS device moves right until none of its
     # channel stubs comes near a PMOS stub that reaches the same height. A matched
-    # group moves as one block, so no gap opens inside it.
+    # group moves as one block, so no gap opens inside it. With align_partners, the
+    # k-th NMOS unit starts no further left than its gate under the gate of the k-th
+    # PMOS unit, and an NMOS stub may stand beside a PMOS stub of its own net, the two
+    # bridged in met1 at their track.
     set placed {}
     set stubs {}
     set lower_stubs {}
+    set bridges {}
+    set partner_gates {}
     set width 0
     foreach kind {pmos nmos} {
         set units {}
@@ -588,7 +595,15 @@ proc plan_pair {pair devices geometry groups supply crossing share} {
         }
 
         set cursor $row_start
+        set position 0
         foreach unit $units {
+            set first [lindex $unit 0]
+            set local [dict get $geometry $first]
+            if {$merge && $kind eq "nmos" && $position < [llength $partner_gates]} {
+                set aligned [expr {[lindex $partner_gates $position] + [dict get $local foot_left] - [dict get $local gate_x]}]
+                set cursor [expr {max($cursor, $aligned)}]
+            }
+            incr position
             while 1 {
                 set next $cursor
                 set origins {}
@@ -621,9 +636,12 @@ proc plan_pair {pair devices geometry groups supply crossing share} {
                 set clash 0
                 if {$kind eq "nmos"} {
                     foreach candidate $candidates {
-                        lassign $candidate cx clow chigh
+                        lassign $candidate cx clow chigh cnet
                         foreach stub $stubs {
-                            lassign $stub sx slow shigh
+                            lassign $stub sx slow shigh snet
+                            if {$merge && $cnet eq $snet} {
+                                continue
+                            }
                             if {abs($cx - $sx) < $stub_pitch && $chigh + $stub_gap > $slow} {
                                 set clash 1
                                 break
@@ -637,8 +655,19 @@ proc plan_pair {pair devices geometry groups supply crossing share} {
             }
             if {$kind eq "pmos"} {
                 lappend stubs {*}$candidates
+                lassign [dict get $origins $first] x0
+                lappend partner_gates [expr {$x0 + [dict get $geometry $first gate_x]}]
             } else {
                 lappend lower_stubs {*}$candidates
+                foreach candidate $candidates {
+                    lassign $candidate cx clow chigh cnet
+                    foreach stub $stubs {
+                        lassign $stub sx slow shigh snet
+                        if {$merge && $cnet eq $snet && abs($cx - $sx) < $stub_pitch} {
+                            dict lappend bridges $cx $sx
+                        }
+                    }
+                }
             }
             set placed [dict merge $placed $origins]
             set cursor $next
@@ -768,7 +797,7 @@ proc plan_pair {pair devices geometry groups supply crossing share} {
     }
 
     return [dict merge $heights [dict create order $order levels $levels placed $placed \
-        width $width vss_tap $vss_tap]]
+        width $width vss_tap $vss_tap bridges $bridges]]
 }
 
 # FRAMES
@@ -871,11 +900,12 @@ proc main {} {
     }
 
     set share $::placement::share_tracks
+    set merge $::placement::align_partners
     set plans {}
     set number 0
     foreach pair $pairs {
         incr number
-        set plan [plan_pair $pair $devices $geometry $groups $supply $crossing $share]
+        set plan [plan_pair $pair $devices $geometry $groups $supply $crossing $share $merge]
         if {$several} {
             puts "tracks of $cell, pair $number, top to bottom: [dict get $plan levels]"
         } else {
@@ -929,6 +959,7 @@ proc main {} {
         set placed [dict get $plan placed]
         set vss_tap [dict get $plan vss_tap]
         set vdd_tap [dict get $plan vdd_tap]
+        set bridges [dict get $plan bridges]
         set points {}
         foreach kind {pmos nmos} {
             foreach name [dict get $plan $kind] {
@@ -977,6 +1008,16 @@ proc main {} {
                     } else {
                         rect metal1 [expr {$cx - $stub_half}] $reach_low \
                             [expr {$cx + $stub_half}] [expr {$ty + $stub_half + $via_overhang}]
+                    }
+                    # The bridge spans the whole height where both stubs stand, so no
+                    # narrow notch is left between them; the PMOS stub's via serves both.
+                    if {$kind eq "nmos" && [dict exists $bridges $cx]} {
+                        set xs [concat $cx [dict get $bridges $cx]]
+                        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - $stub_half}] \
+                            [expr {$ty - $stub_half - $via_overhang}] \
+                            [expr {[tcl::mathfunc::max {*}$xs] + $stub_half}] \
+                            [expr {$ty + $stub_half + $via_overhang}]
+                        continue
                     }
                     rect via1 [expr {$cx - $stub_half}] [expr {$ty - $stub_half}] \
                         [expr {$cx + $stub_half}] [expr {$ty + $stub_half}]

@@ -209,16 +209,31 @@ test layout-shared-tracks-caps {shared tracks in a pair with a MIM cap stop the 
     list $status [string match "*ludel_pump.place.tcl: share_tracks cannot pack the tracks of a pair with MIM caps*" $message] $gds
 } -result {1 1 0}
 
+# ALIGNED PARTNERS
+test layout-aligned-partners {each NMOS inverter under its PMOS partner, stubs of one net joined, packs the chain in two tracks} -body {
+    set root [layout_scratch layout_aligned "$chain_place\nset align_partners 1\n" ludel_pump $chain]
+    lassign [layout_in $root] status message gds
+    set log [viewFile [file join $root build run layout_ludel_pump.out]]
+    regexp -line {^tracks of ludel_pump, top to bottom: (.*)$} $log -> levels
+    list $status $gds [llength $levels] [lsort [concat {*}$levels]]
+} -output {layout ludel_pump: ludel_pump: * um x * um, 0 DRC errors*} -match glob -result {0 1 2 {A B C Y}}
+
+test layout-aligned-partners-value {an align_partners other than 0 or 1 stops the layout} -body {
+    set place "$chain_place\nset align_partners on\n"
+    lassign [layout_in [layout_scratch layout_aligned_value $place ludel_pump $chain]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: align_partners is 'on' (known: 0 1)*" $message] $gds
+} -result {1 1 0}
+
 # FIRST DISCRIMINATOR FOLDED
 # The first discriminator (132 devices, netlist at 43f1880) in two and in three row
-# pairs, each signal path kept in one pair, with a track for each net and with
-# shared tracks.
+# pairs, each signal path kept in one pair: a track for each net, shared tracks, and
+# shared tracks with aligned partners.
 foreach {pairs crossing} {two 10 three 12} {
-    foreach share {0 1} {
-        test layout-first-disc-$pairs-$share "the first discriminator in $pairs row pairs, share_tracks $share, draws clean with $crossing nets between pairs" -body {
+    foreach {share align} {0 0 1 0 1 1} {
+        test layout-first-disc-$pairs-$share$align "the first discriminator in $pairs row pairs, share_tracks $share, align_partners $align, draws clean with $crossing nets between pairs" -body {
             set cases [file join $ludel::root tests cases disc_fold]
-            set place "[viewFile [file join $cases $pairs.place.tcl]]\nset share_tracks $share\n"
-            set root [layout_scratch layout_disc_$pairs$share $place ludel_disc [viewFile [file join $cases first_disc.spice]]]
+            set place "[viewFile [file join $cases $pairs.place.tcl]]\nset share_tracks $share\nset align_partners $align\n"
+            set root [layout_scratch layout_disc_$pairs$share$align $place ludel_disc [viewFile [file join $cases first_disc.spice]]]
             lassign [layout_in $root ludel_disc] status message gds
             set log [viewFile [file join $root build run layout_ludel_disc.out]]
             list $status $gds [regexp -line "^nets between pairs of ludel_disc: $crossing \\(" $log]
