@@ -119,8 +119,11 @@ Layout
 of ``layout/cell.tcl``. ``layout/ludel_disc.place.tcl`` orders both rows by
 signal path, so each NMOS device sits under its PMOS partner. The cell is
 197.4 um by 40.7 um. It holds 132 devices in one row pair, which is longer
-than the loop's area budget will allow; a folded placement belongs to the
-loop's layout.
+than the loop's area budget will allow. The redrawn discriminator will be
+placed in two or more row pairs, as the cell layout note describes (Placement of
+several pairs). Trial folds of this first cell into two and three pairs, with
+their sizes and wiring capacitance, are in that note (Trial on the first
+discriminator).
 
 Benches
 -------

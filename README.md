@@ -94,4 +94,5 @@ discriminator in `doc/ludel_disc.rst`, the pump in `doc/ludel_pump.rst`, the
 loop's equations, sizing and predictions in `doc/ludel_loop.rst`,
 the cost of a bench run and the projected sign-off time in `doc/ci_budget.rst`,
 the supply current of the three cells at 10 us in `doc/cells_supply.rst`,
+the placing and routing of cells in row pairs in `doc/layout.rst`,
 and the findings of the design review in `doc/design_review.rst`.
