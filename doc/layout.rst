@@ -75,7 +75,8 @@ boundary, the second rail and the gap between the rails. Each boundary then
 holds exactly the rail of a single pair, with rows of the same kind on both
 sides, so the stacking brings no new spacing between an n-well and a p-tap. A
 mirrored pair is drawn in its own frame and flipped as a whole, devices
-included, so its geometry is that of an upright pair.
+included, so its geometry is that of an upright pair. A track order always runs
+from the PMOS row to the NMOS row, which in a mirrored pair is from the bottom up.
 
 Nets that have tracks in more than one pair are joined in a column right of
 every row. Each such track runs on to the column, ends on a via1, and a met1
