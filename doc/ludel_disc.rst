@@ -163,7 +163,7 @@ The sizes come from ``specs/ludel_disc.tcl`` through ``bin/ludel schematic``.
      - 0.84 / 0.25, 0.42 / 0.15
      - gates, latches and output inverters
    * - ``hold_p``, ``hold_n``
-     - 0.42 / 7, 0.42 / 7
+     - 0.42 / 5.5, 0.42 / 5.5
      - the two inverters of the reset chain
 
 The logic PMOS devices are 0.25 um long. An off ``pfet_01v8`` of W = 0.84 um

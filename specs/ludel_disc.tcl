@@ -5,6 +5,6 @@ vdd 1.8
 devices {
     logic_p {w 0.84 l 0.25}
     logic_n {w 0.42 l 0.15}
-    hold_p  {w 0.42 l 7}
-    hold_n  {w 0.42 l 7}
+    hold_p  {w 0.42 l 5.5}
+    hold_n  {w 0.42 l 5.5}
 }

@@ -410,7 +410,7 @@ test pump-spec-width-below {a pump switch just under the kit's 0.42 um is refuse
 test disc-spec-project {the project's discriminator spec is read} -body {
     set spec [ludel::spec::read_disc [file join $ludel::root specs ludel_disc.tcl]]
     list [dict get $spec vdd] [dict get $spec devices hold_n]
-} -result {1.8 {w 0.42 l 7}}
+} -result {1.8 {w 0.42 l 5.5}}
 
 test disc-spec-width-below {a device of the reset chain just under the kit's 0.42 um is refused} -body {
     ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_w.tcl {^(\s*hold_n\s+.w) 0.42} {\1 0.419}]}
