@@ -171,7 +171,11 @@ leaks 27 nA at L = 0.15 um at ff_85 and about 5 pA at L = 0.25 um, and the
 first discriminator drew 380 nA at ff_85 between events, almost all of it
 that leakage.
 
-The chain's length was chosen on the schematic, where the two inverters of
-L = 4 um gave RST of 10 ns at ff_m40 and L = 6 um gave 21 ns. L = 7 um keeps
-the schematic above 20 ns with margin, and the wiring of the layout adds to
-it (see Figures).
+The chain's length was chosen on the extracted cell, because the wiring of
+the layout slows it. On the schematic at tt_27 the two inverters of L = 4 um
+gave RST of 10 ns at ff_m40 and L = 6 um gave 21 ns. On the extracted cell in
+two row pairs, ``signoff sim signoff/ludel.toml disc`` at all 15 corners gave
+42.2 ns to 60.2 ns at L = 7 um, 27.7 ns to 39.8 ns at L = 5.5 um and 23.7 ns
+to 33.9 ns at L = 5 um, the least at ff_m40 each time. We kept L = 5.5 um,
+which leaves about 40 % above the 20 ns that the element needs at its fastest
+corner, for the supply's crossings and for mismatch.

@@ -1,3 +1,8 @@
+# Two row pairs. The clock buffers and the flip-flops of DP1 and P2 lie in the
+# lower pair; QC, the missing-edge flag, the reset and the outputs in the upper.
+# Both rows of a pair keep the order of the gate list, so each NMOS device
+# starts under its PMOS partner and nets of one gate can share tracks.
+
 set row_pairs {
     {
         pmos {
