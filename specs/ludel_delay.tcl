@@ -12,7 +12,8 @@ tail_units 4
 diode_units 1
 floor_units 2
 # S1 falls slowly through the trip of the gate that reads it, which then
-# conducts from VDD to ground. Its PMOS on S1 is longer to cut that current.
+# conducts from VDD to ground. Its devices on S1 have roles of their own, so
+# the PMOS can be drawn longer than the logic to cut that current.
 devices {
     source   {w 8 l 1}
     watch_p  {w 0.42 l 1}
@@ -20,9 +21,9 @@ devices {
     tail     {w 1 l 4}
     switch_n {w 0.42 l 0.5}
     steer_p  {w 0.42 l 0.15}
-    logic_p  {w 0.84 l 0.15}
+    logic_p  {w 0.84 l 0.25}
     logic_n  {w 0.42 l 0.15}
-    read_p   {w 0.84 l 0.2}
+    read_p   {w 0.84 l 0.25}
     read_n   {w 0.42 l 0.15}
     delay_p  {w 0.84 l 2}
     delay_n  {w 0.42 l 2}

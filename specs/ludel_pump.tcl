@@ -9,8 +9,8 @@ devices {
     mirror_n {w 1.2 l 4.8}
     mirror_p {w 4 l 4}
     switch_n {w 0.42 l 0.15}
-    switch_p {w 0.42 l 0.15}
-    logic_p  {w 0.84 l 0.15}
+    switch_p {w 0.42 l 0.25}
+    logic_p  {w 0.84 l 0.25}
     logic_n  {w 0.42 l 0.15}
     bias_n   {w 1 l 4}
     pullin_p {w 1 l 4}
