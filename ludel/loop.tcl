@@ -1105,7 +1105,9 @@ namespace eval ludel::loop {
 # kd of the element's schematic at the target corner: the delay-law deck
 # with the model files of the loop runs and the sized netlist. The extracted
 # element's kd is larger by the wiring that couples X into V_I, so the
-# predictions that a schematic-level run is held against take this kd.
+# predictions that a schematic-level run is held against take this kd. The
+# deck's 90 % duty run is also read: on the first element it showed ARM
+# rising at P1's falling edge, a race of the master's arming.
 proc ludel::loop::schematic_kd {inputs} {
     variable target_corner
     set root $ludel::root
@@ -1127,7 +1129,8 @@ proc ludel::loop::schematic_kd {inputs} {
     ludel::loopsim::simulate $run [file join $run delay_law.sp] 600
     set ca [ludel::spec::mim_ff [dict get $delay derived ca_side] $target_corner $kit]
     set law [ludel::bench::delay_law [file join $run delay_law.dat] $ca]
-    return [dict create kd_1u [dict get $law 1u kd] kd_100u [dict get $law 100u kd] kd_1m [dict get $law 1m kd]]
+    return [dict create kd [dict create kd_1u [dict get $law 1u kd] kd_100u [dict get $law 100u kd] \
+        kd_1m [dict get $law 1m kd]] single_fire [dict get $law duty90 single_fire]]
 }
 
 # V_D of a delay at a corner, from the table
@@ -1198,7 +1201,8 @@ proc ludel::loop::check {cell} {
     set start [dict get $step start]
 
     # PREDICTIONS FOR THE SCHEMATIC
-    set kd [schematic_kd $inputs]
+    set law [schematic_kd $inputs]
+    set kd [dict get $law kd]
     set schematic $inputs
     dict for {key value} $kd {
         dict set schematic figures $target_corner $key $value
@@ -1232,7 +1236,8 @@ proc ludel::loop::check {cell} {
         [label [dict get $step down]] ($check_settle + $periods periods), lock at [label $lock_point] from\
         V_D for $lock_start t_i ($lock_periods periods), in [llength $stages] stage(s)"
 
-    set rows {}
+    set rows [list [list "delay law, 90 % duty: one DP1 and ARM at each P1 edge (1)" 1 \
+        [dict get $law single_fire] [expr {[dict get $law single_fire] == 1}]]]
     set runs [dict create]
     set left {}
     foreach stage $stages {

@@ -212,7 +212,7 @@ C {lab_pin.sym} -20 240 0 0 {name=l_43 sig_type=std_logic lab=LAG}
 C {lab_pin.sym} 20 240 0 1 {name=l_44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=PUN
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -320,7 +320,7 @@ C {lab_pin.sym} 1020 480 0 0 {name=l_67 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1060 480 0 1 {name=l_68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=ILDP
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -356,7 +356,7 @@ C {lab_pin.sym} 240 720 0 0 {name=l_75 sig_type=std_logic lab=LEAD}
 C {lab_pin.sym} 280 720 0 1 {name=l_76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=SWP
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -500,7 +500,7 @@ C {lab_pin.sym} 1280 960 0 0 {name=l_107 sig_type=std_logic lab=PULLIN}
 C {lab_pin.sym} 1320 960 0 1 {name=l_108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 960 0 0 {name=PUP
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
