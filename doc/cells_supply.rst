@@ -40,6 +40,9 @@ exactly one DP1 edge and one reset, so a period that misfired never reads as
 a current. The reset count caught misfires in which DP1 still came (see
 Numerics). The cases of the command are in ``tests/supply.test``.
 
+The latches start cleared, and since the redrawn discriminator the masters of
+its flip-flops are cleared too (``.ic`` on M1, M2, MC and MF).
+
 The bench leaves out two currents. The pump's LEAD and LAG charge flows into
 the V_D source, where in the loop it flows through Cb to VDD, and its mean is
 zero in lock. The charge of the P1 and P2 inputs comes from their sources,
@@ -158,17 +161,17 @@ The sign-off run of the spec group took 920 s of wall time on four cores
 Figures
 -------
 
-The figures come from ``signoff run signoff/ludel.toml --only spec`` at
-commit 5a36a7a, on the extracted cells, at all 15 corners, with the element
-whose gate F has the longer PMOS. The bias source gives its 50 nA at every
-corner, and the three cells draw 0.45 uA to 1.21 uA. The stretch row misses
-at ff_85 and is listed as ``miss:cells_supply`` in ``signoff/pending``. The
-first run of the bench, at commit 329a798 before that change, read
-1.395 uA at ff_85 and 1.118 uA at fs_85.
+The figures come from ``signoff run signoff/ludel.toml --only drawn,spec`` at
+commit df8c3c9, on the extracted cells, at all 15 corners. That run has the
+redrawn discriminator and the element and pump with every logic PMOS at
+L = 0.25 um. The bias source gives its 50 nA at every corner, and the three
+cells draw 0.292 uA to 0.412 uA, so the stretch row holds at every corner. The
+last column gives the three cells in the run at commit 5a36a7a, with the first
+discriminator and the logic PMOS at L = 0.15 um.
 
 .. list-table:: Mean currents over periods 3 and 4
    :header-rows: 1
-   :widths: 12 10 10 12 12 10 10 14
+   :widths: 11 9 9 12 11 10 14 14
 
    * - corner
      - V_D, V
@@ -176,127 +179,127 @@ first run of the bench, at commit 329a798 before that change, read
      - element, nA
      - disc, nA
      - pump, nA
-     - bias, nA
      - three cells, uA
+     - at 5a36a7a, uA
    * - tt_27
      - 1.041
-     - 11.00
-     - 332.6
-     - 175.2
-     - 38.16
-     - 50
+     - 10.99
+     - 227.4
+     - 78.3
+     - 38.22
+     - 0.344
      - 0.546
    * - tt_m40
      - 0.888
      - 10.81
-     - 268.8
-     - 163.7
-     - 37.74
-     - 50
+     - 188.6
+     - 75.8
+     - 37.81
+     - 0.302
      - 0.470
    * - tt_85
      - 1.160
-     - 11.28
-     - 424.9
-     - 250.4
-     - 38.93
-     - 50
+     - 11.25
+     - 267.4
+     - 81.8
+     - 38.49
+     - 0.388
      - 0.714
    * - ss_m40
      - 0.875
-     - 12.25
-     - 248.2
-     - 165.3
-     - 37.61
-     - 50
+     - 12.24
+     - 174.6
+     - 79.2
+     - 37.71
+     - 0.291
      - 0.451
    * - ss_27
      - 1.028
-     - 12.36
-     - 295.4
-     - 169.7
-     - 38.03
-     - 50
+     - 12.34
+     - 208.9
+     - 80.7
+     - 38.11
+     - 0.328
      - 0.503
    * - ss_85
      - 1.147
-     - 12.62
-     - 353.5
-     - 189.0
-     - 38.29
-     - 50
+     - 12.60
+     - 244.5
+     - 83.0
+     - 38.31
+     - 0.366
      - 0.581
    * - ff_m40
      - 0.901
-     - 9.51
-     - 294.5
-     - 165.8
-     - 40.94
-     - 50
+     - 9.50
+     - 202.1
+     - 70.5
+     - 41.05
+     - 0.314
      - 0.501
    * - ff_27
      - 1.054
-     - 9.84
-     - 391.9
-     - 209.0
-     - 40.46
-     - 50
+     - 9.81
+     - 247.2
+     - 73.4
+     - 40.41
+     - 0.361
      - 0.641
    * - ff_85
      - 1.173
-     - 10.12
-     - 601.6
-     - 570.8
-     - 41.53
-     - 50
+     - 10.08
+     - 292.1
+     - 81.9
+     - 38.41
+     - 0.412
      - 1.214
    * - sf_m40
      - 0.845
      - 10.93
-     - 258.9
-     - 163.6
-     - 37.62
-     - 50
+     - 185.7
+     - 74.8
+     - 37.70
+     - 0.298
      - 0.460
    * - sf_27
      - 0.998
-     - 10.95
-     - 321.0
-     - 170.8
-     - 38.04
-     - 50
+     - 10.94
+     - 225.9
+     - 77.2
+     - 38.10
+     - 0.341
      - 0.530
    * - sf_85
      - 1.117
-     - 11.18
-     - 394.6
-     - 195.1
-     - 38.31
-     - 50
+     - 11.16
+     - 267.2
+     - 81.4
+     - 38.34
+     - 0.387
      - 0.628
    * - fs_m40
      - 0.931
-     - 10.82
-     - 278.0
-     - 164.1
-     - 37.81
-     - 50
+     - 10.81
+     - 190.9
+     - 77.2
+     - 37.93
+     - 0.306
      - 0.480
    * - fs_27
      - 1.084
-     - 11.18
-     - 346.0
-     - 192.5
-     - 38.43
-     - 50
+     - 11.15
+     - 227.1
+     - 79.3
+     - 38.13
+     - 0.344
      - 0.577
    * - fs_85
      - 1.203
-     - 11.47
-     - 506.1
-     - 449.6
-     - 43.92
-     - 50
+     - 11.41
+     - 265.7
+     - 82.3
+     - 38.55
+     - 0.387
      - 1.000
 
 Where the current goes
@@ -330,3 +333,27 @@ which is leakage, and 292 nA in the element. The discriminator's leakage
 alone is thus 38 % of the row 5 limit, before the element, the pump and the
 bias. At the hot fast corners the budget therefore needs less leakage in the
 logic as well as the element's levers: a shorter RST, and the gate F.
+
+The parts of the ff_85 current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing's supply prediction at 10 us for ff_85 fell from 1.447 uA to
+0.646 uA (``design/ludel_loop.sizing`` made from the cell figures of commit
+5a36a7a and of commit df8c3c9). The bias and the estimate of the PTAT are the
+same in both, 76 nA and 157 nA.
+
+- The discriminator fell from 571 nA to 82 nA. Its 380 nA of leakage went with
+  the PMOS at L = 0.25 um, and its events with the 28 ns to 40 ns reset, the
+  flip-flops in place of the edge detectors and the shorter wiring of the
+  folded cell (474 fF against 858 fF).
+- The element fell from 602 nA to 292 nA. The sizing's parts of it are the
+  tail, 109 nA, the source and Q4, 36 nA, and the pump's feed, 36 nA; the
+  remaining 111 nA is leakage and the charge of the period's events, the
+  reset, the fall of S1 and the long inverters that delay QB. The bench does
+  not split those three.
+- The pump fell from 42 nA to 38 nA, its two copies of I_Q4.
+
+The leakage of the logic is no longer measured apart. The architecture's
+leakage table gives about 5 pA for an off PMOS of 0.84 / 0.25 um and 13 pA for
+an off NMOS of 0.42 / 0.15 um at ff_85, so the logic of the three cells, about
+200 devices, leaks a few nanoamperes, against about 520 nA before.

@@ -52,8 +52,10 @@ Operation
 
 The rising edge of P1 sets an edge-triggered latch (two NOR latches, master open
 while P1 is low, so a P1 that is still high when RST ends does not start a new
-delay). The master is armed from P1B delayed by two inverters, so it arms only
-after the slave's set input is already held off by P1B. While the latch is set and the element has not fired, the current source
+delay). The master is armed by P1BD = NOR(P1, P1BB), which rises two gate
+delays after P1 has fallen and falls one gate delay after P1 rises, so it arms
+only after the slave's set input is held off by P1B (see Logic under the
+leakage and race rules). While the latch is set and the element has not fired, the current source
 charges V_I. P1 may fall at any time without effect, so the element does not
 depend on the duty cycle of P1.
 
@@ -296,6 +298,97 @@ current without loading S1, but F then trips lower and the delay grows as much.
 On the extracted cell of this change DP1 at ss_m40 comes 1.281 us after P1,
 4 ns before the bench's run ends.
 
+Logic under the leakage and race rules
+--------------------------------------
+
+Three changes bring the element's logic under the rules of the architecture's
+Logic section. They were made together with the redrawn discriminator, whose
+RST now lasts 28 ns to 40 ns instead of 150 ns to 230 ns.
+
+- Every logic PMOS is 0.25 um long (``logic_p`` and ``read_p``). An off
+  ``pfet_01v8`` of W = 0.84 um leaks 27 nA at L = 0.15 um at ff_85 and about
+  5 pA at L = 0.25 um. The steering switches (``steer_p``, 0.42 / 0.15 um) stay
+  at minimum length. They lie in the path of the source current, so an off
+  switch can only pass part of I_in, never a current from VDD.
+- The master is armed by NOR(P1, P1BB) instead of P1BB inverted (see The ARM
+  probe below).
+- The gate that reads S1 regenerates. It is now F = not (S1 and CH, or QBD),
+  where CH = NOR(QB, F) is the gate that drives X. As F starts to rise, CH
+  falls and takes S1 out of the gate, so F snaps high however slowly S1
+  falls. In the delay-law bench at fs_85 (90 % duty run) the plain NOR with
+  its PMOS at L = 0.25 um sat near mid-rail for tens of nanoseconds, because
+  the starved first stage drags S1 through F's trip, and DP1 crossed
+  mid-rail twice 4 ns apart, so ``delay_single_fire`` failed there. The
+  regenerative gate also ends the crowbar current of F as soon as it trips.
+- DP1 is NOR(DPB, QB), so it falls as soon as the element is reset. During
+  RST the autozero switch and the reset pull-down bring S1 low while QBD is
+  still low, and F rose again for a few nanoseconds. With the inverter that
+  drove DP1 before, that pulse reached DP1, and the cells' supply bench at
+  sf_27 counted two DP1 edges in a period.
+
+The ARM probe
+~~~~~~~~~~~~~
+
+The check of the predictions saw, in the 90 % duty run of the delay-law deck
+on the element's schematic at tt_27, ARM rise at P1's falling edge (182 us)
+instead of at the next rising edge (202 us), and a second delay of 0.78 of the
+first. In probe runs of that deck on the first element, ARM rose at 182 us at
+the check's settings and also with chgtol 1e-15 or 1e-16 and under gear
+integration, and at 202 us with a finer maximum step or reltol 1e-5. A result
+that moves with the step alone pointed at a race that the numerics decide.
+
+A second probe drives the element's schematic alone: RST clears it while P1 is
+high, and P1 then falls with an edge of 10 ns or 1 us, at chgtol 1e-16 and a
+maximum step of 50 ps. It reads the time from P1B crossing mid-rail, which holds
+off the slave's set SS, to the master's arming input P1BD crossing mid-rail,
+and the highest SS during the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - first element, 10 ns edge
+     - first element, 1 us edge
+     - NOR(P1, P1BB), 10 ns edge
+     - NOR(P1, P1BB), 1 us edge
+   * - tt_27
+     - 0.13 ns, 53 mV
+     - -0.39 ns, 280 mV
+     - 0.37 ns, 22 mV
+     - 2.2 ns, 21 mV
+   * - ff_m40
+     - 0.09 ns, 49 mV
+     - -2.6 ns, 311 mV
+     - 0.34 ns, 18 mV
+     - 1.8 ns, 17 mV
+   * - ss_85
+     - 0.18 ns, 56 mV
+     - 1.5 ns, 298 mV
+     - 0.42 ns, 26 mV
+     - 2.4 ns, 27 mV
+   * - sf_m40
+     - 0.07 ns, 49 mV
+     - -6.1 ns, 142 mV
+     - 0.36 ns, 18 mV
+     - 2.5 ns, 12 mV
+   * - fs_85
+     - 0.20 ns, 53 mV
+     - 5.4 ns, 492 mV
+     - 0.39 ns, 22 mV
+     - 3.2 ns, 35 mV
+
+With P1BD = P1BB inverted, the master armed a tenth of a nanosecond after the
+hold-off at 10 ns edges, and before it at 1 us edges at three corners, where SS
+rose to 0.14 V to 0.49 V while the master set. It is therefore a race in the
+element, which the step and tolerance of a run only decide one way or the
+other. With the master armed by NOR(P1, P1BB), arming follows the hold-off by
+0.34 ns to 0.42 ns at 10 ns edges and 1.8 ns to 3.2 ns at 1 us edges, and SS
+stays below 35 mV. ARM stayed below 0.2 mV in every run of the probe. The case
+stays in the check of the predictions: ``bin/ludel check ludel_loop`` fails
+unless the 90 % duty run of the element's schematic gives one DP1 and one ARM
+edge at each P1 rising edge (the bench's ``single_fire``).
+
 Sizing
 ------
 
@@ -335,12 +428,12 @@ instances differ from those counts or that has other than two TC units.
      - 0.84 / 2, 0.42 / 2
      - the two inverters that delay QB
    * - ``logic_p``, ``logic_n``
-     - 0.84 / 0.15, 0.42 / 0.15
+     - 0.84 / 0.25, 0.42 / 0.15
      - latches and gates
    * - ``read_p``, ``read_n``
-     - 0.84 / 0.2, 0.42 / 0.15
-     - the two devices of F = NOR(S1, QBD) whose gates are on S1. The longer
-       PMOS cuts the current that F draws while S1 falls slowly (see First-stage
+     - 0.84 / 0.25, 0.42 / 0.15
+     - the two devices of F whose gates are on S1. They keep roles of their
+       own, so the PMOS can be drawn longer than the logic (see First-stage
        tail).
 
 Ca is 100 fF and C1 is 250 fF, so the step of V_I is 0.51 V. Each is a square
@@ -367,7 +460,8 @@ group, where the dummies were, and the NMOS row ends with the floor stack around
 the IBIAS diode and the four tail units around their diode. TB, the gate of the
 tail mirror, settles slowly at small I_in, so its track lies between the quiet
 tracks of the floor stack's middle node and IBIAS, away from S1 and TAIL. The
-NMOS row of W 1 L 4 units sets the width. The cell is 106.7 um by 31.4 um.
+NMOS row of W 1 L 4 units sets the width. The cell is 110.3 um by 32.9 um with
+the devices of the logic rules (106.7 um by 31.4 um before).
 
 Figures
 -------
@@ -438,8 +532,12 @@ predictions stopped with an error when the faulted loop let DP1 come after the
 next P1 edge, instead of reporting a failed prediction. It stops the same way
 with the gate at minimum length.
 
-kd per corner in the run at commit 3510c56, read from each corner's log of the
-delay-law bench, is below.
+kd per corner in the sign-off run at commit df8c3c9, with the logic under the
+leakage and race rules, read from each corner's log of the delay-law bench, is
+below. Against the figures of commit 5a36a7a kd moved by at most 0.009 at any
+corner and t_i. At 1 us it lies between 1.095 (ss_85) and 1.135 (sf_m40), above
+1.1 at fourteen corners; at 100 us and 1 ms it reaches 1.131 and 1.128 at ff_85.
+The fires-late and single-fire rows held at all 15 corners in that run.
 
 .. list-table::
    :header-rows: 1
@@ -450,65 +548,65 @@ delay-law bench, is below.
      - kd at 100 us
      - kd at 1 ms
    * - tt_27
-     - 1.100
-     - 1.080
-     - 1.065
+     - 1.101
+     - 1.076
+     - 1.062
    * - tt_m40
-     - 1.119
-     - 1.050
-     - 1.027
+     - 1.121
+     - 1.047
+     - 1.026
    * - tt_85
      - 1.106
-     - 1.113
-     - 1.104
-   * - ss_m40
-     - 1.127
-     - 1.043
-     - 1.020
-   * - ss_27
-     - 1.100
-     - 1.063
-     - 1.049
-   * - ss_85
-     - 1.094
-     - 1.091
-     - 1.081
-   * - ff_m40
-     - 1.114
-     - 1.063
-     - 1.042
-   * - ff_27
      - 1.106
-     - 1.101
-     - 1.088
+     - 1.099
+   * - ss_m40
+     - 1.130
+     - 1.045
+     - 1.018
+   * - ss_27
+     - 1.102
+     - 1.063
+     - 1.045
+   * - ss_85
+     - 1.095
+     - 1.090
+     - 1.076
+   * - ff_m40
+     - 1.115
+     - 1.059
+     - 1.037
+   * - ff_27
+     - 1.107
+     - 1.096
+     - 1.082
    * - ff_85
      - 1.128
-     - 1.137
-     - 1.135
+     - 1.131
+     - 1.128
    * - sf_m40
-     - 1.133
-     - 1.052
-     - 1.021
+     - 1.135
+     - 1.050
+     - 1.016
    * - sf_27
-     - 1.109
-     - 1.064
-     - 1.047
+     - 1.110
+     - 1.061
+     - 1.042
    * - sf_85
-     - 1.104
-     - 1.095
-     - 1.100
+     - 1.105
+     - 1.091
+     - 1.097
    * - fs_m40
-     - 1.108
+     - 1.110
      - 1.063
-     - 1.047
+     - 1.041
    * - fs_27
-     - 1.103
-     - 1.102
-     - 1.084
+     - 1.104
+     - 1.093
+     - 1.082
    * - fs_85
      - 1.117
-     - 1.131
-     - 1.122
+     - 1.127
+     - 1.116
 
 Supply current
 --------------

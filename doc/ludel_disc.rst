@@ -179,3 +179,167 @@ two row pairs, ``signoff sim signoff/ludel.toml disc`` at all 15 corners gave
 to 33.9 ns at L = 5 um, the least at ff_m40 each time. We kept L = 5.5 um,
 which leaves about 40 % above the 20 ns that the element needs at its fastest
 corner, for the supply's crossings and for mismatch.
+
+Layout
+------
+
+``layout/ludel_disc.tcl`` draws the cell through the shared placing and
+routing of ``layout/cell.tcl`` in two row pairs, with shared tracks and
+aligned partners (the cell layout note). The lower pair holds the three clock
+buffers and the flip-flops of DP1 and P2, the upper pair QC, the flag, the
+reset and the outputs. Both rows of each pair keep the order of the gate
+list, so each NMOS device starts under its PMOS partner. Two and three pairs
+and four pairs were drawn. Two gave the least area, 85.47 um by 24.32 um
+(2,079 um2 as Magic's box); three gave 68.27 um by 34.54 um and four
+52.47 um by 42.16 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - first discriminator
+     - flip-flop discriminator
+   * - devices
+     - 132
+     - 154
+   * - row pairs
+     - 1
+     - 2
+   * - size
+     - 197.4 um x 40.7 um
+     - 85.5 um x 24.3 um
+   * - area (signoff's ``ludel_disc.area_um2``)
+     - 8,054 um2
+     - 2,094 um2
+   * - wiring capacitance
+     - 858 fF
+     - 472 fF
+
+Benches
+-------
+
+Two plain decks run on the extracted cell at every corner.
+
+``benches/disc.sp`` drives the discriminator alone with ideal P1, P2, DP1 and
+ARM. DP1 and ARM fall 30 ns after the reset that the discriminator should
+give, as the element's would. The first P2 edge of every run comes before any
+P1 edge. Every run starts with the masters and slaves of the flip-flops
+cleared by ``.ic``.
+
+- Runs 1 to 4 place DP1 50 ns and 5 us before and after P2 at t_i = 10 us and
+  measure the second period. The extra width of each pulse is its width less
+  the spacing of the 50 % points of the two edges that made it.
+- Runs 5 to 7 swallow a P1 edge (t_d = 2.5 t_i at t_i = 2 us) at P1 duties of
+  10 %, 50 % and 90 %. The flag must rise within 20 ns of the swallowed edge
+  and fall within 20 ns of DP1, no reset may come before DP1, and the flag
+  and LAG must stay high from the swallowed edge and from P2 until DP1.
+
+The bench's ARM rises 2 ns after P1 starts to rise, while P1 is still below
+mid-rail. The element raises ARM several gate delays after P1 crosses its
+first inverter, so the bench is harder on the flag than the loop is. This is
+why the flag's master reads Q1 and Q2 and not ARM.
+
+``benches/disc_clear.sp`` puts the extracted delay element under the
+discriminator at t_i = 1 us, with V_D set for a Q4 current of 360 nA
+(t_d near 0.5 us). Six runs start at full VDD from latch states set with
+``.ic``, each at the three P1 duties. The third period must be an ordinary
+cycle: DP1 once, one LEAD pulse whose width is the spacing of DP1 and P2
+within 10 ns, one reset after P2, and neither LAG nor the flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - state
+     - delay element
+     - discriminator
+   * - 1
+     - fired, DP1 high
+     - clear
+   * - 2
+     - fired, DP1 high
+     - Q2 and F set
+   * - 3
+     - armed, V_I at 0 V
+     - Q1 and QC set
+   * - 4
+     - idle
+     - Q1 and F set
+   * - 5
+     - armed, V_I at 0 V
+     - Q2 and F set
+   * - 6
+     - idle
+     - the four masters set, the slaves clear
+
+The clearing runs keep the maximum time step at 5 ns, which the first
+discriminator needed. ``bin/ludel disc`` turns the measured edges into the
+figures. Its evaluation is held against hand values in
+``tests/pump_disc.test``.
+
+Numerics
+--------
+
+On the schematic, the bench ``benches/disc.sp`` at ngspice's default chgtol
+(1e-14 C) let master latches of the flip-flops flip with no edge near: at
+tt_27 the flag's master set as P1 began to fall in the 90 % duty run, and at
+ss_85 at a P2 edge. With chgtol 1e-16 C every run was right at tt_27, ff_m40,
+ss_85 and ss_m40. The nodes of a schematic latch hold about 1 fF, so their
+charge lies under the default chgtol, the second cause of lost periods that
+the architecture names. On the extracted cell, whose nodes carry their wiring,
+every run at the default chgtol was right at all 15 corners in both layouts
+that were run (one row pair and two). The loop runs at schematic level keep
+this hazard, and their setting is to be chosen against a reference run at
+chgtol 1e-16 C.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/ludel.toml --only
+drawn,spec`` at commit df8c3c9, on the extracted cells of the two-pair layout,
+at all 15 corners. Each is a binding row of our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - figure
+     - value
+     - limit
+   * - DRC, LVS, extraction
+     - clean
+     -
+   * - extra width of LEAD at 50 ns and 5 us
+     - 0.9 to 2.2 ns (sf_27)
+     - at most 10 ns
+   * - extra width of LAG at 50 ns and 5 us
+     - 1.1 to 2.7 ns (ss_m40)
+     - at most 10 ns
+   * - width of RST
+     - 27.7 ns (ff_m40) to 39.8 ns (ss_85)
+     - at least 20 ns
+   * - LEAD and LAG never high together
+     - 1 at every corner
+     - 1
+   * - a P2 edge with no P1 edge before it gives no LAG
+     - 1 at every corner
+     - 1
+   * - a swallowed P1 edge sets the flag and resets nothing, and DP1 clears it
+     - 1 at every corner
+     - 1
+   * - the flag and LAG hold from the swallowed edge until DP1
+     - 1 at every corner
+     - 1
+   * - discriminator and element clear within two P1 periods
+     - 1 at every corner, 18 runs each
+     - 1
+   * - supply current on the cells' supply bench at 10 us
+     - 70.5 nA (ff_m40) to 82.9 nA (ss_85); 81.9 nA at ff_85
+     -
+
+The first discriminator gave 0 to 1.9 ns of extra width, an RST of 154 ns to
+228 ns, and drew 164 nA to 571 nA on the supply bench. The fault
+``reset_on_every_p1`` takes the DP1 condition out of the master of QC. On the
+one-pair layout at tt_27 it read 0 for both ``disc_flag_set`` and
+``disc_flag_holds``, and its fault entry expects ``disc_flag_set`` to fail.

@@ -99,11 +99,17 @@ which also checks that the schematic draws the unit counts that m and
      - 4 / 4
      - P8, P9 and the two end units
    * - ``switch_n``, ``switch_p``
-     - 0.42 / 0.15
+     - 0.42 / 0.15, 0.42 / 0.25
      - source switches, pull-in switches
    * - ``logic_p``, ``logic_n``
-     - 0.84 / 0.15, 0.42 / 0.15
+     - 0.84 / 0.25, 0.42 / 0.15
      - the LEAD inverter
+
+The PMOS switches and the logic PMOS are 0.25 um long, as every logic PMOS of
+the loop is, because an off PMOS of 0.15 um leaks tens of nanoamperes at
+ff_85. In the sign-off run at commit df8c3c9 every binding row of the pump
+held at all 15 corners, and its supply current at t_i = 10 us on the cells'
+supply bench was 37.7 nA to 41.1 nA (38.4 nA at ff_85, 41.5 nA before).
    * - ``bias_n``
      - 1 / 4
      - the pull-in copy of IBIAS, five in series
