@@ -156,7 +156,9 @@ Predictions
 
 ``bin/ludel figures ludel_loop`` prints every figure at every corner with the
 limit of its row. The table gives their range over the corners, from the
-sizing made with the cell figures of the sign-off run at commit 5a36a7a.
+sizing made with the cell figures of the sign-off run at commit df8c3c9, whose
+cells follow the logic rules (the redrawn discriminator, and every logic PMOS
+at L = 0.25 um).
 
 .. list-table::
    :header-rows: 1
@@ -170,38 +172,35 @@ sizing made with the cell figures of the sign-off run at commit 5a36a7a.
      - 0.321 (sf_85) to 0.406 (ff_m40)
    * - gamma of the LAG step
      - 0.5 max
-     - 0.316 (ss_85) to 0.393 (fs_m40)
+     - 0.317 (ss_85) to 0.395 (fs_m40)
    * - V_D in lock, 1 us to 1 ms
      -
-     - 0.729 V (sf_m40, 1 us) to 1.393 V (fs_85, 1 ms)
+     - 0.729 V (sf_m40, 1 us) to 1.394 V (fs_85, 1 ms)
    * - static lock error (row 1)
      - 5 % max
-     - 1.74 % at most (ff_85, 1 ms), of which leakage 1.35 %
+     - 1.76 % at most (ff_85, 1 ms), of which leakage 1.36 %
    * - error in the 40th period after either step (row 3)
      - 2 % max
-     - 0.50 % at most (ff_85), all of it static: the step's own error
+     - 0.52 % at most (ff_85), all of it static: the step's own error
        is gone by then
    * - supply current at 10 us (row 5)
      - 1.0 uA max
-     - 0.547 uA (ss_m40) to 1.447 uA (ff_85), over the limit at ff_85 and
-       fs_85 (1.198 uA)
+     - 0.388 uA (ss_m40) to 0.646 uA (ff_85), which leaves the 30 % margin
+       at every corner
    * - delay jitter from shot noise and Cb (row 4)
      - 0.5 % max
      - 0.128 % at most, without flicker noise, which waits on the noise
        budget
    * - area (row 6)
      - 15,000 um2
-     - 16,720 um2, the three cells with a quarter for routing; the Cb array
-       alone is 8,068 um2
+     - 9,629 um2, the three cells with a quarter for routing; the Cb array
+       alone is 8,035 um2
 
-Two budgets are not met. The supply current at ff_85 is 0.602 uA in the
-element and 0.571 uA in the discriminator, most of it leakage of their logic
-at 85 C. The first-stage tail that follows I_in and the longer PMOS of the
-gate that reads S1 took the element at ff_85 from 812 nA to 577 nA in the
-lock-like probe of the delay element's note, and the discriminator is the
-next lever. The area is set by
-the discriminator's single row (8,054 um2), which a folded placement in the
-loop's layout must shrink.
+With the cells of commit 5a36a7a the supply prediction was 0.547 uA to
+1.447 uA, over the limit at ff_85 and fs_85, and the area 16,720 um2. The
+discriminator's leakage and long reset and the element's leakage made most of
+the difference (the note on the supply current of the loop's cells, The parts
+of the ff_85 current), and the folded discriminator the area.
 
 Check of the predictions
 ------------------------
