@@ -602,7 +602,7 @@ test loop-hand-supply-total {the supply total at ff_85 against the bias, the PTA
     set bias [dict get $supply bias]
     set cells [expr {([dict get $figures idd_delay_na] + [dict get $figures idd_disc_na] + [dict get $figures idd_pump_na]) * 1e-9}]
     set total [expr {$bias + 2 * $bias + 5e-9 + $cells}]
-    list [within [dict get $supply total] $total 0.01] [expr {[dict get $supply total] > 1e-6}]
+    list [within [dict get $supply total] $total 0.01] [expr {[dict get $supply total] > $cells + 3 * $bias}]
 } -result {1 1}
 
 # Cb units on a square grid at a pitch of the side and 0.84 um, against the

@@ -33,8 +33,8 @@ test spec-width-below {a width just under the kit's 0.42 um is refused} -body {
 } -returnCodes error -match glob -result "*devices.logic_n.w: 0.419 um is below the kit's 0.42 um"
 
 test spec-length-below {a length just under the kit's 0.15 um is refused} -body {
-    ludel::spec::read_delay [spec_variant l_low.tcl {^(\s*logic_p\s+.w 0.84 l) 0.15} {\1 0.149}]
-} -returnCodes error -match glob -result "*devices.logic_p.l: 0.149 um is below the kit's 0.15 um"
+    ludel::spec::read_delay [spec_variant l_low.tcl {^(\s*logic_n\s+.w 0.42 l) 0.15} {\1 0.149}]
+} -returnCodes error -match glob -result "*devices.logic_n.l: 0.149 um is below the kit's 0.15 um"
 
 test spec-mim-small {a capacitor too small for the MIM generator is refused} -body {
     ludel::spec::read_delay [spec_variant ca_small.tcl {^ca_ff .*$} {ca_ff 10}]
