@@ -683,6 +683,13 @@ proc plan_pair {pair devices geometry groups supply crossing share merge} {
         if {[llength [dict get $pair cap]]} {
             error "$where: share_tracks cannot pack the tracks of a pair with MIM caps"
         }
+        # The strap of a supply track crosses the shared tracks, and a discriminator
+        # with a PMOS gate on VSS came out of LVS with that net shorted to VSS.
+        foreach {net x} $strap_x {
+            if {$net in $order} {
+                error "$where: share_tracks cannot draw a track of $net, whose strap would cross the shared tracks"
+            }
+        }
         set spans {}
         foreach stub [concat $stubs $lower_stubs] {
             lassign $stub x low high net

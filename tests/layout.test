@@ -209,6 +209,12 @@ test layout-shared-tracks-caps {shared tracks in a pair with a MIM cap stop the 
     list $status [string match "*ludel_pump.place.tcl: share_tracks cannot pack the tracks of a pair with MIM caps*" $message] $gds
 } -result {1 1 0}
 
+test layout-shared-tracks-supply {a track of VSS with shared tracks stops the layout, as its strap would cross them} -body {
+    set netlist [string map {{XP2 C B VDD VDD} {XP2 C VSS VDD VDD}} $chain]
+    lassign [layout_in [layout_scratch layout_shared_supply $chain_place ludel_pump $netlist]] status message gds
+    list $status [string match "*ludel_pump.place.tcl: share_tracks cannot draw a track of VSS*" $message] $gds
+} -result {1 1 0}
+
 # ALIGNED PARTNERS
 test layout-aligned-partners {each NMOS inverter under its PMOS partner, stubs of one net joined, packs the chain in two tracks} -body {
     set root [layout_scratch layout_aligned "$chain_place\nset align_partners 1\n" ludel_pump $chain]
