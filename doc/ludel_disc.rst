@@ -340,6 +340,11 @@ at all 15 corners. Each is a binding row of our own.
 
 The first discriminator gave 0 to 1.9 ns of extra width, an RST of 154 ns to
 228 ns, and drew 164 nA to 571 nA on the supply bench. The fault
-``reset_on_every_p1`` takes the DP1 condition out of the master of QC. On the
-one-pair layout at tt_27 it read 0 for both ``disc_flag_set`` and
-``disc_flag_holds``, and its fault entry expects ``disc_flag_set`` to fail.
+``reset_on_every_p1`` takes the DP1 condition out of the master of QC by
+removing the two devices of gate MC that DB drives. On the two-pair layout at
+tt_27, ff_m40 and ss_85 it read 0 for both ``disc_flag_set`` and
+``disc_flag_holds``, and its fault entry expects ``disc_flag_set`` to fail. A
+first form of the patch tied those gates to VSS instead. The shared tracks
+then drew a VSS track whose strap shorted three nets to VSS, which LVS found,
+so ``layout/cell.tcl`` now refuses a track of VDD or VSS when tracks are
+shared.
