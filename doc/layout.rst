@@ -99,7 +99,9 @@ the delay element and the pump are drawn exactly as before.
   of every NMOS stub within a stub pitch of it, which is the condition the row
   placement relied on. A track of a net that crosses pairs runs to the right
   edge, so it shares only with nets on its left. MIM caps are refused in a pair
-  with shared tracks.
+  with shared tracks, and so is a track of VDD or VSS, because its strap to the
+  rail crosses the shared tracks. A trial with a PMOS gate on VSS came out of
+  LVS with three nets shorted to VSS.
 - ``set align_partners 1`` starts the k-th NMOS device (or matched group) of a
   row no further left than the point where its gate stub lies under the gate
   stub of the k-th PMOS device. An NMOS stub may then stand beside a PMOS stub
