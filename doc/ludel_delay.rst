@@ -310,6 +310,8 @@ RST now lasts 28 ns to 40 ns instead of 150 ns to 230 ns.
   5 pA at L = 0.25 um. The steering switches (``steer_p``, 0.42 / 0.15 um) stay
   at minimum length. They lie in the path of the source current, so an off
   switch can only pass part of I_in, never a current from VDD.
+  LUDEL's spec reader refuses a logic PMOS role (``logic_p`` and ``read_p``
+  of every cell, the pump's ``switch_p``) shorter than 0.25 um.
 - The master is armed by NOR(P1, P1BB) instead of P1BB inverted (see The ARM
   probe below).
 - The gate that reads S1 regenerates. It is now F = not (S1 and CH, or QBD),

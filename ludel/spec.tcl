@@ -25,6 +25,10 @@ namespace eval ludel::spec {
     # Kit limits of the 1.8 V devices and of the MIM generator, in um
     variable min_w 0.42
     variable min_l 0.15
+    # The loop's logic rule on leakage: an off pfet_01v8 of W 0.84 um leaks
+    # 27 nA at L = 0.15 um and about 5 pA at L = 0.25 um at ff_85
+    variable logic_pmos_roles {logic_p read_p switch_p}
+    variable logic_pmos_min_l 0.25
     variable mim_min 2.0
     variable mim_max 30.0
     # MIM model: C = ca (w + dw) (l + dw), nominal corner, plus the fringe from
@@ -132,7 +136,12 @@ proc ludel::spec::check_source {path devices} {
 proc ludel::spec::check_sizes {path devices} {
     variable min_w
     variable min_l
+    variable logic_pmos_roles
+    variable logic_pmos_min_l
     dict for {role size} $devices {
+        if {$role in $logic_pmos_roles && [dict get $size l] < $logic_pmos_min_l} {
+            ludel::fail "$path: devices.$role.l: [dict get $size l] um is below the $logic_pmos_min_l um of a logic PMOS, which leaks at the hot fast corners"
+        }
         if {[dict get $size w] < $min_w} {
             ludel::fail "$path: devices.$role.w: [dict get $size w] um is below the kit's $min_w um"
         }

@@ -403,6 +403,14 @@ test pump-spec-unknown-key {an unknown key in the pump spec is refused} -body {
     ludel_error {ludel::spec::read_pump [cell_spec_variant ludel_pump pump_key.tcl {^m 1$} "m 1\nratio 2"]}
 } -match glob -result "LUDEL: *pump_key.tcl: ratio: unknown key"
 
+test pump-spec-switch-pmos-short {a PMOS switch of the pump just under 0.25 um is refused, by the leakage rule} -body {
+    ludel_error {ludel::spec::read_pump [cell_spec_variant ludel_pump pump_sp.tcl {^(\s*switch_p\s+.w 0.42 l) 0.25} {\1 0.24}]}
+} -match glob -result "LUDEL: *pump_sp.tcl: devices.switch_p.l: 0.24 um is below the 0.25 um of a logic PMOS*"
+
+test disc-spec-logic-pmos-short {a logic PMOS of the discriminator just under 0.25 um is refused} -body {
+    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_lp.tcl {^(\s*logic_p\s+.w 0.84 l) 0.25} {\1 0.24}]}
+} -match glob -result "LUDEL: *disc_lp.tcl: devices.logic_p.l: 0.24 um is below the 0.25 um of a logic PMOS*"
+
 test pump-spec-width-below {a pump switch just under the kit's 0.42 um is refused} -body {
     ludel_error {ludel::spec::read_pump [cell_spec_variant ludel_pump pump_w.tcl {^(\s*switch_n\s+.w) 0.42} {\1 0.419}]}
 } -match glob -result "LUDEL: *pump_w.tcl: devices.switch_n.w: 0.419 um is below the kit's 0.42 um"

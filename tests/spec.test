@@ -36,6 +36,18 @@ test spec-length-below {a length just under the kit's 0.15 um is refused} -body 
     ludel::spec::read_delay [spec_variant l_low.tcl {^(\s*logic_n\s+.w 0.42 l) 0.15} {\1 0.149}]
 } -returnCodes error -match glob -result "*devices.logic_n.l: 0.149 um is below the kit's 0.15 um"
 
+test spec-logic-pmos-short {a logic PMOS just under 0.25 um is refused, by the leakage rule of the loop's logic} -body {
+    ludel::spec::read_delay [spec_variant lp_short.tcl {^(\s*logic_p\s+.w 0.84 l) 0.25} {\1 0.24}]
+} -returnCodes error -match glob -result "*devices.logic_p.l: 0.24 um is below the 0.25 um of a logic PMOS*"
+
+test spec-logic-pmos-read {the PMOS of the gate that reads S1 is a logic PMOS too} -body {
+    ludel::spec::read_delay [spec_variant rp_short.tcl {^(\s*read_p\s+.w 0.84 l) 0.25} {\1 0.2}]
+} -returnCodes error -match glob -result "*devices.read_p.l: 0.2 um is below the 0.25 um of a logic PMOS*"
+
+test spec-logic-pmos-at {a logic PMOS of exactly 0.25 um is accepted} -body {
+    dict get [ludel::spec::read_delay [spec_variant lp_at.tcl {^(\s*logic_p\s+.w 0.84 l) 0.25} {\1 0.250}]] devices logic_p l
+} -result 0.250
+
 test spec-mim-small {a capacitor too small for the MIM generator is refused} -body {
     ludel::spec::read_delay [spec_variant ca_small.tcl {^ca_ff .*$} {ca_ff 10}]
 } -returnCodes error -match glob -result "*ca_ff: 10 fF needs a MIM side of * um, outside 2.0 to 30.0 um"
