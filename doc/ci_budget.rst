@@ -198,7 +198,7 @@ maximum step of t_i/3000 within 0.06 % on the periods that both ran. The loop
 runs therefore use it.
 
 A lock run at t_i/200 later lost a period to a latch that flipped inside one
-step (``doc/ludel_loop.rst``, Numerics), so the check runs at a maximum step of
+step (The adaptive delay loop, ludel_loop, Numerics), so the check runs at a maximum step of
 t_i/1000. Its three runs, side by side on an otherwise quiet machine of eight
 cores, took 1,043 s for 94 periods: 11.1 s a period with the model load and
 the operating point, 11.07 s without them. The load and operating point take
@@ -227,3 +227,480 @@ jitter benches are written. The places to look are the integration (the
 trapezoidal rule at t_i/200 cost 2.7 s a period, but lost periods), the
 events of a period (each logic edge costs some hundred timepoints), and the
 periods each bench needs.
+
+The setting of the loop runs
+----------------------------
+
+The loop runs of the project were chosen again for the redrawn logic by a
+study of settings (``bin/ludel loopstudy``). Each run is the loop's schematic
+netlist at tt_27 with 50 nA into IBIAS, 10 periods at one t_i from V_D for
+t_d = 1.1 t_i by the sizing's delay law, one ngspice thread. Every setting is
+held against a reference run from the same start under backward Euler at a
+maximum step of t_i/3000 and chgtol 1e-16 C. A setting is usable only where
+every period of every run is right (each P1 edge followed by a DP1 edge before
+the next) and t_d of every period lies within 0.1 % of the reference's.
+
+The grid is backward Euler and the trapezoidal rule at maximum steps of
+t_i/100, t_i/200 and t_i/500, chgtol of 1e-14 C (ngspice's default) and
+1e-15 C, each with and without KLU and device bypass. Since no setting of it
+came near the cost we wanted, two more grids were run, each with KLU and
+bypass on: gear of order 2 at the same steps and chgtols, and backward Euler
+at reltol 1e-3 and at a trtol of 20 and 50 (ngspice's default is 7). All runs
+use reltol 1e-4 except where the table says otherwise.
+
+Each cell gives the worst deviation of t_d from the reference over the 10
+periods, the timepoints a period and the wall time a period with the model
+load. A lost period is named by the first period without its DP1 edge, and
+"off" marks a run whose periods were all present but one of them lay more
+than 0.1 % from the reference. The runs were made by ``bin/ludel loopstudy
+-jobs 6`` in three passes of the growing grid on 23 December 2026, six at a
+time on six cores of this eight-core machine, with two more cores busy, so
+the wall times are those of a loaded machine. The same figures, with the
+iterations a period and the message of each lost run, are in
+``doc/loop_settings.tsv``, which the last pass wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - setting
+     - t_i = 1 us
+     - t_i = 10 us
+     - t_i = 100 us
+     - t_i = 1 ms
+   * - reference: backward Euler, t_i/3000, chgtol 1e-16
+     - 36,093, 58.5 s
+     - 23,076, 40.1 s
+     - 22,108, 35.9 s
+     - 21,996, 39.2 s
+   * - backward Euler, t_i/100, chgtol 1e-14
+     - 0.072 %, 3,380, 7.8 s
+     - 0.076 %, 3,007, 7.3 s
+     - 0.016 %, 3,004, 6.2 s
+     - off 0.693 %, 2,540, 5.1 s
+   * - backward Euler, t_i/100, chgtol 1e-14, KLU
+     - 0.075 %, 3,364, 6.2 s
+     - 0.069 %, 3,010, 6.1 s
+     - 0.012 %, 3,014, 5.5 s
+     - lost, period 3
+   * - backward Euler, t_i/100, chgtol 1e-14, bypass
+     - 0.089 %, 3,381, 6.0 s
+     - 0.052 %, 3,006, 5.9 s
+     - 0.008 %, 3,015, 5.0 s
+     - off 0.736 %, 2,547, 4.3 s
+   * - backward Euler, t_i/100, chgtol 1e-14, KLU, bypass
+     - 0.091 %, 3,356, 4.8 s
+     - 0.051 %, 3,014, 4.2 s
+     - 0.006 %, 3,005, 4.0 s
+     - lost, period 1
+   * - backward Euler, t_i/100, chgtol 1e-15
+     - 0.015 %, 8,343, 17.2 s
+     - 0.009 %, 8,047, 15.1 s
+     - 0.005 %, 8,015, 14.3 s
+     - lost, period 7
+   * - backward Euler, t_i/100, chgtol 1e-15, KLU
+     - 0.015 %, 8,351, 14.1 s
+     - 0.013 %, 8,034, 13.1 s
+     - 0.005 %, 8,006, 12.0 s
+     - lost, period 5
+   * - backward Euler, t_i/100, chgtol 1e-15, bypass
+     - 0.026 %, 8,337, 13.4 s
+     - 0.016 %, 8,051, 12.0 s
+     - 0.011 %, 7,998, 11.9 s
+     - lost, period 0
+   * - backward Euler, t_i/100, chgtol 1e-15, KLU, bypass
+     - 0.029 %, 8,336, 11.1 s
+     - 0.017 %, 8,038, 9.9 s
+     - 0.010 %, 8,004, 9.3 s
+     - off 0.871 %, 6,730, 9.2 s
+   * - backward Euler, t_i/200, chgtol 1e-14
+     - off 0.100 %, 4,033, 7.8 s
+     - 0.072 %, 3,237, 7.1 s
+     - 0.017 %, 3,203, 6.8 s
+     - off 0.128 %, 3,059, 6.9 s
+   * - backward Euler, t_i/200, chgtol 1e-14, KLU
+     - off 0.100 %, 4,028, 6.5 s
+     - 0.092 %, 3,236, 5.5 s
+     - 0.016 %, 3,192, 5.4 s
+     - off 0.133 %, 3,093, 5.2 s
+   * - backward Euler, t_i/200, chgtol 1e-14, bypass
+     - off 0.108 %, 4,023, 6.8 s
+     - 0.070 %, 3,230, 5.3 s
+     - 0.011 %, 3,203, 5.3 s
+     - 0.015 %, 3,152, 5.5 s
+   * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass
+     - off 0.116 %, 4,049, 5.2 s
+     - 0.061 %, 3,231, 4.2 s
+     - 0.010 %, 3,200, 4.1 s
+     - off 0.123 %, 3,145, 3.9 s
+   * - backward Euler, t_i/200, chgtol 1e-15
+     - 0.016 %, 9,006, 16.3 s
+     - 0.011 %, 8,279, 15.2 s
+     - 0.004 %, 8,203, 14.5 s
+     - 0.005 %, 8,165, 16.3 s
+   * - backward Euler, t_i/200, chgtol 1e-15, KLU
+     - 0.017 %, 9,007, 13.7 s
+     - 0.011 %, 8,276, 12.6 s
+     - 0.004 %, 8,205, 11.9 s
+     - 0.005 %, 8,155, 13.2 s
+   * - backward Euler, t_i/200, chgtol 1e-15, bypass
+     - 0.025 %, 9,002, 13.9 s
+     - 0.022 %, 8,287, 12.9 s
+     - 0.011 %, 8,215, 11.7 s
+     - 0.030 %, 8,153, 14.0 s
+   * - backward Euler, t_i/200, chgtol 1e-15, KLU, bypass
+     - 0.028 %, 8,994, 10.7 s
+     - 0.018 %, 8,272, 10.2 s
+     - 0.012 %, 8,180, 9.5 s
+     - 0.026 %, 8,169, 10.8 s
+   * - backward Euler, t_i/500, chgtol 1e-14
+     - 0.049 %, 6,065, 10.7 s
+     - 0.049 %, 3,948, 7.2 s
+     - 0.027 %, 3,779, 6.8 s
+     - 0.015 %, 3,749, 8.1 s
+   * - backward Euler, t_i/500, chgtol 1e-14, KLU
+     - 0.048 %, 6,070, 8.6 s
+     - 0.048 %, 3,955, 6.2 s
+     - 0.026 %, 3,789, 5.7 s
+     - 0.012 %, 3,723, 7.6 s
+   * - backward Euler, t_i/500, chgtol 1e-14, bypass
+     - 0.070 %, 6,062, 8.5 s
+     - 0.023 %, 3,964, 6.0 s
+     - 0.009 %, 3,792, 5.3 s
+     - off 0.154 %, 3,729, 7.0 s
+   * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass
+     - 0.071 %, 6,061, 6.8 s
+     - 0.026 %, 3,955, 4.9 s
+     - 0.012 %, 3,777, 4.3 s
+     - 0.016 %, 3,766, 5.5 s
+   * - backward Euler, t_i/500, chgtol 1e-15
+     - 0.023 %, 11,018, 19.9 s
+     - 0.017 %, 8,992, 15.8 s
+     - 0.004 %, 8,789, 15.1 s
+     - 0.005 %, 8,751, 16.9 s
+   * - backward Euler, t_i/500, chgtol 1e-15, KLU
+     - 0.023 %, 11,033, 16.5 s
+     - 0.012 %, 8,979, 13.8 s
+     - 0.004 %, 8,801, 12.7 s
+     - 0.005 %, 8,779, 14.4 s
+   * - backward Euler, t_i/500, chgtol 1e-15, bypass
+     - off 0.100 %, 11,022, 16.4 s
+     - 0.045 %, 8,982, 12.9 s
+     - 0.011 %, 8,788, 12.5 s
+     - 0.027 %, 8,744, 14.0 s
+   * - backward Euler, t_i/500, chgtol 1e-15, KLU, bypass
+     - off 0.104 %, 11,035, 14.6 s
+     - 0.044 %, 8,970, 10.3 s
+     - 0.011 %, 8,802, 10.1 s
+     - 0.029 %, 8,767, 10.4 s
+   * - trapezoidal, t_i/100, chgtol 1e-14
+     - off 0.677 %, 1,040, 2.5 s
+     - off 0.886 %, 604, 1.7 s
+     - lost, period 2
+     - off 0.892 %, 554, 1.7 s
+   * - trapezoidal, t_i/100, chgtol 1e-14, KLU
+     - off 0.593 %, 1,030, 2.0 s
+     - lost, period 8
+     - lost, period 2
+     - off 0.892 %, 551, 1.5 s
+   * - trapezoidal, t_i/100, chgtol 1e-14, bypass
+     - off 0.761 %, 1,030, 2.7 s
+     - lost, period 0
+     - lost, period 0
+     - off 0.897 %, 552, 1.4 s
+   * - trapezoidal, t_i/100, chgtol 1e-14, KLU, bypass
+     - off 0.978 %, 1,036, 1.5 s
+     - off 0.870 %, 595, 1.2 s
+     - lost, period 0
+     - off 0.897 %, 552, 1.2 s
+   * - trapezoidal, t_i/100, chgtol 1e-15
+     - off 0.668 %, 1,473, 3.0 s
+     - off 0.476 %, 1,051, 2.4 s
+     - lost, period 3
+     - lost, period 7
+   * - trapezoidal, t_i/100, chgtol 1e-15, KLU
+     - off 0.797 %, 1,503, 2.6 s
+     - off 0.482 %, 1,047, 1.9 s
+     - lost, period 4
+     - lost, period 7
+   * - trapezoidal, t_i/100, chgtol 1e-15, bypass
+     - off 0.691 %, 1,489, 2.5 s
+     - off 0.484 %, 1,052, 2.0 s
+     - lost, period 7
+     - lost, period 1
+   * - trapezoidal, t_i/100, chgtol 1e-15, KLU, bypass
+     - off 0.685 %, 1,473, 2.5 s
+     - off 0.470 %, 1,051, 1.6 s
+     - lost, period 2
+     - lost, period 2
+   * - trapezoidal, t_i/200, chgtol 1e-14
+     - off 0.276 %, 1,728, 3.3 s
+     - off 0.292 %, 843, 1.9 s
+     - lost, period 2
+     - off 0.339 %, 751, 1.9 s
+   * - trapezoidal, t_i/200, chgtol 1e-14, KLU
+     - off 0.369 %, 1,730, 2.8 s
+     - off 0.318 %, 845, 1.6 s
+     - lost, period 2
+     - off 0.339 %, 756, 1.9 s
+   * - trapezoidal, t_i/200, chgtol 1e-14, bypass
+     - off 0.276 %, 1,724, 2.9 s
+     - off 0.209 %, 838, 1.5 s
+     - off 0.342 %, 770, 1.8 s
+     - off 0.342 %, 751, 2.0 s
+   * - trapezoidal, t_i/200, chgtol 1e-14, KLU, bypass
+     - off 0.276 %, 1,721, 2.4 s
+     - off 0.265 %, 835, 1.3 s
+     - off 0.806 %, 771, 1.4 s
+     - off 0.342 %, 748, 1.3 s
+   * - trapezoidal, t_i/200, chgtol 1e-15
+     - off 0.473 %, 2,196, 4.0 s
+     - off 0.299 %, 1,254, 2.6 s
+     - lost, period 2
+     - lost, period 1
+   * - trapezoidal, t_i/200, chgtol 1e-15, KLU
+     - off 0.473 %, 2,179, 4.0 s
+     - off 0.303 %, 1,270, 2.1 s
+     - lost, period 2
+     - lost, period 3
+   * - trapezoidal, t_i/200, chgtol 1e-15, bypass
+     - off 0.416 %, 2,179, 3.5 s
+     - off 0.360 %, 1,263, 2.4 s
+     - lost, period 8
+     - off 0.310 %, 1,155, 2.2 s
+   * - trapezoidal, t_i/200, chgtol 1e-15, KLU, bypass
+     - off 0.431 %, 2,185, 3.3 s
+     - off 0.348 %, 1,250, 1.9 s
+     - lost, period 7
+     - off 0.309 %, 1,160, 1.9 s
+   * - trapezoidal, t_i/500, chgtol 1e-14
+     - off 0.117 %, 3,819, 6.6 s
+     - off 0.165 %, 1,582, 3.3 s
+     - lost, period 7
+     - off 0.144 %, 1,351, 3.2 s
+   * - trapezoidal, t_i/500, chgtol 1e-14, KLU
+     - off 0.117 %, 3,818, 5.3 s
+     - off 0.105 %, 1,585, 2.8 s
+     - lost, period 8
+     - off 0.144 %, 1,355, 2.6 s
+   * - trapezoidal, t_i/500, chgtol 1e-14, bypass
+     - off 0.117 %, 3,819, 5.5 s
+     - off 0.113 %, 1,578, 2.7 s
+     - 0.097 %, 1,376, 2.7 s
+     - off 0.145 %, 1,354, 2.5 s
+   * - trapezoidal, t_i/500, chgtol 1e-14, KLU, bypass
+     - off 0.118 %, 3,816, 4.8 s
+     - 0.098 %, 1,587, 2.2 s
+     - lost, period 6
+     - off 0.145 %, 1,348, 2.2 s
+   * - trapezoidal, t_i/500, chgtol 1e-15
+     - 0.010 %, 4,331, 6.7 s
+     - off 0.184 %, 1,997, 3.6 s
+     - off 0.109 %, 1,794, 3.5 s
+     - off 0.115 %, 1,779, 3.2 s
+   * - trapezoidal, t_i/500, chgtol 1e-15, KLU
+     - 0.010 %, 4,332, 5.9 s
+     - off 0.184 %, 1,999, 3.0 s
+     - off 0.109 %, 1,792, 3.0 s
+     - lost, period 7
+   * - trapezoidal, t_i/500, chgtol 1e-15, bypass
+     - 0.071 %, 4,334, 6.2 s
+     - off 0.163 %, 1,998, 3.2 s
+     - off 0.119 %, 1,797, 3.0 s
+     - off 0.108 %, 1,783, 2.7 s
+   * - trapezoidal, t_i/500, chgtol 1e-15, KLU, bypass
+     - 0.067 %, 4,332, 5.4 s
+     - off 0.155 %, 2,002, 2.6 s
+     - off 0.120 %, 1,795, 2.5 s
+     - lost, period 5
+   * - gear 2, t_i/100, chgtol 1e-14, KLU, bypass
+     - off 0.658 %, 1,216, 1.4 s
+     - off 0.746 %, 788, 1.2 s
+     - lost, period 5
+     - lost, period 1
+   * - gear 2, t_i/100, chgtol 1e-15, KLU, bypass
+     - off 0.725 %, 1,836, 2.1 s
+     - lost, period 1
+     - lost, period 5
+     - off 0.635 %, 1,277, 2.1 s
+   * - gear 2, t_i/200, chgtol 1e-14, KLU, bypass
+     - off 0.411 %, 1,923, 2.1 s
+     - lost, period 2
+     - lost, period 1
+     - lost, period 1
+   * - gear 2, t_i/200, chgtol 1e-15, KLU, bypass
+     - off 0.565 %, 2,588, 2.7 s
+     - off 0.431 %, 1,611, 2.0 s
+     - lost, period 5
+     - lost, period 9
+   * - gear 2, t_i/500, chgtol 1e-14, KLU, bypass
+     - off 0.186 %, 4,038, 3.7 s
+     - off 0.176 %, 1,781, 2.0 s
+     - off 0.163 %, 1,546, 1.7 s
+     - lost, period 3
+   * - gear 2, t_i/500, chgtol 1e-15, KLU, bypass
+     - off 0.206 %, 4,685, 4.4 s
+     - 0.079 %, 2,466, 2.7 s
+     - off 0.152 %, 2,124, 2.5 s
+     - off 0.174 %, 2,081, 2.4 s
+   * - backward Euler, t_i/100, chgtol 1e-14, KLU, bypass, reltol 1e-3
+     - off 0.187 %, 1,368, 1.6 s
+     - lost, period 1
+     - lost, period 5
+     - off 0.534 %, 811, 1.2 s
+   * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, reltol 1e-3
+     - 0.026 %, 2,059, 2.2 s
+     - off 0.529 %, 1,129, 1.4 s
+     - lost, period 1
+     - off 0.284 %, 1,009, 1.3 s
+   * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, reltol 1e-3
+     - 0.063 %, 4,145, 3.6 s
+     - off 0.647 %, 1,868, 1.9 s
+     - off 0.980 %, 1,667, 2.2 s
+     - off 1.320 %, 1,604, 1.8 s
+   * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, trtol 20
+     - off 0.114 %, 2,808, 3.4 s
+     - off 0.469 %, 1,886, 3.4 s
+     - off 0.439 %, 1,790, 2.8 s
+     - lost, period 3
+   * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, trtol 50
+     - off 0.140 %, 2,209, 2.9 s
+     - off 0.455 %, 1,256, 2.1 s
+     - lost, period 9
+     - lost, period 2
+   * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, trtol 20
+     - 0.080 %, 4,883, 5.6 s
+     - 0.027 %, 2,721, 4.0 s
+     - off 0.165 %, 2,423, 3.6 s
+     - off 0.176 %, 2,282, 3.1 s
+   * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, trtol 50
+     - 0.065 %, 4,284, 4.7 s
+     - off 0.190 %, 2,039, 3.1 s
+     - off 0.153 %, 1,772, 2.5 s
+     - off 0.213 %, 1,746, 2.1 s
+
+The study shows the following.
+
+- The trapezoidal rule is never usable. It is 0.1 % to 1 % off at every t_i
+  and step, and it loses periods at 10 us, 100 us and 1 ms even on the
+  redrawn logic. Gear of order 2 is no better.
+- Backward Euler at t_i/100 or t_i/200 loses periods or is off at 1 ms. The
+  probe of one lost run (t_i/100, KLU and bypass) found the element's master
+  latch flipped with its inputs still, while V_I ramped under a 10 us step
+  (The adaptive delay loop, ludel_loop, Numerics).
+- chgtol 1e-15 C keeps every period of backward Euler right at t_i/200 and
+  t_i/500, but doubles the timepoints.
+- reltol 1e-3 and trtol 20 or 50 cut the timepoints by a third to a half, but
+  t_d moves by 0.15 % to 1 %.
+- KLU and bypass each cut the wall time by about a fifth and together by
+  about a third, without more timepoints.
+
+The cheapest usable setting, and the one every loop run now takes, is
+backward Euler at t_i/500 with chgtol 1e-14 C, KLU and device bypass: 6.8 s,
+4.9 s, 4.3 s and 5.5 s a period at 1 us, 10 us, 100 us and 1 ms, 0.07 % from
+the reference at worst.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+At the chosen setting a period holds about 3,800 timepoints at 10 us to 1 ms
+and 6,100 at 1 us, of which the maximum step forces 1,000. The rest sit on the
+logic edges. In a run at 10 us (t_i/100, KLU and bypass), 310 timepoints of a
+period fell in the 10 ns of the P1 rising edge, at steps of 3 ps to 20 ps,
+and about 500 in the 10 ns where P1 falls and P2 rises. Backward Euler's
+error estimate at reltol 1e-4 sets these steps, which is why reltol and trtol
+are the settings that move them, and why they also move t_d.
+
+Today's loop against the new one
+--------------------------------
+
+Today's loop is the cells of commit 43f1880 under that commit's own
+``bin/ludel loopsim`` at backward Euler t_i/1000 without KLU or bypass. The
+new loop is the redrawn cells at the chosen setting. Both ran 10 periods from
+the same V_D at each t_i, one core each, at the same time on this machine
+with the other cores loaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 24 16 20
+
+   * - t_i
+     - today's loop, s a period
+     - new loop, s a period
+     - ratio
+     - t_d of period 9, today / new
+   * - 1 us
+     - 15.25
+     - 7.10
+     - 0.47
+     - 0.9929 / 0.9924 us
+   * - 10 us
+     - 10.04
+     - 5.31
+     - 0.53
+     - 9.9798 / 9.9815 us
+   * - 100 us
+     - 9.26
+     - 5.05
+     - 0.54
+     - 99.866 / 99.873 us
+   * - 1 ms
+     - 9.86
+     - 5.32
+     - 0.54
+     - 991.35 / 991.33 us
+
+The new loop costs about half of today's a period, not the fifth we set out
+to reach, and it is 2.5 to 3.6 times the 2 s a period we wanted at schematic
+level. Three attempts are recorded above: the grid of integration, step,
+chgtol, KLU and bypass; gear of order 2 and reltol 1e-3; and trtol. Each
+cheaper setting either lost a period or moved t_d by more than 0.1 %. The
+cost is listed as a miss in the pending list with its best figure.
+
+The extracted cells in the loop
+-------------------------------
+
+``bin/ludel loopsim NAME ... -view extracted`` wires signoff's extraction of
+each cell (the netlists of ``signoff run --only drawn``) as the loop's
+schematic does, with Cb as its MIM units and 50 nA into IBIAS, and runs it
+at the chosen setting. One run of 10 periods each at 100 us and 1 us, on a
+loaded machine, from the same V_D as the study:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - t_i
+     - extracted, s a period
+     - timepoints a period
+     - t_d of period 9, extracted
+     - t_d of period 9, schematic
+   * - 100 us
+     - 6.94
+     - 4,632
+     - 99.945 us
+     - 99.873 us
+   * - 1 us
+     - 8.84
+     - 6,920
+     - 1.0050 us
+     - 0.9924 us
+
+This is the first figure of the extracted loop's cost, not a sign-off
+figure. It is six to seven times the architecture's budget of 1.2 s a period.
+From the same V_D the first period of the extracted loop was 8.8 % long at
+100 us and 8.5 % long at 1 us, where the schematic's was 2.1 % and 4.0 %
+short. The kd of the two views of the element say the same (at 1 us, 1.101
+extracted and 0.972 for the schematic, from the check's run below). The
+extracted loop therefore still had 0.5 % of its start error left at 1 us
+after 10 periods, and the two t_d of period 9 are not yet a comparison of
+lock points.
+
+The check at the new setting
+----------------------------
+
+``bin/ludel check ludel_loop`` now runs at the chosen setting. Pinned to two
+cores of the loaded machine, it passed at tt_27 in 4 minutes: its 94 periods
+took 418 s of ngspice, 4.44 s a period, against 9.4 s a period in CI at
+t_i/1000. The lock V_D was 0.6 mV from the prediction and gamma 0.3299
+(LEAD) and 0.3187 (LAG) against 0.3289 and 0.321 predicted.

@@ -277,17 +277,29 @@ so gamma is what catches it.
 Numerics
 --------
 
-ngspice's trapezoidal integration and gear of order 2 lost periods of the
-loop (``doc/ci_budget.rst``, The loop at schematic level), so the loop runs
-use backward Euler at reltol 1e-4. At a maximum step of t_i/200 one lock run
-still lost a period: a latch of the discriminator (Q2, set by P2) flipped
-inside a 0.3 ns step 1.6 us after P2, so DP1 then set LEAD with no P2 to end
-it, and V_D jumped by 8 mV. The latch's nodes hold about 2 fF, so their
-charge lies below ngspice's default chgtol of 1e-14 C and the step control
-does not see the flip. chgtol of 1e-15 C or 1e-16 C ran that period right at
-2.2 and 4.3 times the cost, and so did a maximum step of t_i/1000 at 1.3
-times, which the check uses. A run whose deck and netlists equal those of an
-earlier run in the same build, the project's folder aside, takes that run's
-result, so the fault's clean copy does not simulate again. The runs go in
-stages of as many as there are cores, the steps first, and the check stops at
-the first stage that fails, since its verdict is then decided.
+Every loop run uses backward Euler (``method=gear maxord=1``) at a maximum
+step of t_i/500, reltol 1e-4, ngspice's default chgtol of 1e-14 C, the KLU
+solver and device bypass. The setting was chosen against a reference run at
+t_i/3000 and chgtol 1e-16 C (Bench cost and the sign-off time, The setting of
+the loop runs), and it costs about half of the t_i/1000 that the check used
+before.
+
+Two kinds of lost period were seen. Under the trapezoidal rule and gear of
+order 2, an edge of the element or the discriminator falls inside one step and
+resolves the wrong way. Under backward Euler at large steps, a latch whose
+inputs hold still flips. At t_i = 1 ms and a maximum step of t_i/100 (10 us),
+the element's master latch (M and MB) flipped 0.98 ms into a period with RST
+and P1BD both low, while V_I was still ramping. The element was reset without
+firing, and DP1 came two periods late. On the first logic a latch of the
+discriminator (Q2) flipped in the same way 1.6 us after P2 at t_i/200. Its
+nodes hold about 2 fF, so their charge lies below chgtol and the step control
+does not see the flip. A maximum step of t_i/500 ran every period of the study
+right.
+
+A run whose deck and netlists equal those of an earlier run in the same
+build, the project's folder aside, takes that run's result, so the fault's
+clean copy does not simulate again. The runs go in stages of as many as there
+are cores, the steps first, and the check stops at the first stage that
+fails, since its verdict is then decided. A run stops at a count of accepted
+timepoints, one for each maximum step of the run and 50,000 for each period
+and for the autozero, and a run that reaches the count before its end fails.

@@ -1097,9 +1097,6 @@ namespace eval ludel::loop {
     variable lock_point 1e-4
     variable lock_periods 10
     variable lock_start 1.1
-    # At t_i/200 a latch of the discriminator (Q2) flipped inside a 0.3 ns
-    # step 1.6 us after P2 in one run; t_i/1000 ran that period right.
-    variable check_steps 1000
 }
 
 # kd of the element's schematic at the target corner: the delay-law deck
@@ -1126,7 +1123,10 @@ proc ludel::loop::schematic_kd {inputs} {
         ".option seed=1 reltol=1e-4" ".temp $temp" ".param vdd=[dict get $spec vdd]" ".include $netlist" {*}$body]
     ludel::files::write_atomic [file join $run delay_law.sp] [join $lines \n]\n
     ludel::progress "check ludel_loop: kd of the element's schematic at $target_corner"
-    ludel::loopsim::simulate $run [file join $run delay_law.sp] 600
+    # The delay-law deck is the signoff bench's, whose own control script sets
+    # its steps; it has no count limit of its own, and ngspice bounds its
+    # iterations as it does the loop's (ludel::loopsim::simulate).
+    ludel::loopsim::simulate $run [file join $run delay_law.sp]
     set ca [ludel::spec::mim_ff [dict get $delay derived ca_side] $target_corner $kit]
     set law [ludel::bench::delay_law [file join $run delay_law.dat] $ca]
     return [dict create kd [dict create kd_1u [dict get $law 1u kd] kd_100u [dict get $law 100u kd] \
@@ -1187,7 +1187,6 @@ proc ludel::loop::check {cell} {
     variable lock_point
     variable lock_periods
     variable lock_start
-    variable check_steps
     if {$cell ne "ludel_loop"} {
         ludel::fail "no prediction check for cell '$cell' (known: ludel_loop)"
     }
@@ -1223,7 +1222,7 @@ proc ludel::loop::check {cell} {
     # decided.
     set start_vd [vd_for $schematic $target_corner $start]
     set lock_vd [vd_for $schematic $target_corner [expr {$lock_start * $lock_point}]]
-    set options [list -steps $check_steps]
+    set options {}
     set jobs [dict create]
     foreach direction {lead lag} other {up down} {
         dict set jobs $direction [list step_$other [list $start [dict get $step $other]] \

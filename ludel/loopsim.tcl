@@ -6,12 +6,18 @@ namespace eval ludel::loopsim {
     variable edge 10e-9
     # A uic start with 1.5 us of autozero read the first period 3 % short
     variable autozero 50e-6
-    variable steps_per_ti 200
+    variable least_steps 100
     variable temp 27
-    # Wall-time limit of one ngspice run, generous at about 10 s a period
-    variable timeout_base 300
-    variable timeout_per_period 60
+    # The limit of a run is a count of ngspice's accepted timepoints: one for
+    # each maximum step of the whole run, and an allowance for the steps that
+    # the events of each period and of the autozero add. The costliest run of
+    # the settings study, the reference at 1 us, took 30,100 a period beyond
+    # its maximum steps.
+    variable events_allowance 50000
     variable data_keys {p1 dp1 td vd}
+    # Where each view of the three cells comes from; the loop's top is always
+    # its schematic netlist, with Cb as MIM units.
+    variable views {schematic {build spice} extracted {build signoff ludel-ci netlists}}
 }
 
 # MODELS
@@ -96,14 +102,21 @@ proc ludel::loopsim::pwl {name node points} {
 # V_D starts from .ic, and so do the latches: the element idle and the
 # discriminator clear, because the operating point may choose a set
 # missing-edge latch. The element then autozeroes until the first P1 edge.
-proc ludel::loopsim::deck {name kit vdd vd_start method reltol tis starts netlists control} {
+# SETTINGS is a dict of method, reltol, chgtol, klu and bypass.
+proc ludel::loopsim::deck {name kit vdd vd_start settings tis starts netlists control} {
     variable bench_current
     variable temp
     lassign [pulses $tis $starts $vdd] p1 p2
     set lines [list "loopsim $name: ludel_loop at tt, $vdd V, $temp C"]
     lappend lines {*}[model_lines $kit]
+    dict with settings {}
     set integration [dict get {euler {method=gear maxord=1} gear method=gear trap method=trap} $method]
-    lappend lines ".option seed=1 reltol=$reltol $integration" ".temp $temp"
+    set solver [expr {$klu ? "klu" : "sparse"}]
+    # trtol is written only where it differs from ngspice's 7, so that the decks
+    # of the other settings stay those of the study's first runs
+    set truncation [expr {$trtol == 7 ? "" : " trtol=$trtol"}]
+    lappend lines ".option seed=1 reltol=$reltol chgtol=$chgtol$truncation $integration" ".option $solver bypass=$bypass" \
+        ".temp $temp"
     foreach path $netlists {
         lappend lines ".include $path"
     }
@@ -118,12 +131,24 @@ proc ludel::loopsim::deck {name kit vdd vd_start method reltol tis starts netlis
     return [join $lines \n]\n
 }
 
-# A failed measure keeps the -1 set before it, which the reader refuses
-proc ludel::loopsim::measures {tis starts vdd step} {
+# The count limit of a run: accepted timepoints, one for each maximum step of
+# the whole run and EVENTS_ALLOWANCE for each period and for the autozero.
+proc ludel::loopsim::count_limit {stop step periods} {
+    variable events_allowance
+    return [expr {int(ceil($stop / $step)) + $events_allowance * ($periods + 1)}]
+}
+
+# A failed measure keeps the -1 set before it, which the reader refuses. The
+# run stops at LIMIT accepted timepoints; the time it reached and ngspice's
+# counts go into loopsim.end.
+proc ludel::loopsim::measures {tis starts vdd step limit} {
     variable edge
     set stop [lindex $starts end]
     set half [expr {$vdd / 2.0}]
-    set lines [list "tran $step [format %.12g $stop] 0 $step" "shell rm -f loopsim.dat"]
+    set lines [list "shell rm -f loopsim.dat loopsim.end" "stop after $limit" \
+        "tran $step [format %.12g $stop] 0 $step" \
+        "let end_time = time\[length(time) - 1\]" \
+        "echo \"end \$&end_time\" > loopsim.end"]
     set k 0
     foreach start [lrange $starts 0 end-1] {
         set at [format %.12g $start]
@@ -135,7 +160,31 @@ proc ludel::loopsim::measures {tis starts vdd step} {
             "echo \"period $k p1 \$&p1_$k dp1 \$&dp1_$k td \$&td_$k vd \$&vd_$k\" >> loopsim.dat"
         incr k
     }
+    lappend lines "rusage tranpoints traniter"
     return $lines
+}
+
+# The end of the run and ngspice's counts: the run must have reached STOP,
+# and the log must give the transient's timepoints and iterations.
+proc ludel::loopsim::read_end {path log stop limit} {
+    set words [ludel::files::read_text $path "the end of the loop simulation"]
+    if {[llength $words] != 2 || [lindex $words 0] ne "end" || ![ludel::files::is_number [lindex $words 1]]} {
+        ludel::fail "$path: not an end line: [string trim $words]"
+    }
+    set reached [lindex $words 1]
+    if {$reached < $stop * (1 - 1e-9)} {
+        ludel::fail "loopsim: ngspice stopped at the limit of $limit timepoints at\
+            [format %.9g $reached] s, before the end at [format %.9g $stop] s (see $log)"
+    }
+    set output [ludel::files::read_text $log "the ngspice log"]
+    set counts {}
+    foreach {key label} {timepoints "Transient timepoints" iterations "Transient iterations"} {
+        if {![regexp -line "^$label = (\\d+)\\s*\$" $output -> value]} {
+            ludel::fail "$log: no '$label' line"
+        }
+        dict set counts $key $value
+    }
+    return $counts
 }
 
 # READING THE OUTPUT
@@ -190,8 +239,13 @@ proc ludel::loopsim::read_output {path edges} {
 
 # RUNNING NGSPICE
 # Only an expected measure failure may print an error; it leaves its -1 for
-# the reader.
-proc ludel::loopsim::simulate {run deck limit} {
+# the reader. The run has no wall-time limit: the loop deck stops itself at a
+# count of timepoints (count_limit), ngspice bounds the Newton iterations of
+# each timepoint (itl4) and of the operating point (itl1, gmin and source
+# stepping), and a step below its floor ends the run with "timestep too
+# small". The time a run takes depends on the machine and on what else runs,
+# so it is reported and never judged.
+proc ludel::loopsim::simulate {run deck} {
     global env
     set log [file rootname $deck].log
     set saved [pwd]
@@ -200,7 +254,7 @@ proc ludel::loopsim::simulate {run deck limit} {
     cd $run
     try {
         set start [clock milliseconds]
-        set status [catch {exec timeout $limit ngspice -b [file tail $deck] >& $log} message options]
+        set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     } finally {
         cd $saved
@@ -216,9 +270,6 @@ proc ludel::loopsim::simulate {run deck limit} {
             set code $value
         }
     }
-    if {$code == 124} {
-        ludel::fail "loopsim: ngspice timed out after $limit s (see $log)"
-    }
     if {$code != 0} {
         ludel::fail "loopsim: ngspice ended with status $code: $message (see $log)"
     }
@@ -232,60 +283,56 @@ proc ludel::loopsim::simulate {run deck limit} {
     return $seconds
 }
 
+# SETTINGS
+# The integration, step and tolerances of every loop run: the cheapest
+# setting of the study under which every period of every run was right and
+# t_d of every period lay within 0.1 % of the reference run (Bench cost and
+# the sign-off time, The setting of the loop runs).
+namespace eval ludel::loopsim {
+    variable defaults {steps 500 method euler reltol 1e-4 chgtol 1e-14 trtol 7 klu 1 bypass 1 view schematic}
+    variable choices {method {euler gear trap} reltol {1e-3 1e-4 1e-5} chgtol {1e-14 1e-15 1e-16} trtol {7 20 50}
+        klu {0 1} bypass {0 1} view {schematic extracted}}
+}
+
+# Options -steps N (maximum steps a t_i, 100 or more), -method, -reltol,
+# -chgtol, -trtol, -klu, -bypass and -view, each from its list of choices. Returns the
+# settings dict.
+proc ludel::loopsim::settings {options} {
+    variable defaults
+    variable choices
+    variable least_steps
+    set settings $defaults
+    if {[llength $options] % 2} {
+        ludel::fail "loopsim: option '[lindex $options end]' has no value"
+    }
+    foreach {option value} $options {
+        set key [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
+            ludel::fail "loopsim: unknown option '$option' (known: [join [lmap key [dict keys $defaults] {string cat - $key}]])"
+        }
+        if {$key eq "steps"} {
+            if {![string is integer -strict $value] || $value < $least_steps} {
+                ludel::fail "loopsim: -steps '$value' must be a whole number of $least_steps or more"
+            }
+        } elseif {$value ni [dict get $choices $key]} {
+            ludel::fail "loopsim: $option '$value' is not one of [join [dict get $choices $key] {, }]"
+        }
+        dict set settings $key $value
+    }
+    return $settings
+}
+
 # COMMANDS
-# Options: -steps N (time steps a t_i at least, 200 or more), -method euler,
-# gear or trap, -timeout SECONDS.
-# The default is backward Euler (gear of order 1). With trap or gear of order
-# 2, five of six runs of 20 or 44 periods, at steps from t_i/400 to t_i/3000,
-# had a period in which the element's firing or the DP1 edge fell inside one
-# step of a few nanoseconds: the element's latches came out reset instead of
-# fired, or the discriminator missed DP1. Euler at t_i/200 ran every period of
-# the same runs and agreed with gear at t_i/3000 within 0.06 %, but in a later
-# run it too let a latch of the discriminator flip, which t_i/1000 did not.
+# With trap or gear of order 2, five of six runs of 20 or 44 periods on the
+# first logic, at steps from t_i/400 to t_i/3000, had a period in which the
+# element's firing or the DP1 edge fell inside one step of a few nanoseconds.
+# Euler at t_i/200 once let a 2 fF latch node of the discriminator flip under
+# the default chgtol, which t_i/1000 did not.
 proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     variable cells
-    variable steps_per_ti
-    variable timeout_base
-    variable timeout_per_period
+    variable views
     variable edge
-    set steps $steps_per_ti
-    set method euler
-    set reltol 1e-4
-    set limit ""
-    if {[llength $args] % 2} {
-        ludel::fail "loopsim: option '[lindex $args end]' has no value"
-    }
-    foreach {option value} $args {
-        switch -- $option {
-            -steps {
-                if {![string is integer -strict $value] || $value < $steps_per_ti} {
-                    ludel::fail "loopsim: -steps '$value' must be a whole number of $steps_per_ti or more"
-                }
-                set steps $value
-            }
-            -method {
-                if {$value ni {euler gear trap}} {
-                    ludel::fail "loopsim: -method '$value' is not euler, gear or trap"
-                }
-                set method $value
-            }
-            -reltol {
-                if {$value ni {1e-3 1e-4 1e-5}} {
-                    ludel::fail "loopsim: -reltol '$value' is not 1e-3, 1e-4 or 1e-5"
-                }
-                set reltol $value
-            }
-            -timeout {
-                if {![string is integer -strict $value] || $value < 1} {
-                    ludel::fail "loopsim: -timeout '$value' is not a whole number of seconds"
-                }
-                set limit $value
-            }
-            default {
-                ludel::fail "loopsim: unknown option '$option' (known: -steps -method -reltol -timeout)"
-            }
-        }
-    }
+    set settings [settings $args]
     if {![regexp {^[A-Za-z0-9_]+$} $name]} {
         ludel::fail "loopsim: run name '$name' must be letters, digits and _"
     }
@@ -299,32 +346,38 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     if {$vd_start < 0 || $vd_start > $vdd} {
         ludel::fail "loopsim: V_D start $vd_start V is outside 0 to $vdd V"
     }
+    set view [dict get $settings view]
     set netlists {}
     foreach cell $cells {
-        set path [file join $ludel::root build spice $cell.spice]
+        set folder [expr {$cell eq "ludel_loop" ? {build spice} : [dict get $views $view]}]
+        set path [file join $ludel::root {*}$folder $cell.spice]
         if {![file readable $path]} {
+            if {$cell ne "ludel_loop" && $view eq "extracted"} {
+                ludel::fail "$path: no extracted netlist; run signoff run signoff/ludel.toml --only drawn first"
+            }
             ludel::fail "$path: no netlist; run bin/ludel schematic $cell first"
         }
         lappend netlists $path
     }
-    if {[auto_execok ngspice] eq "" || [auto_execok timeout] eq ""} {
-        ludel::fail "loopsim: ngspice and timeout must be on PATH"
+    if {[auto_execok ngspice] eq ""} {
+        ludel::fail "loopsim: ngspice must be on PATH"
     }
 
     lassign [schedule $ti_list $periods_list] tis starts
     set periods [llength $tis]
-    set step [format %.6g [expr {[tcl::mathfunc::min {*}$tis] / $steps}]]
-    if {$limit eq ""} {
-        set limit [expr {$timeout_base + $timeout_per_period * $periods}]
-    }
+    set step [format %.6g [expr {[tcl::mathfunc::min {*}$tis] / [dict get $settings steps]}]]
+    set stop [lindex $starts end]
+    set limit [count_limit $stop $step $periods]
     set run [file join $ludel::root build run loopsim_$name]
     file delete -force $run
     file mkdir $run
+    set deck_settings [dict remove $settings steps view]
 
     # REUSE
     # A deck whose text and netlists equal those of an earlier run in this
     # build gives the same result, so that run's result is taken.
-    set text [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists [measures $tis $starts $vdd $step]]
+    set text [deck $name $kit $vdd $vd_start $deck_settings $tis $starts $netlists \
+        [measures $tis $starts $vdd $step $limit]]
     # The key leaves out the project's folder and the netlists' comment lines,
     # which name the folder they were written in, so that a copy of the build
     # elsewhere (a fault's clean copy) finds the runs made here.
@@ -351,21 +404,23 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
 
     # Model load and operating point alone, for the share of the run they take
     set load [file join $run load.sp]
-    ludel::files::write_atomic $load [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists \
+    ludel::files::write_atomic $load [deck $name $kit $vdd $vd_start $deck_settings $tis $starts $netlists \
         [list "tran $step $step 0 $step"]]
     ludel::progress "loopsim $name: model load and operating point"
-    set load_seconds [simulate $run $load $limit]
+    set load_seconds [simulate $run $load]
 
     set deck [file join $run loopsim.sp]
-    ludel::files::write_atomic $deck [deck $name $kit $vdd $vd_start $method $reltol $tis $starts $netlists \
-        [measures $tis $starts $vdd $step]]
-    ludel::progress "loopsim $name: $periods periods to [format %.4g [lindex $starts end]] s, step $step s"
-    set seconds [simulate $run $deck $limit]
+    ludel::files::write_atomic $deck $text
+    ludel::progress "loopsim $name: $periods periods to [format %.4g $stop] s, step $step s,\
+        [dict get $settings method], chgtol [dict get $settings chgtol], [dict get $settings view] cells,\
+        at most $limit timepoints"
+    set seconds [simulate $run $deck]
+    set counts [read_end [file join $run loopsim.end] [file join $run loopsim.log] $stop $limit]
 
     set edges [lmap start $starts {expr {$start + $edge / 2}}]
     set data [read_output [file join $run loopsim.dat] $edges]
     set result [dict create ti $tis td [dict get $data td] vd [dict get $data vd] periods $periods \
-        seconds $seconds load_seconds $load_seconds]
+        seconds $seconds load_seconds $load_seconds {*}$counts settings $settings]
     ludel::files::write_atomic [file join $run result.txt] $result\n
     ludel::files::write_atomic $cached $result\n
     return $result
@@ -373,8 +428,10 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
 
 # PARALLEL RUNS
 # Each job {name ti_list periods_list vd_start ?options?} runs as its own bin/ludel
-# loopsim process, as many at once as there are cores, from a make job list.
-proc ludel::loopsim::run_all {jobs} {
+# loopsim process, WORKERS at once (as many as there are cores when empty),
+# from a make job list. A failed run fails the whole list, or with KEEP set
+# gives {failed MESSAGE} as its result.
+proc ludel::loopsim::run_all {jobs {keep 0} {workers ""}} {
     set folder [file join $ludel::root build run]
     file mkdir $folder
     set names [lmap job $jobs {lindex $job 0}]
@@ -390,7 +447,10 @@ proc ludel::loopsim::run_all {jobs} {
     }
     set path [file join $folder loopsim_jobs.mk]
     ludel::files::write_atomic $path [join $rules \n]\n
-    set workers [expr {min([llength $jobs], [ludel::extract::cores])}]
+    if {$workers eq ""} {
+        set workers [ludel::extract::cores]
+    }
+    set workers [expr {min([llength $jobs], $workers)}]
     ludel::progress "loopsim: [llength $jobs] runs, $workers at once"
     if {[catch {exec make -s -j $workers -C $folder -f $path >@ stderr 2>@ stderr} message]} {
         ludel::fail "loopsim: the job list failed: $message"
@@ -402,6 +462,10 @@ proc ludel::loopsim::run_all {jobs} {
         set status [string trim [ludel::files::read_text $out.status "the status of loopsim run $name"]]
         if {$status ne "0"} {
             set lines [split [string trim [ludel::files::read_text $out "the output of loopsim run $name"]] \n]
+            if {$keep} {
+                dict set results $name [dict create failed [lindex $lines end]]
+                continue
+            }
             ludel::fail "loopsim run $name failed: [lindex $lines end] (see $out)"
         }
         set result [ludel::files::read_text [file join $folder loopsim_$name result.txt] "the result of loopsim run $name"]
@@ -431,6 +495,202 @@ proc ludel::loopsim::command {name ti_list periods_list vd_start args} {
     set seconds [dict get $result seconds]
     set load [dict get $result load_seconds]
     puts [format "%d periods in %.2f s, model load and operating point %.2f s;\
-        %.3f s a period, %.3f s without the load" \
-        $periods $seconds $load [expr {$seconds / $periods}] [expr {($seconds - $load) / $periods}]]
+        %.3f s a period, %.3f s without the load; %d timepoints and %d iterations a period" \
+        $periods $seconds $load [expr {$seconds / $periods}] [expr {($seconds - $load) / $periods}] \
+        [expr {round([dict get $result timepoints] / double($periods))}] \
+        [expr {round([dict get $result iterations] / double($periods))}]]
+}
+
+# STUDY OF THE RUN SETTINGS
+# Each setting runs the loop at tt_27 for STUDY_PERIODS periods at each t_i,
+# from V_D for t_d = 1.1 t_i by the sizing's delay law, and is held against a
+# reference run from the same start at t_i/3000 with chgtol 1e-16 C under
+# backward Euler. A setting is usable where every period of every run is right
+# and t_d of every period lies within STUDY_BAND of the reference's.
+namespace eval ludel::loopsim {
+    variable study_tis {1e-6 1e-5 1e-4 1e-3}
+    variable study_periods 10
+    variable study_start 1.1
+    variable study_band 1e-3
+    variable study_reference {-method euler -steps 3000 -chgtol 1e-16 -klu 0 -bypass 0}
+    # The issue's grid, then gear of order 2 and reltol 1e-3, which the first
+    # grid left out, with KLU and bypass on
+    variable study_grids {
+        {method {euler trap} steps {100 200 500} chgtol {1e-14 1e-15} solver {{0 0} {1 0} {0 1} {1 1}} reltol 1e-4}
+        {method gear steps {100 200 500} chgtol {1e-14 1e-15} solver {{1 1}} reltol 1e-4}
+        {method euler steps {100 200 500} chgtol 1e-14 solver {{1 1}} reltol 1e-3}
+        {method euler steps {200 500} chgtol 1e-14 solver {{1 1}} reltol 1e-4 trtol {20 50}}
+    }
+}
+
+# The settings of the grids, each {tag options}, in a fixed order
+proc ludel::loopsim::study_settings {} {
+    variable study_grids
+    set settings {}
+    foreach grid $study_grids {
+        set trtol 7
+        dict with grid {}
+        foreach m $method {
+            foreach n $steps {
+                foreach c $chgtol {
+                    foreach pair $solver {
+                        foreach t $trtol {
+                            lassign $pair klu bypass
+                            set tag "${m}_${n}_c[string range $c end-1 end]_k${klu}b${bypass}"
+                            if {$reltol != 1e-4} {
+                                append tag _r[string range $reltol end end]
+                            }
+                            if {$t != 7} {
+                                append tag _t$t
+                            }
+                            lappend settings [list $tag [list -method $m -steps $n -chgtol $c -klu $klu -bypass $bypass \
+                                -reltol $reltol -trtol $t]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $settings
+}
+
+# A run against its reference: {verdict worst period}, where verdict is
+# "right" or "off", worst the largest abs(t_d - t_d,ref)/t_d,ref over the
+# periods and period the first that reaches it. Both runs must have the same
+# number of periods.
+proc ludel::loopsim::compare {reference run band} {
+    set ref_td [dict get $reference td]
+    set run_td [dict get $run td]
+    if {[llength $ref_td] != [llength $run_td] || [llength $ref_td] == 0} {
+        ludel::fail "loopsim study: [llength $run_td] periods against [llength $ref_td] of the reference"
+    }
+    set worst -1.0
+    set at -1
+    set k 0
+    foreach ref $ref_td td $run_td {
+        if {![ludel::files::is_number $ref] || ![ludel::files::is_number $td] || $ref <= 0} {
+            ludel::fail "loopsim study: period $k has t_d '$td' against '$ref' of the reference"
+        }
+        set share [expr {abs($td - $ref) / $ref}]
+        if {$share > $worst} {
+            set worst $share
+            set at $k
+        }
+        incr k
+    }
+    return [list [expr {$worst <= $band ? "right" : "off"}] $worst $at]
+}
+
+# The cheapest usable setting: the least mean cost a period over the t_i, of
+# those right at every t_i. ROWS are {tag ti verdict worst period timepoints
+# seconds}; returns {tag mean} or {} when none is usable.
+proc ludel::loopsim::cheapest {rows tis} {
+    set cost [dict create]
+    set usable [dict create]
+    foreach row $rows {
+        lassign $row tag ti verdict worst period timepoints seconds
+        if {![dict exists $usable $tag]} {
+            dict set usable $tag 0
+        }
+        if {$verdict eq "right"} {
+            dict incr usable $tag
+            dict lappend cost $tag $seconds
+        }
+    }
+    set best {}
+    dict for {tag count} $usable {
+        if {$count != [llength $tis]} {
+            continue
+        }
+        set values [dict get $cost $tag]
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        if {$best eq "" || $mean < [lindex $best 1]} {
+            set best [list $tag $mean]
+        }
+    }
+    return $best
+}
+
+# bin/ludel loopstudy ?-jobs N? ?TI ...?: runs the grid and the references,
+# writes build/study/loop_settings.tsv and prints the table and the cheapest
+# usable setting.
+proc ludel::loopsim::study {args} {
+    variable study_tis
+    variable study_periods
+    variable study_start
+    variable study_band
+    variable study_reference
+    set workers ""
+    set tis {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        if {$word eq "-jobs"} {
+            set workers [lindex $args [incr i]]
+            if {![string is integer -strict $workers] || $workers < 1} {
+                ludel::fail "loopstudy: -jobs '$workers' is not a whole number above zero"
+            }
+        } elseif {[ludel::files::is_number $word] && $word > 0} {
+            lappend tis $word
+        } else {
+            ludel::fail "loopstudy: '$word' is neither -jobs N nor a t_i in seconds"
+        }
+    }
+    if {[llength $tis] == 0} {
+        set tis $study_tis
+    }
+    set inputs [ludel::loop::inputs]
+    set settings [study_settings]
+    set jobs {}
+    foreach ti $tis {
+        set label [ludel::loop::label $ti]
+        set vd [format %.5f [ludel::loop::vd_for $inputs tt_27 [expr {$study_start * $ti}]]]
+        lappend jobs [list study_${label}_reference [list $ti] [list $study_periods] $vd $study_reference]
+        foreach setting $settings {
+            lassign $setting tag options
+            lappend jobs [list study_${label}_$tag [list $ti] [list $study_periods] $vd $options]
+        }
+    }
+    ludel::progress "loopstudy: [llength $settings] settings and a reference at [llength $tis] t_i,\
+        $study_periods periods each"
+    set results [run_all $jobs 1 $workers]
+
+    set rows {}
+    set lines [list "# made by bin/ludel loopstudy: loop runs at tt_27, $study_periods periods from t_d = $study_start t_i, against the reference $study_reference" \
+        [join {t_i setting verdict worst_pct period timepoints_a_period iterations_a_period seconds_a_period message} \t]]
+    foreach ti $tis {
+        set label [ludel::loop::label $ti]
+        set reference [dict get $results study_${label}_reference]
+        if {[dict exists $reference failed]} {
+            ludel::fail "loopstudy: the reference at $label failed: [dict get $reference failed]"
+        }
+        foreach setting [list [list reference {}] {*}$settings] {
+            set tag [lindex $setting 0]
+            set run [dict get $results study_${label}_$tag]
+            if {[dict exists $run failed]} {
+                set row [list $tag $ti lost - - - - -]
+                lappend lines [join [list $label $tag lost - - - - - [dict get $run failed]] \t]
+            } else {
+                lassign [compare $reference $run $study_band] verdict worst period
+                set periods [dict get $run periods]
+                set each [lmap key {timepoints iterations seconds} {expr {[dict get $run $key] / double($periods)}}]
+                set row [list $tag $ti $verdict $worst $period [lindex $each 0] [lindex $each 2]]
+                lappend lines [join [list $label $tag $verdict [format %.4f [expr {100 * $worst}]] $period \
+                    {*}[lmap value $each {format %.1f $value}] -] \t]
+            }
+            if {$tag ne "reference"} {
+                lappend rows $row
+            }
+        }
+    }
+    set path [file join $ludel::root build study loop_settings.tsv]
+    file mkdir [file dirname $path]
+    ludel::files::write_atomic $path [join $lines \n]\n
+    puts [join $lines \n]
+    set best [cheapest $rows $tis]
+    if {$best eq ""} {
+        puts "loopstudy: no setting is right at every t_i; the table is in $path"
+    } else {
+        puts "loopstudy: the cheapest usable setting is [lindex $best 0], [format %.2f [lindex $best 1]] s a period\
+            on the mean over the t_i; the table is in $path"
+    }
 }

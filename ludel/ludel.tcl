@@ -12,9 +12,14 @@ namespace eval ludel {
   pump FILE          turn the raw data of the pump bench into its figures
   disc FILE          turn the raw data of a discriminator bench into its figures
   supply FILE        turn the raw data of the cells' supply bench into their mean currents
-  loopsim NAME TI_LIST PERIODS_LIST VD_START [-steps N] [-method euler|gear|trap] [-timeout S]
-                     simulate the loop's schematic at tt_27 from V_D = VD_START, with t_i stepping
-                     through TI_LIST for PERIODS_LIST periods each, in build/run/loopsim_NAME
+  loopsim NAME TI_LIST PERIODS_LIST VD_START [-steps N] [-method euler|gear|trap] [-reltol R]
+          [-chgtol C] [-klu 0|1] [-bypass 0|1] [-view schematic|extracted]
+                     simulate the loop at tt_27 from V_D = VD_START, with t_i stepping through
+                     TI_LIST for PERIODS_LIST periods each, in build/run/loopsim_NAME; the cells
+                     are their schematics or signoff's extraction
+  loopstudy [-jobs N] [TI ...]
+                     run the loop at tt_27 under every setting of the study's grid and against a
+                     reference, into build/study/loop_settings.tsv, and name the cheapest usable
   extract [--runs process|corner]
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
@@ -55,7 +60,8 @@ proc ludel::main {root argv} {
         disc      {1 ludel::bench::disc}
         supply    {1 ludel::bench::supply}
         extract   {{0 2} ludel::extract::run}
-        loopsim   {{4 6 8 10} ludel::loopsim::command}
+        loopsim   {{4 6 8 10 12 14 16 18 20} ludel::loopsim::command}
+        loopstudy {{0 1 2 3 4 5 6} ludel::loopsim::study}
         install   {1 ludel::install}
     }
     if {$command in {"" help -h --help}} {

@@ -191,11 +191,156 @@ test loopsim-run-crash {an ngspice that ends with an error status fails the run}
 } -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\n" \
     -match glob -result "loopsim: ngspice ended with status 139*load.log)"
 
-test loopsim-run-timeout {an ngspice past its limit fails the run} -body {
-    set root [loop_scratch run_timeout sizing_good.sizing]
+test loopsim-run-count-limit {a run that stops at its count of timepoints before the end fails} -body {
+    set root [loop_scratch run_count sizing_good.sizing]
     loop_cells $root
     close [open [file join $root build spice ludel_loop.spice] w]
-    set bin [loop_fake_ngspice $root "exec sleep 10"]
-    loop_with_path $bin {loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13 -timeout 1}}
-} -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\n" \
-    -match glob -result "loopsim: ngspice timed out after 1 s*"
+    set bin [loop_fake_ngspice $root {case "$2" in loopsim.sp) echo "end 1.0E-04" > loopsim.end;; esac; exit 0}]
+    loop_with_path $bin {loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13}}
+} -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\nludel: loopsim probe: 2 periods to 0.000438 s, step 1.94e-07 s, euler, chgtol 1e-14, schematic cells, at most 152258 timepoints\n" \
+    -match glob -result "loopsim: ngspice stopped at the limit of 152258 timepoints at 0.0001 s, before the end at 0.000438 s*"
+
+test loopsim-run-extracted-missing {the extracted view needs signoff's netlists} -body {
+    set root [loop_scratch run_extracted sizing_good.sizing]
+    loop_cells $root
+    loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13 -view extracted}
+} -returnCodes error -match glob -result "*build/signoff/ludel-ci/netlists/ludel_delay.spice: no extracted netlist; run signoff run signoff/ludel.toml --only drawn first"
+
+# COUNT LIMIT AND END OF A RUN
+test loopsim-count-limit {one timepoint a maximum step and the allowance for each period and the autozero} -body {
+    ludel::loopsim::count_limit 4.38e-4 9.7e-8 2
+} -result 154516
+
+proc loop_end {name end log} {
+    set folder [file join [temporaryDirectory] end_$name]
+    file mkdir $folder
+    set channel [open [file join $folder loopsim.end] w]
+    puts -nonewline $channel $end
+    close $channel
+    set channel [open [file join $folder loopsim.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    return $folder
+}
+
+set loop_counts "Transient timepoints = 1200\n\nTransient iterations = 3400\n"
+
+test loopsim-end-reached {a run that reached its end gives its counts} -body {
+    set folder [loop_end reached "end 4.38000E-04\n" $loop_counts]
+    ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
+} -result {timepoints 1200 iterations 3400}
+
+test loopsim-end-short {a run one part in 1e8 short of its end has stopped early} -body {
+    set folder [loop_end short "end 4.3799996E-04\n" $loop_counts]
+    ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
+} -returnCodes error -match glob -result "loopsim: ngspice stopped at the limit of 100 timepoints at 0.00043799996 s, before the end at 0.000438 s*"
+
+test loopsim-end-garbled {an end line without a time fails} -body {
+    set folder [loop_end garbled "end\n" $loop_counts]
+    ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
+} -returnCodes error -match glob -result "*loopsim.end: not an end line: end"
+
+test loopsim-end-missing {a run that wrote no end file fails} -body {
+    set folder [file join [temporaryDirectory] end_missing]
+    file mkdir $folder
+    ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
+} -returnCodes error -match glob -result "*loopsim.end*"
+
+test loopsim-end-no-counts {a log without ngspice's counts fails} -body {
+    set folder [loop_end no_counts "end 4.38E-04\n" "Transient timepoints = 1200\n"]
+    ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
+} -returnCodes error -match glob -result "*loopsim.log: no 'Transient iterations' line"
+
+# SETTINGS
+test loopsim-settings-default {no options give the chosen setting} -body {
+    ludel::loopsim::settings {}
+} -result $ludel::loopsim::defaults
+
+test loopsim-settings-least-steps {100 steps a t_i are taken and 99 refused} -body {
+    list [dict get [ludel::loopsim::settings {-steps 100}] steps] \
+        [catch {ludel::loopsim::settings {-steps 99}} message] $message
+} -result {100 1 {loopsim: -steps '99' must be a whole number of 100 or more}}
+
+test loopsim-settings-choice {a chgtol outside the list is refused} -body {
+    ludel::loopsim::settings {-chgtol 1e-13}
+} -returnCodes error -result "loopsim: -chgtol '1e-13' is not one of 1e-14, 1e-15, 1e-16"
+
+test loopsim-settings-unknown {an unknown option is named} -body {
+    ludel::loopsim::settings {-timeout 10}
+} -returnCodes error -match glob -result "loopsim: unknown option '-timeout' (known: -steps -method*"
+
+test loopsim-settings-odd {an option without a value is refused} -body {
+    ludel::loopsim::settings {-klu}
+} -returnCodes error -result "loopsim: option '-klu' has no value"
+
+test loopsim-deck-options {the deck carries the integration, chgtol, solver and bypass, and trtol only off 7} -body {
+    lassign [ludel::loopsim::schedule {1e-6} {1}] tis starts
+    set lines {}
+    foreach settings {{method trap reltol 1e-4 chgtol 1e-15 trtol 7 klu 1 bypass 1}
+            {method euler reltol 1e-3 chgtol 1e-14 trtol 20 klu 0 bypass 0}} {
+        set text [ludel::loopsim::deck probe sky130A 1.8 1.0 $settings $tis $starts {} {}]
+        lappend lines {*}[lsearch -all -inline -regexp [split $text \n] {^\.option}]
+    }
+    set lines
+} -result {{.option seed=1 reltol=1e-4 chgtol=1e-15 method=trap} {.option klu bypass=1} {.option seed=1 reltol=1e-3 chgtol=1e-14 trtol=20 method=gear maxord=1} {.option sparse bypass=0}}
+
+# STUDY
+proc loop_run {tds} {
+    return [dict create td $tds]
+}
+
+test loopsim-compare-equal {a run equal to its reference is right} -body {
+    ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1e-4 1e-4}] 1e-3
+} -result {right 0.0 0}
+
+test loopsim-compare-past-band {a period just past 0.1 % is off} -body {
+    lassign [ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1e-4 1.00101e-4}] 1e-3] verdict worst period
+    list $verdict [format %.5f $worst] $period
+} -result {off 0.00101 1}
+
+test loopsim-compare-inside-band {a period just inside 0.1 % is right} -body {
+    lindex [ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1e-4 0.99901e-4}] 1e-3] 0
+} -result right
+
+test loopsim-compare-worst-first {the worst period is found when it comes first} -body {
+    lassign [ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1.003e-4 1.001e-4}] 1e-3] verdict worst period
+    list $verdict [format %.5f $worst] $period
+} -result {off 0.00300 0}
+
+test loopsim-compare-worst-last {the worst period is found when it comes last} -body {
+    lassign [ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1.001e-4 0.997e-4}] 1e-3] verdict worst period
+    list $verdict [format %.5f $worst] $period
+} -result {off 0.00300 1}
+
+test loopsim-compare-lengths {a run with fewer periods than its reference fails} -body {
+    ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1e-4}] 1e-3
+} -returnCodes error -result "loopsim study: 1 periods against 2 of the reference"
+
+test loopsim-compare-garbled {a t_d that is not a number fails} -body {
+    ludel::loopsim::compare [loop_run {1e-4 1e-4}] [loop_run {1e-4 x}] 1e-3
+} -returnCodes error -result "loopsim study: period 1 has t_d 'x' against '1e-4' of the reference"
+
+test loopsim-cheapest-order {the cheaper usable setting is chosen, in either order} -body {
+    set a {{a 1e-6 right 0 0 900 2.0} {a 1e-4 right 0 0 900 4.0}}
+    set b {{b 1e-6 right 0 0 900 1.0} {b 1e-4 right 0 0 900 3.0}}
+    list [ludel::loopsim::cheapest [concat $a $b] {1e-6 1e-4}] [ludel::loopsim::cheapest [concat $b $a] {1e-6 1e-4}]
+} -result {{b 2.0} {b 2.0}}
+
+test loopsim-cheapest-off {a setting off or lost at one t_i is not usable however cheap} -body {
+    set rows {{a 1e-6 right 0 0 900 2.0} {a 1e-4 right 0 0 900 4.0}
+        {b 1e-6 right 0 0 900 1.0} {b 1e-4 off 0.002 3 900 1.0}
+        {c 1e-6 lost - - - -} {c 1e-4 right 0 0 900 0.5}}
+    ludel::loopsim::cheapest $rows {1e-6 1e-4}
+} -result {a 3.0}
+
+test loopsim-cheapest-none {no usable setting gives an empty answer} -body {
+    ludel::loopsim::cheapest {{b 1e-6 off 0.002 3 900 1.0}} {1e-6}
+} -result {}
+
+test loopsim-study-bad-jobs {a job count that is not whole is refused before any run} -body {
+    ludel::loopsim::study -jobs two
+} -returnCodes error -result "loopstudy: -jobs 'two' is not a whole number above zero"
+
+test loopsim-study-bad-word {a word that is neither an option nor a time is refused} -body {
+    ludel::loopsim::study 10us
+} -returnCodes error -result "loopstudy: '10us' is neither -jobs N nor a t_i in seconds"

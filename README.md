@@ -76,8 +76,17 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
     bin/ludel install ludel_loop      # sizing, schematic and symbol over the committed ones
     bin/ludel loopsim NAME "97e-6 126.1e-6" "4 40" VD_START
                                       # schematic run of the loop at tt_27, t_i stepped at a P1 edge
+    bin/ludel loopsim NAME 1e-4 10 VD_START -view extracted
+                                      # the same with signoff's extraction of the three cells
+    bin/ludel loopstudy -jobs 6       # every run setting of the study against its reference,
+                                      # into build/study/loop_settings.tsv (about an hour on six cores)
     bin/ludel cellfigures             # the cell benches' figures of the last signoff run
     bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
+
+Loop runs take backward Euler at a maximum step of t_i/500, KLU and device
+bypass unless told otherwise (`-steps`, `-method`, `-reltol`, `-chgtol`,
+`-trtol`, `-klu`, `-bypass`), and stop at a count of timepoints rather than a
+wall time.
 
 `design/cell_figures.tsv` holds kd, the pump's slopes, intercepts and off-state
 current, the discriminator's extra widths and the three cells' supply currents
