@@ -78,8 +78,8 @@ foreach state 1 2 3 4 5 6
     end
     reset
     alter vvd dc = $vd
-    * the maximum step stays at 5 ns, as the latches of the element settled
-    * the wrong way inside 20 ns steps
+    * The maximum step stays at 5 ns on the redrawn cells. At 10 ns one run at
+    * ff_85 lost DP1 in the third period, and at 20 ns DP1 moved by up to 20 ns.
     tran 5n 6.45u 0 5n
     * the third period runs from 4.5 us to 6.5 us, with P2 at 5.5 us
     let half = v(vdd)[0] / 2
