@@ -9,7 +9,8 @@ supply current of the delay element, discriminator and pump at t_i = 10 us
 * At a maximum step of t_i/200, trapezoidal integration at the default trtol
 * of 7 lost DP1 or RST in some periods, and gear lost RST. trtol=1 keeps the
 * steps short on the edges, and the currents then agree with a 1 ns step
-* within 0.2 %.
+* within 0.2 %. On the redrawn cells 100 ns lost a reset at sf_m40 and 200 ns
+* lost DP1 edges at eight corners, so the step stays at 50 ns.
 .option trtol=1
 .param ti=10u t0=50u
 Vdel VDEL 0 {vdd}
