@@ -11,7 +11,9 @@ supply current of the delay element, discriminator and pump at t_i = 10 us
 * steps short on the edges, and the currents then agree with a 1 ns step
 * within 0.2 %. On the redrawn cells 100 ns lost a reset at sf_m40 and 200 ns
 * lost DP1 edges at eight corners, so the step stays at 50 ns.
-.option trtol=1
+* KLU and device bypass cut the cost at tt_27 by a quarter, and every figure
+* stayed within 0.1 % of the run without them at all 15 corners.
+.option trtol=1 klu bypass=1
 .param ti=10u t0=50u
 Vdel VDEL 0 {vdd}
 Vdisc VDISC 0 {vdd}

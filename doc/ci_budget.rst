@@ -228,6 +228,83 @@ trapezoidal rule at t_i/200 cost 2.7 s a period, but lost periods), the
 events of a period (each logic edge costs some hundred timepoints), and the
 periods each bench needs.
 
+The cell benches' steps
+-----------------------
+
+The cells were redrawn after ``disc_clear`` was given its maximum step of
+5 ns, so the steps of the costly cell benches were chosen again. A step is
+usable when every run is right, with each figure of the post command giving
+the same verdict at every corner, and when each figure lies within 0.1 ns or
+1 % (the larger) of a reference run at a fine step. The figures of
+``disc_clear`` are 0 or 1, so its edge intervals in the data file were held to
+the same rule: the element's delay, DP1 to LEAD, the LEAD width, P2 to RST and
+the LEAD width less the spacing of DP1 and P2. The runs are copies of the
+decks that signoff wrote at commit 1bb4290, with only the ``tran`` line
+changed, run with ``ngspice -b`` under signoff's own ``.spiceinit``. The costs
+are CPU time a corner, with two to four runs sharing two cores.
+
+Only ``disc_clear`` costs more than 30 s a corner everywhere, 131 s at tt_27.
+``cells_supply`` costs 25 s at tt_27 and 31 s at ss_m40, of which its DC
+sweep takes about 6 s. ``disc`` costs 15 s, ``delay_law`` 9 s and ``pump``
+7 s at tt_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 36 15 15
+
+   * - bench
+     - step
+     - runs
+     - worst deviation
+     - cost a corner
+   * - ``disc_clear``
+     - 5 ns
+     - right at 15 corners
+     - 0.06 ns
+     - 131 s
+   * - ``disc_clear``
+     - 10 ns
+     - DP1 lost in one run at ff_85
+     -
+     - 113 s
+   * - ``disc_clear``
+     - 20 ns
+     - right at the three tt corners
+     - 6.0 ns
+     - 107 s to 127 s
+   * - ``cells_supply``
+     - 50 ns
+     - right at 15 corners
+     - 0.09 %
+     - 25 s to 31 s
+   * - ``cells_supply``
+     - 100 ns
+     - a reset lost at sf_m40
+     - 0.26 %
+     - 19 s to 24 s
+   * - ``cells_supply``
+     - 200 ns
+     - DP1 lost at eight corners
+     -
+     - 11 s to 18 s
+
+The reference of ``disc_clear`` is a 0.5 ns step at tt_27, ff_85, sf_m40 and
+ss_m40, the corners with the least margin of RST after P2, the largest LEAD
+width error and the slowest latches. The reference of ``cells_supply`` is a
+5 ns step at tt_27 and ss_m40. A 7 ns step of ``disc_clear`` was right at
+ff_85 but cost 128 s there, too little saving to study further. Both benches
+keep their steps.
+
+The loop study found KLU and device bypass to cut the wall time by about a
+third without moving the timepoints, so ``disc_clear`` was run again at 5 ns
+with both at all 15 corners, four runs at a time on four cores. Every run was
+right, every edge interval lay within 0.07 ns of signoff's run at the same
+corner and within 0.06 ns of the 0.5 ns reference at its four corners, and
+tt_27 took 98 s against 152 s for the same deck without them, run beside it.
+``cells_supply`` run the same way was right at all 15 corners, every figure
+within 0.1 % of signoff's run and of the 5 ns reference, and tt_27 took 19 s
+against 26 s. Both benches now set KLU and bypass.
+
 The setting of the loop runs
 ----------------------------
 
