@@ -327,7 +327,10 @@ use reltol 1e-4 except where the table says otherwise.
 
 Each cell gives the worst deviation of t_d from the reference over the 10
 periods, the timepoints a period and the wall time a period with the model
-load. A lost period is named by the first period without its DP1 edge, and
+load. The timepoints are ngspice's own count, which takes in the rejected
+steps: in a run at 10 us (t_i/100, KLU and bypass) it gave 30,146 where the
+output held 17,865 accepted points, and a run stopped by ``stop after 5000``
+held 5,000 points against a count of 8,190. A lost period is named by the first period without its DP1 edge, and
 "off" marks a run whose periods were all present but one of them lay more
 than 0.1 % from the reference. The runs were made by ``bin/ludel loopstudy
 -jobs 6`` in three passes of the growing grid on 23 December 2026, six at a
@@ -680,11 +683,12 @@ the reference at worst.
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 
-At the chosen setting a period holds about 3,800 timepoints at 10 us to 1 ms
-and 6,100 at 1 us, of which the maximum step forces 1,000. The rest sit on the
-logic edges. In a run at 10 us (t_i/100, KLU and bypass), 310 timepoints of a
-period fell in the 10 ns of the P1 rising edge, at steps of 3 ps to 20 ps,
-and about 500 in the 10 ns where P1 falls and P2 rises. Backward Euler's
+At the chosen setting a period costs about 3,800 timepoints at 10 us to 1 ms
+and 6,100 at 1 us, rejected steps included, of which the maximum step forces
+1,000. The rest sit on the logic edges. In a run at 10 us (t_i/100, KLU and
+bypass), 310 accepted points of a period fell in the 10 ns of the P1 rising
+edge, at steps of 3 ps to 20 ps, and about 500 in the 10 ns where P1 falls
+and P2 rises. Backward Euler's
 error estimate at reltol 1e-4 sets these steps, which is why reltol and trtol
 are the settings that move them, and why they also move t_d.
 

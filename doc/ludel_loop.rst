@@ -301,5 +301,6 @@ build, the project's folder aside, takes that run's result, so the fault's
 clean copy does not simulate again. The runs go in stages of as many as there
 are cores, the steps first, and the check stops at the first stage that
 fails, since its verdict is then decided. A run stops at a count of accepted
-timepoints, one for each maximum step of the run and 50,000 for each period
-and for the autozero, and a run that reaches the count before its end fails.
+timepoints (ngspice's ``stop after``), one for each maximum step of the run
+and 50,000 for each period and for the autozero, and a run that reaches the
+count before its end fails.

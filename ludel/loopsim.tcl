@@ -8,11 +8,12 @@ namespace eval ludel::loopsim {
     variable autozero 50e-6
     variable least_steps 100
     variable temp 27
-    # The limit of a run is a count of ngspice's accepted timepoints: one for
-    # each maximum step of the whole run, and an allowance for the steps that
-    # the events of each period and of the autozero add. The costliest run of
-    # the settings study, the reference at 1 us, took 30,100 a period beyond
-    # its maximum steps.
+    # The limit of a run is a count of ngspice's accepted timepoints (stop
+    # after N): one for each maximum step of the whole run, and an allowance
+    # for the steps that the events of each period and of the autozero add.
+    # The costliest run of the settings study, the reference at 1 us, took
+    # 30,100 timepoints a period beyond its maximum steps, rejected ones
+    # included.
     variable events_allowance 50000
     variable data_keys {p1 dp1 td vd}
     # Where each view of the three cells comes from; the loop's top is always
@@ -165,7 +166,9 @@ proc ludel::loopsim::measures {tis starts vdd step limit} {
 }
 
 # The end of the run and ngspice's counts: the run must have reached STOP,
-# and the log must give the transient's timepoints and iterations.
+# and the log must give the transient's timepoints and iterations. ngspice's
+# timepoints count the rejected steps too: in one run at 10 us, 17,865 of
+# 30,146 were written to the output.
 proc ludel::loopsim::read_end {path log stop limit} {
     set words [ludel::files::read_text $path "the end of the loop simulation"]
     if {[llength $words] != 2 || [lindex $words 0] ne "end" || ![ludel::files::is_number [lindex $words 1]]} {
@@ -173,7 +176,7 @@ proc ludel::loopsim::read_end {path log stop limit} {
     }
     set reached [lindex $words 1]
     if {$reached < $stop * (1 - 1e-9)} {
-        ludel::fail "loopsim: ngspice stopped at the limit of $limit timepoints at\
+        ludel::fail "loopsim: ngspice stopped at the limit of $limit accepted timepoints at\
             [format %.9g $reached] s, before the end at [format %.9g $stop] s (see $log)"
     }
     set output [ludel::files::read_text $log "the ngspice log"]
@@ -413,7 +416,7 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     ludel::files::write_atomic $deck $text
     ludel::progress "loopsim $name: $periods periods to [format %.4g $stop] s, step $step s,\
         [dict get $settings method], chgtol [dict get $settings chgtol], [dict get $settings view] cells,\
-        at most $limit timepoints"
+        at most $limit accepted timepoints"
     set seconds [simulate $run $deck]
     set counts [read_end [file join $run loopsim.end] [file join $run loopsim.log] $stop $limit]
 

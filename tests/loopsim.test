@@ -197,8 +197,8 @@ test loopsim-run-count-limit {a run that stops at its count of timepoints before
     close [open [file join $root build spice ludel_loop.spice] w]
     set bin [loop_fake_ngspice $root {case "$2" in loopsim.sp) echo "end 1.0E-04" > loopsim.end;; esac; exit 0}]
     loop_with_path $bin {loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13}}
-} -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\nludel: loopsim probe: 2 periods to 0.000438 s, step 1.94e-07 s, euler, chgtol 1e-14, schematic cells, at most 152258 timepoints\n" \
-    -match glob -result "loopsim: ngspice stopped at the limit of 152258 timepoints at 0.0001 s, before the end at 0.000438 s*"
+} -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\nludel: loopsim probe: 2 periods to 0.000438 s, step 1.94e-07 s, euler, chgtol 1e-14, schematic cells, at most 152258 accepted timepoints\n" \
+    -match glob -result "loopsim: ngspice stopped at the limit of 152258 accepted timepoints at 0.0001 s, before the end at 0.000438 s*"
 
 test loopsim-run-extracted-missing {the extracted view needs signoff's netlists} -body {
     set root [loop_scratch run_extracted sizing_good.sizing]
@@ -233,7 +233,7 @@ test loopsim-end-reached {a run that reached its end gives its counts} -body {
 test loopsim-end-short {a run one part in 1e8 short of its end has stopped early} -body {
     set folder [loop_end short "end 4.3799996E-04\n" $loop_counts]
     ludel::loopsim::read_end [file join $folder loopsim.end] [file join $folder loopsim.log] 4.38e-4 100
-} -returnCodes error -match glob -result "loopsim: ngspice stopped at the limit of 100 timepoints at 0.00043799996 s, before the end at 0.000438 s*"
+} -returnCodes error -match glob -result "loopsim: ngspice stopped at the limit of 100 accepted timepoints at 0.00043799996 s, before the end at 0.000438 s*"
 
 test loopsim-end-garbled {an end line without a time fails} -body {
     set folder [loop_end garbled "end\n" $loop_counts]
