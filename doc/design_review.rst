@@ -280,9 +280,12 @@ logic rules and the two forms of the lock, each with its severity.
        loop benches, and asks the cell benches and the rest to come down to
        20 minutes.
      - Each issue's closing note gives the measured CI time on two cores.
-       The table of the loop runs' cost a period against a reference is not
-       yet written; it comes with the choice of integration and step for the
-       loop runs.
+       The table of the loop runs' cost a period against a reference is in
+       Bench cost and the sign-off time (The setting of the loop runs). The
+       cheapest setting that keeps every period right costs 4.3 s to 6.8 s a
+       period at schematic level and 6.9 s on the extracted cells at 100 us,
+       against the 1.2 s budget, so the budget does not close yet. The miss
+       ``miss:loop_run_cost`` holds it.
    * - R17
      - The logic rules do not cure the lost period that was traced: a latch
        node of about 2 fF flipped 1.6 us after P2 under backward Euler at
@@ -292,8 +295,10 @@ logic rules and the two forms of the lock, each with its severity.
        The cost budget is counted with the chgtol and step that keep every
        period right, against a reference at chgtol 1e-16 C.
      - The redrawn discriminator showed the second cause at schematic level
-       (``doc/ludel_disc.rst``, Numerics). The setting table of the loop runs,
-       at four t_i against the reference, is not yet written.
+       (The lead-lag discriminator, ludel_disc, Numerics). The setting table of the loop
+       runs, at four t_i against the reference, found the element's master
+       latch flipping in the same way at t_i/100 and t_i/200 at 1 ms, and
+       no lost period at t_i/500, which every loop run now takes.
    * - R18
      - A release can be cut on the CI form, which judges the loop rows at a
        few corners and 5 samples, and no report says which form made it.
