@@ -6,6 +6,9 @@ lead-lag discriminator: pulse widths, exclusion and the missing edge
 * Runs 5 to 7 swallow a P1 edge (t_d = 2.5 t_i, t_i = 2 us) at P1 duties of
 * 10 %, 50 % and 90 %. The first P2 edge of every run comes before any P1 edge.
 
+* KLU and device bypass cut the cost at tt_27 from 17 s to 12 s. With them
+* every figure stayed within 0.1 ns of the run without them at all 15 corners.
+.option klu bypass=1
 .param ti=10u duty=0.5 td=9.95u
 .param t0={ti+1u} period={td > 2*ti ? 4*ti : 2*ti}
 .param armw={max(td,ti)+28n} dpw={max(td,ti)+30n-td}

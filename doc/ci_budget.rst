@@ -303,7 +303,12 @@ corner and within 0.06 ns of the 0.5 ns reference at its four corners, and
 tt_27 took 98 s against 152 s for the same deck without them, run beside it.
 ``cells_supply`` run the same way was right at all 15 corners, every figure
 within 0.1 % of signoff's run and of the 5 ns reference, and tt_27 took 19 s
-against 26 s. Both benches now set KLU and bypass.
+against 26 s. Both benches now set KLU and bypass. So does ``disc``, whose
+figures all stayed within 0.1 ns (their printed resolution) at all 15 corners
+and whose tt_27 run took 12 s against 17 s. ``pump`` saved 0.9 s a corner,
+but its charge intercepts moved by up to 0.045 fC (16 %), and ``delay_law``
+took longer at tt_27 (11.3 s against 9.1 s), so those two benches keep the
+default solver.
 
 The setting of the loop runs
 ----------------------------
