@@ -785,8 +785,12 @@ lock points.
 The check at the new setting
 ----------------------------
 
-``bin/ludel check ludel_loop`` now runs at the chosen setting. Pinned to two
-cores of the loaded machine, it passed at tt_27 in 4 minutes: its 94 periods
-took 418 s of ngspice, 4.44 s a period, against 9.4 s a period in CI at
-t_i/1000. The lock V_D was 0.6 mV from the prediction and gamma 0.3299
-(LEAD) and 0.3187 (LAG) against 0.3289 and 0.321 predicted.
+``bin/ludel check ludel_loop`` now runs at the chosen setting. Each step run
+also stops after the periods that the check reads, 2 to settle and the 10
+that the gamma fit and the t_d comparison take, where it had run the 40 of
+the step row and read only the first 10. Pinned to two cores of the loaded
+machine, the check passed at tt_27 with 94 periods in 418 s of ngspice
+(4.44 s a period, against 9.4 s a period in CI at t_i/1000), and then with
+the shorter steps in 60 s of wall time, its lock run taken from the first.
+The figures were the same in both: lock V_D 0.6 mV from the prediction, and
+gamma 0.3299 (LEAD) and 0.3187 (LAG) against 0.3289 and 0.321 predicted.

@@ -1183,6 +1183,7 @@ proc ludel::loop::within {value target band} {
 proc ludel::loop::check {cell} {
     variable target_corner
     variable check_settle
+    variable check_periods
     variable check_vd_band
     variable lock_point
     variable lock_periods
@@ -1195,7 +1196,9 @@ proc ludel::loop::check {cell} {
     set sizing [read_sizing [dict get $paths sizing]]
     set spec [dict get $inputs spec]
     set step [dict get $spec step]
-    set periods [dict get $step periods]
+    # Each step runs the periods that its rows read and no more: the gamma fit
+    # and the t_d comparison take the first check_periods after the step.
+    set periods $check_periods
     set corner [dict get $sizing corners $target_corner]
     set start [dict get $step start]
 
