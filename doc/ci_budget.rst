@@ -337,12 +337,14 @@ steps: in a run at 10 us (t_i/100, KLU and bypass) it gave 30,146 where the
 output held 17,865 accepted points, and a run stopped by ``stop after 5000``
 held 5,000 points against a count of 8,190. A lost period is named by the first period without its DP1 edge, and
 "off" marks a run whose periods were all present but one of them lay more
-than 0.1 % from the reference. The runs were made by ``bin/ludel loopstudy
--jobs 6`` in three passes of the growing grid on 23 December 2026, six at a
-time on six cores of this eight-core machine, with two more cores busy, so
-the wall times are those of a loaded machine. The same figures, with the
-iterations a period and the message of each lost run, are in
-``doc/loop_settings.tsv``, which the last pass wrote.
+than 0.1 % from the reference. The figures are those of one run of
+``bin/ludel loopstudy -jobs 7`` at the code of this note's commit, seven runs
+at a time on seven cores of this eight-core machine, so the wall times are
+those of a busy machine. The same figures, with the iterations a period and
+the message of each lost run, are in ``doc/loop_settings.tsv``, which that
+run wrote. An earlier run of the same grid, whose decks differed only in the
+count limit of each run, gave the same verdict, worst deviation, timepoints
+and iterations for every one of the 248 runs.
 
 .. list-table::
    :header-rows: 1
@@ -354,260 +356,260 @@ iterations a period and the message of each lost run, are in
      - t_i = 100 us
      - t_i = 1 ms
    * - reference: backward Euler, t_i/3000, chgtol 1e-16
-     - 36,093, 58.5 s
-     - 23,076, 40.1 s
-     - 22,108, 35.9 s
-     - 21,996, 39.2 s
+     - 36,093, 54.6 s
+     - 23,077, 37.9 s
+     - 22,109, 35.8 s
+     - 21,996, 37.6 s
    * - backward Euler, t_i/100, chgtol 1e-14
-     - 0.072 %, 3,380, 7.8 s
-     - 0.076 %, 3,007, 7.3 s
-     - 0.016 %, 3,004, 6.2 s
-     - off 0.693 %, 2,540, 5.1 s
+     - 0.072 %, 3,380, 6.5 s
+     - 0.076 %, 3,007, 6.1 s
+     - 0.016 %, 3,004, 6.4 s
+     - off 0.693 %, 2,540, 5.2 s
    * - backward Euler, t_i/100, chgtol 1e-14, KLU
-     - 0.075 %, 3,364, 6.2 s
-     - 0.069 %, 3,010, 6.1 s
-     - 0.012 %, 3,014, 5.5 s
+     - 0.075 %, 3,365, 5.2 s
+     - 0.069 %, 3,011, 5.4 s
+     - 0.012 %, 3,015, 5.1 s
      - lost, period 3
    * - backward Euler, t_i/100, chgtol 1e-14, bypass
-     - 0.089 %, 3,381, 6.0 s
-     - 0.052 %, 3,006, 5.9 s
+     - 0.089 %, 3,381, 5.1 s
+     - 0.052 %, 3,006, 4.9 s
      - 0.008 %, 3,015, 5.0 s
-     - off 0.736 %, 2,547, 4.3 s
+     - off 0.736 %, 2,547, 4.2 s
    * - backward Euler, t_i/100, chgtol 1e-14, KLU, bypass
-     - 0.091 %, 3,356, 4.8 s
-     - 0.051 %, 3,014, 4.2 s
+     - 0.091 %, 3,356, 4.2 s
+     - 0.051 %, 3,015, 4.0 s
      - 0.006 %, 3,005, 4.0 s
      - lost, period 1
    * - backward Euler, t_i/100, chgtol 1e-15
-     - 0.015 %, 8,343, 17.2 s
-     - 0.009 %, 8,047, 15.1 s
-     - 0.005 %, 8,015, 14.3 s
+     - 0.015 %, 8,343, 15.8 s
+     - 0.009 %, 8,047, 15.3 s
+     - 0.005 %, 8,016, 14.3 s
      - lost, period 7
    * - backward Euler, t_i/100, chgtol 1e-15, KLU
-     - 0.015 %, 8,351, 14.1 s
-     - 0.013 %, 8,034, 13.1 s
-     - 0.005 %, 8,006, 12.0 s
+     - 0.015 %, 8,352, 12.7 s
+     - 0.013 %, 8,035, 12.5 s
+     - 0.005 %, 8,007, 12.0 s
      - lost, period 5
    * - backward Euler, t_i/100, chgtol 1e-15, bypass
-     - 0.026 %, 8,337, 13.4 s
-     - 0.016 %, 8,051, 12.0 s
-     - 0.011 %, 7,998, 11.9 s
+     - 0.026 %, 8,338, 13.1 s
+     - 0.016 %, 8,052, 12.2 s
+     - 0.011 %, 7,999, 11.7 s
      - lost, period 0
    * - backward Euler, t_i/100, chgtol 1e-15, KLU, bypass
-     - 0.029 %, 8,336, 11.1 s
-     - 0.017 %, 8,038, 9.9 s
-     - 0.010 %, 8,004, 9.3 s
-     - off 0.871 %, 6,730, 9.2 s
+     - 0.029 %, 8,336, 10.2 s
+     - 0.017 %, 8,038, 10.0 s
+     - 0.010 %, 8,004, 9.2 s
+     - off 0.871 %, 6,730, 8.5 s
    * - backward Euler, t_i/200, chgtol 1e-14
-     - off 0.100 %, 4,033, 7.8 s
-     - 0.072 %, 3,237, 7.1 s
-     - 0.017 %, 3,203, 6.8 s
-     - off 0.128 %, 3,059, 6.9 s
+     - off 0.100 %, 4,034, 7.7 s
+     - 0.072 %, 3,237, 6.4 s
+     - 0.017 %, 3,204, 6.4 s
+     - off 0.128 %, 3,060, 6.4 s
    * - backward Euler, t_i/200, chgtol 1e-14, KLU
-     - off 0.100 %, 4,028, 6.5 s
-     - 0.092 %, 3,236, 5.5 s
-     - 0.016 %, 3,192, 5.4 s
-     - off 0.133 %, 3,093, 5.2 s
+     - off 0.100 %, 4,029, 6.8 s
+     - 0.092 %, 3,236, 5.6 s
+     - 0.016 %, 3,192, 5.3 s
+     - off 0.133 %, 3,094, 5.7 s
    * - backward Euler, t_i/200, chgtol 1e-14, bypass
-     - off 0.108 %, 4,023, 6.8 s
-     - 0.070 %, 3,230, 5.3 s
-     - 0.011 %, 3,203, 5.3 s
-     - 0.015 %, 3,152, 5.5 s
+     - off 0.108 %, 4,023, 6.3 s
+     - 0.070 %, 3,230, 5.2 s
+     - 0.011 %, 3,204, 5.0 s
+     - 0.015 %, 3,152, 4.8 s
    * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass
-     - off 0.116 %, 4,049, 5.2 s
+     - off 0.116 %, 4,050, 5.5 s
      - 0.061 %, 3,231, 4.2 s
-     - 0.010 %, 3,200, 4.1 s
+     - 0.010 %, 3,200, 4.0 s
      - off 0.123 %, 3,145, 3.9 s
    * - backward Euler, t_i/200, chgtol 1e-15
-     - 0.016 %, 9,006, 16.3 s
-     - 0.011 %, 8,279, 15.2 s
-     - 0.004 %, 8,203, 14.5 s
-     - 0.005 %, 8,165, 16.3 s
+     - 0.016 %, 9,006, 16.7 s
+     - 0.011 %, 8,280, 15.1 s
+     - 0.004 %, 8,204, 14.2 s
+     - 0.005 %, 8,165, 14.8 s
    * - backward Euler, t_i/200, chgtol 1e-15, KLU
-     - 0.017 %, 9,007, 13.7 s
-     - 0.011 %, 8,276, 12.6 s
-     - 0.004 %, 8,205, 11.9 s
-     - 0.005 %, 8,155, 13.2 s
+     - 0.017 %, 9,008, 14.2 s
+     - 0.011 %, 8,276, 12.8 s
+     - 0.004 %, 8,206, 12.1 s
+     - 0.005 %, 8,156, 12.4 s
    * - backward Euler, t_i/200, chgtol 1e-15, bypass
-     - 0.025 %, 9,002, 13.9 s
-     - 0.022 %, 8,287, 12.9 s
-     - 0.011 %, 8,215, 11.7 s
-     - 0.030 %, 8,153, 14.0 s
+     - 0.025 %, 9,003, 13.3 s
+     - 0.022 %, 8,287, 12.1 s
+     - 0.011 %, 8,215, 11.5 s
+     - 0.030 %, 8,154, 12.4 s
    * - backward Euler, t_i/200, chgtol 1e-15, KLU, bypass
-     - 0.028 %, 8,994, 10.7 s
-     - 0.018 %, 8,272, 10.2 s
-     - 0.012 %, 8,180, 9.5 s
-     - 0.026 %, 8,169, 10.8 s
+     - 0.028 %, 8,994, 11.1 s
+     - 0.018 %, 8,272, 10.0 s
+     - 0.012 %, 8,181, 9.4 s
+     - 0.026 %, 8,170, 9.6 s
    * - backward Euler, t_i/500, chgtol 1e-14
-     - 0.049 %, 6,065, 10.7 s
-     - 0.049 %, 3,948, 7.2 s
+     - 0.049 %, 6,065, 10.2 s
+     - 0.049 %, 3,948, 7.5 s
      - 0.027 %, 3,779, 6.8 s
-     - 0.015 %, 3,749, 8.1 s
+     - 0.015 %, 3,750, 7.2 s
    * - backward Euler, t_i/500, chgtol 1e-14, KLU
-     - 0.048 %, 6,070, 8.6 s
-     - 0.048 %, 3,955, 6.2 s
-     - 0.026 %, 3,789, 5.7 s
-     - 0.012 %, 3,723, 7.6 s
+     - 0.048 %, 6,070, 8.7 s
+     - 0.048 %, 3,956, 6.6 s
+     - 0.026 %, 3,790, 5.9 s
+     - 0.012 %, 3,724, 5.8 s
    * - backward Euler, t_i/500, chgtol 1e-14, bypass
-     - 0.070 %, 6,062, 8.5 s
-     - 0.023 %, 3,964, 6.0 s
-     - 0.009 %, 3,792, 5.3 s
-     - off 0.154 %, 3,729, 7.0 s
+     - 0.070 %, 6,063, 7.9 s
+     - 0.023 %, 3,965, 5.7 s
+     - 0.009 %, 3,793, 5.4 s
+     - off 0.154 %, 3,730, 5.7 s
    * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass
-     - 0.071 %, 6,061, 6.8 s
-     - 0.026 %, 3,955, 4.9 s
-     - 0.012 %, 3,777, 4.3 s
-     - 0.016 %, 3,766, 5.5 s
+     - 0.071 %, 6,061, 6.0 s
+     - 0.026 %, 3,956, 4.5 s
+     - 0.012 %, 3,778, 4.2 s
+     - 0.016 %, 3,766, 4.5 s
    * - backward Euler, t_i/500, chgtol 1e-15
-     - 0.023 %, 11,018, 19.9 s
-     - 0.017 %, 8,992, 15.8 s
-     - 0.004 %, 8,789, 15.1 s
-     - 0.005 %, 8,751, 16.9 s
+     - 0.023 %, 11,019, 18.2 s
+     - 0.017 %, 8,992, 16.5 s
+     - 0.004 %, 8,790, 14.4 s
+     - 0.005 %, 8,752, 16.2 s
    * - backward Euler, t_i/500, chgtol 1e-15, KLU
-     - 0.023 %, 11,033, 16.5 s
-     - 0.012 %, 8,979, 13.8 s
-     - 0.004 %, 8,801, 12.7 s
-     - 0.005 %, 8,779, 14.4 s
+     - 0.023 %, 11,033, 15.9 s
+     - 0.012 %, 8,979, 13.5 s
+     - 0.004 %, 8,801, 11.9 s
+     - 0.005 %, 8,780, 14.0 s
    * - backward Euler, t_i/500, chgtol 1e-15, bypass
-     - off 0.100 %, 11,022, 16.4 s
-     - 0.045 %, 8,982, 12.9 s
-     - 0.011 %, 8,788, 12.5 s
-     - 0.027 %, 8,744, 14.0 s
+     - off 0.100 %, 11,022, 15.0 s
+     - 0.045 %, 8,982, 13.0 s
+     - 0.011 %, 8,789, 11.9 s
+     - 0.027 %, 8,744, 13.3 s
    * - backward Euler, t_i/500, chgtol 1e-15, KLU, bypass
-     - off 0.104 %, 11,035, 14.6 s
-     - 0.044 %, 8,970, 10.3 s
-     - 0.011 %, 8,802, 10.1 s
-     - 0.029 %, 8,767, 10.4 s
+     - off 0.104 %, 11,035, 12.1 s
+     - 0.044 %, 8,971, 10.6 s
+     - 0.011 %, 8,802, 9.4 s
+     - 0.029 %, 8,768, 11.2 s
    * - trapezoidal, t_i/100, chgtol 1e-14
-     - off 0.677 %, 1,040, 2.5 s
-     - off 0.886 %, 604, 1.7 s
+     - off 0.677 %, 1,040, 2.3 s
+     - off 0.886 %, 604, 1.8 s
      - lost, period 2
-     - off 0.892 %, 554, 1.7 s
+     - off 0.892 %, 555, 1.7 s
    * - trapezoidal, t_i/100, chgtol 1e-14, KLU
      - off 0.593 %, 1,030, 2.0 s
      - lost, period 8
      - lost, period 2
      - off 0.892 %, 551, 1.5 s
    * - trapezoidal, t_i/100, chgtol 1e-14, bypass
-     - off 0.761 %, 1,030, 2.7 s
+     - off 0.761 %, 1,031, 1.9 s
      - lost, period 0
      - lost, period 0
-     - off 0.897 %, 552, 1.4 s
+     - off 0.897 %, 553, 1.4 s
    * - trapezoidal, t_i/100, chgtol 1e-14, KLU, bypass
-     - off 0.978 %, 1,036, 1.5 s
-     - off 0.870 %, 595, 1.2 s
+     - off 0.978 %, 1,037, 1.5 s
+     - off 0.870 %, 596, 1.2 s
      - lost, period 0
-     - off 0.897 %, 552, 1.2 s
+     - off 0.897 %, 552, 1.1 s
    * - trapezoidal, t_i/100, chgtol 1e-15
-     - off 0.668 %, 1,473, 3.0 s
-     - off 0.476 %, 1,051, 2.4 s
+     - off 0.668 %, 1,473, 2.9 s
+     - off 0.476 %, 1,051, 2.3 s
      - lost, period 3
      - lost, period 7
    * - trapezoidal, t_i/100, chgtol 1e-15, KLU
-     - off 0.797 %, 1,503, 2.6 s
-     - off 0.482 %, 1,047, 1.9 s
+     - off 0.797 %, 1,504, 2.5 s
+     - off 0.482 %, 1,047, 2.0 s
      - lost, period 4
      - lost, period 7
    * - trapezoidal, t_i/100, chgtol 1e-15, bypass
-     - off 0.691 %, 1,489, 2.5 s
-     - off 0.484 %, 1,052, 2.0 s
+     - off 0.691 %, 1,489, 2.7 s
+     - off 0.484 %, 1,053, 2.0 s
      - lost, period 7
      - lost, period 1
    * - trapezoidal, t_i/100, chgtol 1e-15, KLU, bypass
-     - off 0.685 %, 1,473, 2.5 s
+     - off 0.685 %, 1,474, 2.0 s
      - off 0.470 %, 1,051, 1.6 s
      - lost, period 2
      - lost, period 2
    * - trapezoidal, t_i/200, chgtol 1e-14
-     - off 0.276 %, 1,728, 3.3 s
-     - off 0.292 %, 843, 1.9 s
+     - off 0.276 %, 1,729, 3.0 s
+     - off 0.292 %, 843, 2.0 s
      - lost, period 2
-     - off 0.339 %, 751, 1.9 s
+     - off 0.339 %, 751, 2.4 s
    * - trapezoidal, t_i/200, chgtol 1e-14, KLU
-     - off 0.369 %, 1,730, 2.8 s
-     - off 0.318 %, 845, 1.6 s
+     - off 0.369 %, 1,731, 2.5 s
+     - off 0.318 %, 845, 1.8 s
      - lost, period 2
-     - off 0.339 %, 756, 1.9 s
+     - off 0.339 %, 757, 1.9 s
    * - trapezoidal, t_i/200, chgtol 1e-14, bypass
-     - off 0.276 %, 1,724, 2.9 s
-     - off 0.209 %, 838, 1.5 s
-     - off 0.342 %, 770, 1.8 s
-     - off 0.342 %, 751, 2.0 s
+     - off 0.276 %, 1,725, 2.7 s
+     - off 0.209 %, 839, 1.8 s
+     - off 0.342 %, 771, 1.6 s
+     - off 0.342 %, 752, 1.7 s
    * - trapezoidal, t_i/200, chgtol 1e-14, KLU, bypass
-     - off 0.276 %, 1,721, 2.4 s
-     - off 0.265 %, 835, 1.3 s
-     - off 0.806 %, 771, 1.4 s
-     - off 0.342 %, 748, 1.3 s
+     - off 0.276 %, 1,722, 2.2 s
+     - off 0.265 %, 836, 1.4 s
+     - off 0.806 %, 772, 1.5 s
+     - off 0.342 %, 749, 1.4 s
    * - trapezoidal, t_i/200, chgtol 1e-15
-     - off 0.473 %, 2,196, 4.0 s
-     - off 0.299 %, 1,254, 2.6 s
+     - off 0.473 %, 2,196, 3.6 s
+     - off 0.299 %, 1,255, 2.9 s
      - lost, period 2
      - lost, period 1
    * - trapezoidal, t_i/200, chgtol 1e-15, KLU
-     - off 0.473 %, 2,179, 4.0 s
-     - off 0.303 %, 1,270, 2.1 s
+     - off 0.473 %, 2,180, 3.0 s
+     - off 0.303 %, 1,270, 2.3 s
      - lost, period 2
      - lost, period 3
    * - trapezoidal, t_i/200, chgtol 1e-15, bypass
-     - off 0.416 %, 2,179, 3.5 s
-     - off 0.360 %, 1,263, 2.4 s
+     - off 0.416 %, 2,179, 3.2 s
+     - off 0.360 %, 1,264, 2.3 s
      - lost, period 8
-     - off 0.310 %, 1,155, 2.2 s
+     - off 0.310 %, 1,155, 1.9 s
    * - trapezoidal, t_i/200, chgtol 1e-15, KLU, bypass
-     - off 0.431 %, 2,185, 3.3 s
+     - off 0.431 %, 2,185, 2.6 s
      - off 0.348 %, 1,250, 1.9 s
      - lost, period 7
-     - off 0.309 %, 1,160, 1.9 s
+     - off 0.309 %, 1,160, 1.5 s
    * - trapezoidal, t_i/500, chgtol 1e-14
-     - off 0.117 %, 3,819, 6.6 s
-     - off 0.165 %, 1,582, 3.3 s
+     - off 0.117 %, 3,820, 5.5 s
+     - off 0.165 %, 1,582, 3.5 s
      - lost, period 7
-     - off 0.144 %, 1,351, 3.2 s
+     - off 0.144 %, 1,352, 2.7 s
    * - trapezoidal, t_i/500, chgtol 1e-14, KLU
-     - off 0.117 %, 3,818, 5.3 s
-     - off 0.105 %, 1,585, 2.8 s
+     - off 0.117 %, 3,818, 4.8 s
+     - off 0.105 %, 1,585, 3.0 s
      - lost, period 8
-     - off 0.144 %, 1,355, 2.6 s
+     - off 0.144 %, 1,356, 2.2 s
    * - trapezoidal, t_i/500, chgtol 1e-14, bypass
-     - off 0.117 %, 3,819, 5.5 s
-     - off 0.113 %, 1,578, 2.7 s
-     - 0.097 %, 1,376, 2.7 s
-     - off 0.145 %, 1,354, 2.5 s
+     - off 0.117 %, 3,820, 5.0 s
+     - off 0.113 %, 1,578, 3.0 s
+     - 0.097 %, 1,377, 2.5 s
+     - off 0.145 %, 1,355, 2.3 s
    * - trapezoidal, t_i/500, chgtol 1e-14, KLU, bypass
-     - off 0.118 %, 3,816, 4.8 s
-     - 0.098 %, 1,587, 2.2 s
+     - off 0.118 %, 3,817, 4.1 s
+     - 0.098 %, 1,588, 2.4 s
      - lost, period 6
-     - off 0.145 %, 1,348, 2.2 s
+     - off 0.145 %, 1,348, 1.8 s
    * - trapezoidal, t_i/500, chgtol 1e-15
-     - 0.010 %, 4,331, 6.7 s
-     - off 0.184 %, 1,997, 3.6 s
+     - 0.010 %, 4,331, 6.4 s
+     - off 0.184 %, 1,998, 3.6 s
      - off 0.109 %, 1,794, 3.5 s
      - off 0.115 %, 1,779, 3.2 s
    * - trapezoidal, t_i/500, chgtol 1e-15, KLU
-     - 0.010 %, 4,332, 5.9 s
-     - off 0.184 %, 1,999, 3.0 s
-     - off 0.109 %, 1,792, 3.0 s
+     - 0.010 %, 4,333, 5.4 s
+     - off 0.184 %, 2,000, 3.2 s
+     - off 0.109 %, 1,792, 2.9 s
      - lost, period 7
    * - trapezoidal, t_i/500, chgtol 1e-15, bypass
-     - 0.071 %, 4,334, 6.2 s
+     - 0.071 %, 4,334, 5.5 s
      - off 0.163 %, 1,998, 3.2 s
-     - off 0.119 %, 1,797, 3.0 s
-     - off 0.108 %, 1,783, 2.7 s
+     - off 0.119 %, 1,798, 2.9 s
+     - off 0.108 %, 1,784, 2.9 s
    * - trapezoidal, t_i/500, chgtol 1e-15, KLU, bypass
-     - 0.067 %, 4,332, 5.4 s
-     - off 0.155 %, 2,002, 2.6 s
-     - off 0.120 %, 1,795, 2.5 s
+     - 0.067 %, 4,333, 4.6 s
+     - off 0.155 %, 2,003, 2.5 s
+     - off 0.120 %, 1,796, 2.6 s
      - lost, period 5
    * - gear 2, t_i/100, chgtol 1e-14, KLU, bypass
-     - off 0.658 %, 1,216, 1.4 s
+     - off 0.658 %, 1,216, 1.6 s
      - off 0.746 %, 788, 1.2 s
      - lost, period 5
      - lost, period 1
    * - gear 2, t_i/100, chgtol 1e-15, KLU, bypass
-     - off 0.725 %, 1,836, 2.1 s
+     - off 0.725 %, 1,836, 2.2 s
      - lost, period 1
      - lost, period 5
-     - off 0.635 %, 1,277, 2.1 s
+     - off 0.635 %, 1,277, 1.8 s
    * - gear 2, t_i/200, chgtol 1e-14, KLU, bypass
      - off 0.411 %, 1,923, 2.1 s
      - lost, period 2
@@ -615,54 +617,54 @@ iterations a period and the message of each lost run, are in
      - lost, period 1
    * - gear 2, t_i/200, chgtol 1e-15, KLU, bypass
      - off 0.565 %, 2,588, 2.7 s
-     - off 0.431 %, 1,611, 2.0 s
+     - off 0.431 %, 1,612, 2.0 s
      - lost, period 5
      - lost, period 9
    * - gear 2, t_i/500, chgtol 1e-14, KLU, bypass
-     - off 0.186 %, 4,038, 3.7 s
-     - off 0.176 %, 1,781, 2.0 s
-     - off 0.163 %, 1,546, 1.7 s
+     - off 0.186 %, 4,038, 3.8 s
+     - off 0.176 %, 1,782, 2.1 s
+     - off 0.163 %, 1,546, 2.0 s
      - lost, period 3
    * - gear 2, t_i/500, chgtol 1e-15, KLU, bypass
-     - off 0.206 %, 4,685, 4.4 s
-     - 0.079 %, 2,466, 2.7 s
-     - off 0.152 %, 2,124, 2.5 s
-     - off 0.174 %, 2,081, 2.4 s
+     - off 0.206 %, 4,686, 4.5 s
+     - 0.079 %, 2,466, 2.9 s
+     - off 0.152 %, 2,124, 2.6 s
+     - off 0.174 %, 2,081, 2.7 s
    * - backward Euler, t_i/100, chgtol 1e-14, KLU, bypass, reltol 1e-3
-     - off 0.187 %, 1,368, 1.6 s
+     - off 0.187 %, 1,369, 1.7 s
      - lost, period 1
      - lost, period 5
-     - off 0.534 %, 811, 1.2 s
+     - off 0.534 %, 811, 1.3 s
    * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, reltol 1e-3
-     - 0.026 %, 2,059, 2.2 s
-     - off 0.529 %, 1,129, 1.4 s
+     - 0.026 %, 2,060, 2.1 s
+     - off 0.529 %, 1,129, 1.5 s
      - lost, period 1
-     - off 0.284 %, 1,009, 1.3 s
+     - off 0.284 %, 1,010, 1.4 s
    * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, reltol 1e-3
-     - 0.063 %, 4,145, 3.6 s
-     - off 0.647 %, 1,868, 1.9 s
-     - off 0.980 %, 1,667, 2.2 s
-     - off 1.320 %, 1,604, 1.8 s
+     - 0.063 %, 4,145, 3.7 s
+     - off 0.647 %, 1,869, 2.1 s
+     - off 0.980 %, 1,667, 2.5 s
+     - off 1.320 %, 1,604, 2.0 s
    * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, trtol 20
-     - off 0.114 %, 2,808, 3.4 s
-     - off 0.469 %, 1,886, 3.4 s
-     - off 0.439 %, 1,790, 2.8 s
+     - off 0.114 %, 2,808, 3.0 s
+     - off 0.469 %, 1,886, 2.7 s
+     - off 0.439 %, 1,790, 2.6 s
      - lost, period 3
    * - backward Euler, t_i/200, chgtol 1e-14, KLU, bypass, trtol 50
-     - off 0.140 %, 2,209, 2.9 s
-     - off 0.455 %, 1,256, 2.1 s
+     - off 0.140 %, 2,210, 2.3 s
+     - off 0.455 %, 1,257, 1.9 s
      - lost, period 9
      - lost, period 2
    * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, trtol 20
-     - 0.080 %, 4,883, 5.6 s
-     - 0.027 %, 2,721, 4.0 s
-     - off 0.165 %, 2,423, 3.6 s
-     - off 0.176 %, 2,282, 3.1 s
+     - 0.080 %, 4,884, 4.6 s
+     - 0.027 %, 2,722, 3.6 s
+     - off 0.165 %, 2,424, 3.2 s
+     - off 0.176 %, 2,282, 2.7 s
    * - backward Euler, t_i/500, chgtol 1e-14, KLU, bypass, trtol 50
-     - 0.065 %, 4,284, 4.7 s
-     - off 0.190 %, 2,039, 3.1 s
-     - off 0.153 %, 1,772, 2.5 s
-     - off 0.213 %, 1,746, 2.1 s
+     - 0.065 %, 4,284, 3.9 s
+     - off 0.190 %, 2,040, 2.7 s
+     - off 0.153 %, 1,772, 2.3 s
+     - off 0.213 %, 1,747, 2.1 s
 
 The study shows the following.
 
@@ -677,12 +679,13 @@ The study shows the following.
   t_i/500, but doubles the timepoints.
 - reltol 1e-3 and trtol 20 or 50 cut the timepoints by a third to a half, but
   t_d moves by 0.15 % to 1 %.
-- KLU and bypass each cut the wall time by about a fifth and together by
-  about a third, without more timepoints.
+- Against the same setting without them, KLU cut the wall time to 0.85 and
+  bypass to 0.82 (medians over the runs that both finished), and the two
+  together to 0.66, without more timepoints.
 
 The cheapest usable setting, and the one every loop run now takes, is
-backward Euler at t_i/500 with chgtol 1e-14 C, KLU and device bypass: 6.8 s,
-4.9 s, 4.3 s and 5.5 s a period at 1 us, 10 us, 100 us and 1 ms, 0.07 % from
+backward Euler at t_i/500 with chgtol 1e-14 C, KLU and device bypass: 6.0 s,
+4.5 s, 4.2 s and 4.5 s a period at 1 us, 10 us, 100 us and 1 ms, 0.07 % from
 the reference at worst.
 
 Where the time goes

@@ -282,7 +282,7 @@ logic rules and the two forms of the lock, each with its severity.
      - Each issue's closing note gives the measured CI time on two cores.
        The table of the loop runs' cost a period against a reference is in
        Bench cost and the sign-off time (The setting of the loop runs). The
-       cheapest setting that keeps every period right costs 4.3 s to 6.8 s a
+       cheapest setting that keeps every period right costs 4.2 s to 6.0 s a
        period at schematic level and 6.9 s on the extracted cells at 100 us,
        against the 1.2 s budget, so the budget does not close yet. The miss
        ``miss:loop_run_cost`` holds it.

@@ -614,6 +614,14 @@ proc ludel::loopsim::cheapest {rows tis} {
     return $best
 }
 
+# A failed run's last line for the table, without the tool's prefix and the
+# project's folder, which the committed table must not name
+proc ludel::loopsim::study_message {text} {
+    set text [string map [list "[file normalize $ludel::root]/" ""] $text]
+    regsub {^ludel: } $text {} text
+    return $text
+}
+
 # bin/ludel loopstudy ?-jobs N? ?TI ...?: runs the grid and the references,
 # writes build/study/loop_settings.tsv and prints the table and the cheapest
 # usable setting.
@@ -671,7 +679,7 @@ proc ludel::loopsim::study {args} {
             set run [dict get $results study_${label}_$tag]
             if {[dict exists $run failed]} {
                 set row [list $tag $ti lost - - - - -]
-                lappend lines [join [list $label $tag lost - - - - - [dict get $run failed]] \t]
+                lappend lines [join [list $label $tag lost - - - - - [study_message [dict get $run failed]]] \t]
             } else {
                 lassign [compare $reference $run $study_band] verdict worst period
                 set periods [dict get $run periods]

@@ -344,3 +344,7 @@ test loopsim-study-bad-jobs {a job count that is not whole is refused before any
 test loopsim-study-bad-word {a word that is neither an option nor a time is refused} -body {
     ludel::loopsim::study 10us
 } -returnCodes error -result "loopstudy: '10us' is neither -jobs N nor a t_i in seconds"
+
+test loopsim-study-message {a lost run's message loses the prefix and the project's folder} -body {
+    ludel::loopsim::study_message "ludel: [file normalize $ludel::root]/build/run/loopsim_x/loopsim.dat:3: no DP1 edge in period 2"
+} -result {build/run/loopsim_x/loopsim.dat:3: no DP1 edge in period 2}
