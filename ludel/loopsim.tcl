@@ -103,7 +103,7 @@ proc ludel::loopsim::pwl {name node points} {
 # V_D starts from .ic, and so do the latches: the element idle and the
 # discriminator clear, because the operating point may choose a set
 # missing-edge latch. The element then autozeroes until the first P1 edge.
-# SETTINGS is a dict of method, reltol, chgtol, klu and bypass.
+# SETTINGS is a dict of method, reltol, chgtol, trtol, klu and bypass.
 proc ludel::loopsim::deck {name kit vdd vd_start settings tis starts netlists control} {
     variable bench_current
     variable temp
@@ -417,7 +417,14 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     ludel::progress "loopsim $name: $periods periods to [format %.4g $stop] s, step $step s,\
         [dict get $settings method], chgtol [dict get $settings chgtol], [dict get $settings view] cells,\
         at most $limit accepted timepoints"
-    set seconds [simulate $run $deck]
+    # A run stopped at its count leaves later measures unset, and their echo
+    # prints an error, so the end is read first to name the real cause.
+    if {[catch {simulate $run $deck} seconds options]} {
+        if {[file exists [file join $run loopsim.end]]} {
+            read_end [file join $run loopsim.end] [file join $run loopsim.log] $stop $limit
+        }
+        return -options $options $seconds
+    }
     set counts [read_end [file join $run loopsim.end] [file join $run loopsim.log] $stop $limit]
 
     set edges [lmap start $starts {expr {$start + $edge / 2}}]

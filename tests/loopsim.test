@@ -200,6 +200,15 @@ test loopsim-run-count-limit {a run that stops at its count of timepoints before
 } -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\nludel: loopsim probe: 2 periods to 0.000438 s, step 1.94e-07 s, euler, chgtol 1e-14, schematic cells, at most 152258 accepted timepoints\n" \
     -match glob -result "loopsim: ngspice stopped at the limit of 152258 accepted timepoints at 0.0001 s, before the end at 0.000438 s*"
 
+test loopsim-run-count-limit-errors {a run stopped at its count is named so, though the unset measures print errors} -body {
+    set root [loop_scratch run_count_errors sizing_good.sizing]
+    loop_cells $root
+    close [open [file join $root build spice ludel_loop.spice] w]
+    set bin [loop_fake_ngspice $root {case "$2" in loopsim.sp) echo "end 1.0E-04" > loopsim.end; echo "Error: &vd_1: no such variable.";; esac; exit 0}]
+    loop_with_path $bin {loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13}}
+} -returnCodes error -errorOutput "ludel: loopsim probe: model load and operating point\nludel: loopsim probe: 2 periods to 0.000438 s, step 1.94e-07 s, euler, chgtol 1e-14, schematic cells, at most 152258 accepted timepoints\n" \
+    -match glob -result "loopsim: ngspice stopped at the limit of 152258 accepted timepoints at 0.0001 s*"
+
 test loopsim-run-extracted-missing {the extracted view needs signoff's netlists} -body {
     set root [loop_scratch run_extracted sizing_good.sizing]
     loop_cells $root
