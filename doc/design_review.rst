@@ -4,7 +4,8 @@ Review findings and their coverage
 The design review of the plan found ten failing cases in the LUDEL
 architecture, and the plan was changed for each of them. A second review,
 raised in an issue, added four more cases, and the review of the revised plan
-added five. The plan was changed for every one of them. This note gives each case with its fix and the test or run that covers
+added five. The review of the loop benches' plan and the CI form added five
+more. The plan was changed for every one of them. This note gives each case with its fix and the test or run that covers
 it, and names the pending row in ``signoff/pending`` where that test waits on
 a part not built yet.
 
@@ -42,8 +43,11 @@ holds row 6 (at most 15,000 um2) on the figure ``ludel_loop.area_um2``, which
 reads 12,226 um2. Our rule script ``layout/check_guard_ring`` holds the guard
 ring, run by ``make guardring``, with its cases in ``tests/guard_ring.test``
 and the fault ``guard_ring_removed``. LVS holds the one connection of each Cb
-top plate, with the fault ``cb_top_open``. The loop's benches are still to be
-built, so the tests of the loop below that need them wait on a pending row.
+top plate, with the fault ``cb_top_open``. The lock bench (``bin/ludel bench
+lock``) runs on signoff's extraction of the loop and serves rows 1 and 5, the
+V_D acceptance and the stretch range (The adaptive delay loop, ludel_loop,
+Lock). The gamma, step, jitter and start-up benches are still to be built, so
+the tests below that need them wait on a pending row.
 
 Findings and coverage
 ---------------------
@@ -51,8 +55,9 @@ Findings and coverage
 Rows R1 to R10 are the findings of the design review of the plan, with the
 severity it gave. Rows S1 to S4 are the cases of the second review of the
 plan, graded here on the same scale. Rows R11 to R15 are the findings of the
-review of the revised plan, and rows R16 to R20 those of the review of the
-logic rules and the two forms of the lock, each with its severity.
+review of the revised plan, rows R16 to R20 those of the review of the
+logic rules and the two forms of the lock, and rows R21 to R25 those of the
+review of the loop benches' plan and the CI form, each with its severity.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +345,66 @@ logic rules and the two forms of the lock, each with its severity.
        same rank as leakage.
      - The cells' supply bench at 15 corners after the redraw, with the
        parts of the ff_85 current in ``doc/cells_supply.rst``.
+   * - R21
+     - The gamma fits stop when the error changes sign, so ``cb_quarter``
+       (gamma 1.28 to 1.63) crashes the bench instead of failing row 2b, and
+       a sound loop whose static error lies past zero can stop the same way.
+     - serious
+     - The gamma bench fits each direction with a free offset for the static
+       error, takes each period's law from the sign of its error, searches
+       gamma up to 2.5, and prints a failing gamma where no law fits.
+     - Waits on the gamma bench (``ludel:spec:row2a_gamma_match``,
+       ``ludel:spec:row2b_gamma`` and ``unbuilt:fault:cb_quarter``): tcltest
+       cases of both fits at gamma 1.44 with alternating signs and at 0.41
+       with static errors of +0.3 % and -0.3 %, and the ``cb_quarter`` run
+       failing row 2b at the three CI corners.
+   * - R22
+     - The step bench's 50 % stop fires on a sound loop started at the
+       predicted V_D, which also uses the prediction as a start.
+     - serious
+     - The gamma and step benches start from the delay-law search at 97 us,
+       as the lock bench does, and their stops are armed only after the step
+       and once the error has grown over two periods in a row.
+     - The start search is built with the lock bench (``bin/ludel bench
+       lock``). ``loopbench-search-hand`` and ``loopbench-search-sides`` hold
+       it against the delay law's hand figure at tt_27, and the lock bench
+       compares the prediction with the lock V_D without using it. The step
+       runs started 13 mV and 16 mV high and the stop rule's cases wait on
+       the step bench (``ludel:spec:row3_step_error``).
+   * - R23
+     - A run that stops early prints a figure that passes: the start-up run
+       stopped at 50 printed 50, and a step run that lost DP1 after settling
+       printed its last error.
+     - serious
+     - A run that stops before its figure is decided prints a value that
+       fails its row: 51 for the start-up run, 100 % for a lost DP1.
+     - The lock bench fails its run on a lost DP1 edge, naming the corner,
+       t_i and start (``loopbench-bench-lost``). The step and start-up
+       figures and the fault ``reset_on_every_p1`` against
+       ``acc_startup`` wait on their benches (``ludel:spec:row3_step_error``,
+       ``ludel:spec:acc_startup``).
+   * - R24
+     - The CI hour does not close: the budget left out the overheads of each
+       run, priced 1 us at a step that the 0.1 % rule rejects, and the work
+       that cuts the cost a period came last. The plan's reason why a larger
+       chgtol held on the extracted loop was wrong.
+     - serious
+     - The budget counts each run's overheads and prices 1 us at a step that
+       meets the rule; the logic's cost a period and the rest of CI come
+       before the gamma and step benches; why a larger chgtol held is stated
+       as not known.
+     - The settings study on the extracted loop at the lock bench's three CI
+       corners and at 1 us, 100 us and 1 ms (Bench cost and the sign-off
+       time, The setting of the loop benches), and the measured CI time in
+       each closing note. The logic's transitions a period wait on the next
+       step (``miss:loop_run_cost``).
+   * - R25
+     - The jitter bench's trnoise neither repeats nor is priced, so rows 4,
+       ``acc_jitter_match`` and ``stretch_jitter`` would change between runs
+       of one commit.
+     - serious
+     - Noise is injected as sequences that repeat for ``SIGNOFF_SEED``, with a
+       noise step as coarse as the bandwidth allows; the setting is checked
+       with a noise-free jitter run; the bench is priced from a measured run.
+     - Waits on the jitter bench (``ludel:spec:row4_jitter``,
+       ``ludel:spec:acc_jitter_match``, ``unbuilt:step:noise_budget``).

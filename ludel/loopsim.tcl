@@ -126,6 +126,13 @@ proc ludel::loopsim::deck {name kit vdd vd_start settings tis starts netlists co
     lappend lines "" "* BENCH" "Vdd VDD 0 $vdd" "Vss VSS 0 0" "Ibias VDD IBIAS $bench_current"
     lappend lines {*}[pwl Vp1 P1 $p1] {*}[pwl Vp2 P2 $p2]
     lappend lines "Xloop VDD VSS P1 P2 DP1 VD IBIAS ludel_loop"
+    lappend lines {*}[ic_lines $vd_start $vdd $flat]
+    lappend lines "" ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# V_D and the latches: the element idle and the discriminator clear
+proc ludel::loopsim::ic_lines {vd_start vdd flat} {
     set ic [list ".ic v(vd)=$vd_start v(xloop.xdelay.q)=0 v(xloop.xdelay.qb)=$vdd" \
         "+ v(xloop.xdisc.q1)=0 v(xloop.xdisc.q1b)=$vdd v(xloop.xdisc.q2)=0 v(xloop.xdisc.q2b)=$vdd" \
         "+ v(xloop.xdisc.qc)=0 v(xloop.xdisc.qcb)=$vdd v(xloop.xdisc.f)=0 v(xloop.xdisc.fb)=$vdd" \
@@ -134,9 +141,7 @@ proc ludel::loopsim::deck {name kit vdd vd_start settings tis starts netlists co
     if {$flat} {
         set ic [string map {xloop.xdelay. xloop.xdelay_ xloop.xdisc. xloop.xdisc_} $ic]
     }
-    lappend lines {*}$ic
-    lappend lines "" ".control" "set num_threads=1" {*}$control ".endc" ".end"
-    return [join $lines \n]\n
+    return $ic
 }
 
 # The count limit of a run: accepted timepoints, one for each maximum step of
@@ -300,7 +305,7 @@ proc ludel::loopsim::simulate {run deck} {
 # the sign-off time, The setting of the loop runs).
 namespace eval ludel::loopsim {
     variable defaults {steps 500 method euler reltol 1e-4 chgtol 1e-14 trtol 7 klu 1 bypass 1 view schematic}
-    variable choices {method {euler gear trap} reltol {1e-3 1e-4 1e-5} chgtol {1e-14 1e-15 1e-16} trtol {7 20 50}
+    variable choices {method {euler gear trap} reltol {1e-3 1e-4 1e-5} chgtol {1e-13 1e-14 1e-15 1e-16} trtol {7 20 50}
         klu {0 1} bypass {0 1} view {schematic extracted layout}}
 }
 
@@ -448,47 +453,55 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
 # Each job {name ti_list periods_list vd_start ?options?} runs as its own bin/ludel
 # loopsim process, WORKERS at once (as many as there are cores when empty),
 # from a make job list. A failed run fails the whole list, or with KEEP set
-# gives {failed MESSAGE} as its result.
-proc ludel::loopsim::run_all {jobs {keep 0} {workers ""}} {
+# gives {failed MESSAGE} as its result. With COMMAND benchrun a job is {name
+# word ...}, the words of bin/ludel benchrun after the name.
+proc ludel::loopsim::run_all {jobs {keep 0} {workers ""} {tool loopsim}} {
     set folder [file join $ludel::root build run]
     file mkdir $folder
     set names [lmap job $jobs {lindex $job 0}]
-    set rules [list "# made by bin/ludel check: one loopsim run a job, one ngspice thread each" \
+    set rules [list "# made by bin/ludel: one $tool run a job, one ngspice thread each" \
         ".PHONY: all $names" "all: $names"]
     foreach job $jobs {
-        lassign $job name ti_list periods_list vd_start options
-        set out [file join $folder loopsim_$name.out]
-        file delete $out [file join $folder loopsim_$name result.txt]
-        set command [list [file join $ludel::root bin ludel] loopsim $name $ti_list $periods_list $vd_start {*}$options]
+        set name [lindex $job 0]
+        if {$tool eq "loopsim"} {
+            lassign $job name ti_list periods_list vd_start options
+            set words [list $ti_list $periods_list $vd_start {*}$options]
+        } else {
+            set words [lrange $job 1 end]
+        }
+        set out [file join $folder ${tool}_$name.out]
+        file delete $out [file join $folder ${tool}_$name result.txt]
+        set command [list [file join $ludel::root bin ludel] $tool $name {*}$words]
         lappend rules "$name:" "	@[join [lmap word $command {shell_quote $word}] { }] > [shell_quote $out] 2>&1;\
             echo \$\$? > [shell_quote $out.status]"
     }
-    set path [file join $folder loopsim_jobs.mk]
+    set path [file join $folder ${tool}_jobs_[pid].mk]
     ludel::files::write_atomic $path [join $rules \n]\n
     if {$workers eq ""} {
         set workers [ludel::extract::cores]
     }
     set workers [expr {min([llength $jobs], $workers)}]
-    ludel::progress "loopsim: [llength $jobs] runs, $workers at once"
+    ludel::progress "$tool: [llength $jobs] runs, $workers at once"
     if {[catch {exec make -s -j $workers -C $folder -f $path >@ stderr 2>@ stderr} message]} {
-        ludel::fail "loopsim: the job list failed: $message"
+        ludel::fail "$tool: the job list failed: $message"
     }
     set results {}
     foreach job $jobs {
         set name [lindex $job 0]
-        set out [file join $folder loopsim_$name.out]
-        set status [string trim [ludel::files::read_text $out.status "the status of loopsim run $name"]]
+        set out [file join $folder ${tool}_$name.out]
+        set status [string trim [ludel::files::read_text $out.status "the status of $tool run $name"]]
         if {$status ne "0"} {
-            set lines [split [string trim [ludel::files::read_text $out "the output of loopsim run $name"]] \n]
+            set lines [split [string trim [ludel::files::read_text $out "the output of $tool run $name"]] \n]
             if {$keep} {
                 dict set results $name [dict create failed [lindex $lines end]]
                 continue
             }
-            ludel::fail "loopsim run $name failed: [lindex $lines end] (see $out)"
+            ludel::fail "$tool run $name failed: [lindex $lines end] (see $out)"
         }
-        set result [ludel::files::read_text [file join $folder loopsim_$name result.txt] "the result of loopsim run $name"]
+        set path [file join $folder ${tool}_$name result.txt]
+        set result [ludel::files::read_text $path "the result of $tool run $name"]
         if {[catch {dict size $result}] || ![dict exists $result td]} {
-            ludel::fail "[file join $folder loopsim_$name result.txt]: not a result dict"
+            ludel::fail "$path: not a result dict"
         }
         dict set results $name $result
     }

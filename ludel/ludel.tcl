@@ -20,6 +20,16 @@ namespace eval ludel {
   loopstudy [-jobs N] [TI ...]
                      run the loop at tt_27 under every setting of the study's grid and against a
                      reference, into build/study/loop_settings.tsv, and name the cheapest usable
+  bench lock         the lock bench of the extracted loop, as signoff's command bench: a DC search of
+                     the replica current, then 10 periods from each start
+  benchrun NAME CORNER TI VD_START PERIODS AUTOZERO [-steps N] [-chgtol C] [-klu 0|1] [-bypass 0|1]
+                     one run of signoff's flat extraction of the loop at a corner, into
+                     build/run/benchrun_NAME
+  benchstudy [-jobs N] settings|autozero
+                     the settings or the autozero of the loop benches against their references, on the
+                     extracted loop at the lock bench's CI corners, into build/study/bench_KIND.tsv
+  lockpicture SVG LOG ...
+                     the error of each period of both starts of the lock bench's logs, drawn by gnuplot
   extract [--runs process|corner]
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
@@ -62,6 +72,10 @@ proc ludel::main {root argv} {
         extract   {{0 2} ludel::extract::run}
         loopsim   {{4 6 8 10 12 14 16 18 20} ludel::loopsim::command}
         loopstudy {{0 1 2 3 4 5 6} ludel::loopsim::study}
+        bench     {1 ludel::loopbench::command}
+        benchrun  {{6 8 10 12 14} ludel::loopbench::benchrun}
+        benchstudy {{1 2 3} ludel::loopbench::study}
+        lockpicture {{2 3 4 5 6 7 8 9} ludel::loopbench::picture}
         install   {1 ludel::install}
     }
     if {$command in {"" help -h --help}} {

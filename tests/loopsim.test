@@ -288,8 +288,8 @@ test loopsim-settings-least-steps {100 steps a t_i are taken and 99 refused} -bo
 } -result {100 1 {loopsim: -steps '99' must be a whole number of 100 or more}}
 
 test loopsim-settings-choice {a chgtol outside the list is refused} -body {
-    ludel::loopsim::settings {-chgtol 1e-13}
-} -returnCodes error -result "loopsim: -chgtol '1e-13' is not one of 1e-14, 1e-15, 1e-16"
+    ludel::loopsim::settings {-chgtol 1e-12}
+} -returnCodes error -result "loopsim: -chgtol '1e-12' is not one of 1e-13, 1e-14, 1e-15, 1e-16"
 
 test loopsim-settings-unknown {an unknown option is named} -body {
     ludel::loopsim::settings {-timeout 10}

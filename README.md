@@ -7,8 +7,9 @@ blocks, `ludel_loop` and the PTAT bias `ludel_ptat`, are built cell by cell. The
 cells built so far are the loop's delay element `ludel_delay`, its lead-lag
 discriminator `ludel_disc` and its charge pump `ludel_pump`. LUDEL sizes the loop
 from its equations, writes its schematic, draws its layout (the three cells under
-the Cb array, inside a guard ring) and prints its predicted figures; the loop's
-benches and the PTAT bias come next.
+the Cb array, inside a guard ring) and prints its predicted figures. The lock
+bench runs signoff's extraction of the loop; the gamma, step, jitter and
+start-up benches and the PTAT bias come next.
 
 ## Tools
 
@@ -23,6 +24,7 @@ LUDEL needs these tools on PATH, with the SKY130 kit (`sky130A`) under `PDK_ROOT
 | KLayout | 0.30 | DRC, inside signoff; the guard-ring rule script and the layout picture (its Python module, `klayout`, in `python3` or `$PYTHON_EXE`) |
 | Icarus Verilog | 13 | the behavioural model check (later) |
 | tclsh, tcllib | 8.6, 2.0 | LUDEL itself and its tests (tcltest) |
+| gnuplot | 6.0 (Debian's `gnuplot-nox`) | the lock bench's picture |
 | signoff | 1.6 | the sign-off command |
 
 `signoff run signoff/ludel.toml` is the project's sign-off. Only a run whose last
@@ -35,7 +37,7 @@ and the cells' rows:
 
 | form | command | loop rows |
 |---|---|---|
-| `ci` (default) | `signoff run signoff/ludel.toml`, run by `make test` and CI | at tt_27 and at the corners where the sizing puts each row's extremes; the Monte Carlo as 5 fixed-seed samples at 1 us and 1 ms |
+| `ci` (default) | `signoff run signoff/ludel.toml`, run by `make test` and CI | each loop bench at tt_27 and two corners where the sizing puts its rows' extremes, the lock at 1 us, 10 us and 1 ms; the Monte Carlo as 5 fixed-seed samples at 1 us |
 | `release` | `signoff run signoff/ludel.toml -D form=release`, run by `make release` outside CI | every loop row at all 15 corners; the 30-sample Monte Carlo at four t_i |
 
 Each report names its form (`ludel-ci` or `ludel-release`). A release is cut only
@@ -87,6 +89,17 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
                                       # the same on signoff's flat extraction of the whole loop
     bin/ludel loopstudy -jobs 6       # every run setting of the study against its reference,
                                       # into build/study/loop_settings.tsv (about an hour on six cores)
+    bin/ludel bench lock              # the lock bench, as signoff's command bench (it reads
+                                      # SIGNOFF_CORNER, SIGNOFF_TI, SIGNOFF_SEED and the others)
+    bin/ludel benchrun NAME CORNER TI VD_START PERIODS AUTOZERO [-steps N] [-chgtol C] [-klu 0|1] [-bypass 0|1]
+                                      # one run of signoff's flat extraction of the loop at a corner
+    bin/ludel benchstudy -jobs 7 settings
+                                      # the settings of the loop benches on the extracted loop,
+                                      # into build/study/bench_settings.tsv
+    bin/ludel benchstudy -jobs 7 autozero
+                                      # the autozero before the first P1 edge, into build/study/bench_autozero.tsv
+    bin/ludel lockpicture SVG LOG ... # the error of each period of both starts, from the lock
+                                      # bench's logs (signoff's command.log of each run)
     bin/ludel cellfigures             # the cell benches' figures of the last signoff run
     bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
 
