@@ -808,3 +808,205 @@ machine, the check passed at tt_27 with 94 periods in 418 s of ngspice
 the shorter steps in 60 s of wall time, its lock run taken from the first.
 The figures were the same in both: lock V_D 0.6 mV from the prediction, and
 gamma 0.3299 (LEAD) and 0.3187 (LAG) against 0.3289 and 0.321 predicted.
+
+The setting of the loop benches
+-------------------------------
+
+The loop benches run signoff's flat extraction of ``ludel_loop``, so their
+setting was chosen again on that netlist (``bin/ludel benchstudy settings``).
+Each run is the extracted loop with 50 nA into IBIAS at a corner of the lock
+bench's CI form (tt_27, ss_m40 and ff_85), 10 periods from V_D for
+t_d = 1.1 t_i by the sizing's delay law, one ngspice thread, with the model
+files of signoff's header at that corner. Every setting is held against a
+reference from the same start under backward Euler at t_i/3000, chgtol
+1e-16 C, without KLU or bypass. The grid is backward Euler with KLU and
+bypass at chgtol 1e-14, 1e-13 and 1e-12 C and maximum steps of t_i/300,
+t_i/500 and t_i/1000, at t_i of 1 us, 10 us, 100 us and 1 ms (the lock rows)
+and 10 ms (the first point of the stretch range). As before, a setting is
+usable at a t_i only where every period of the run at each of the three
+corners is right and t_d of every period lies within 0.1 % of the
+reference's. The step may differ by t_i, but one chgtol serves every t_i.
+
+The figures are those of one study at commit 3fc81d4's code, seven runs at
+a time on seven cores of this eight-core machine. Its 150 runs are in
+``doc/bench_settings.tsv``, which the study wrote. The table gives, at each
+t_i, the worst deviation over the three corners (or the first corner that
+lost a period or lay off), and the mean timepoints and wall time a period over
+the three corners. Timepoints are ngspice's count, rejected steps included,
+and they are the firmer figure, since the wall times are those of a busy
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - setting
+     - 1 us
+     - 10 us
+     - 100 us
+     - 1 ms
+     - 10 ms
+   * - reference
+     - 27,732, 68.4 s
+     - 28,675, 67.4 s
+     - 28,819, 70.2 s
+     - 28,626, 70.2 s
+     - 28,423, 64.7 s
+   * - chgtol 1e-14, t_i/500 (the earlier setting)
+     - 0.049 %, 4,582, 7.6 s
+     - 0.052 %, 4,704, 7.5 s
+     - 0.035 %, 4,743, 7.6 s
+     - 0.012 %, 4,796, 7.7 s
+     - off 0.195 %
+   * - chgtol 1e-13, t_i/300
+     - off 0.142 %
+     - off 0.107 %
+     - 0.071 %, 1,866, 3.1 s
+     - lost (ss_m40, ff_85)
+     - off 0.404 %
+   * - chgtol 1e-13, t_i/500
+     - off 0.104 % (ff_85)
+     - 0.072 %, 2,192, 3.6 s
+     - 0.045 %, 2,255, 3.6 s
+     - lost (ss_m40)
+     - off 0.189 %
+   * - chgtol 1e-13, t_i/1000
+     - 0.068 %, 3,004, 4.5 s
+     - 0.045 %, 3,184, 4.5 s
+     - 0.026 %, 3,268, 4.5 s
+     - 0.050 %, 3,324, 5.1 s
+     - off 0.135 %
+   * - chgtol 1e-12, t_i/1000
+     - off 0.145 %
+     - 0.057 %, 2,342, 3.0 s
+     - off 0.118 % (ff_85)
+     - lost at all three
+     - off 9.99 %
+
+The rows of chgtol 1e-14 at t_i/300 and t_i/1000 and of chgtol 1e-12 at
+t_i/300 and t_i/500 are in the TSV. Chgtol 1e-12 lost periods at 100 us and
+1 ms at every step, and chgtol 1e-14 at t_i/300 lost one at 1 ms at tt_27 and
+ss_m40. On the study alone, the cheapest chgtol usable at every t_i is 1e-13,
+with a maximum step of t_i/1000 at 1 us and 1 ms, t_i/500 at 10 us and t_i/300
+at 100 us, a mean of 2,597 timepoints a period against 4,706 at the earlier
+setting. That is what ``bin/ludel benchstudy settings`` prints.
+
+The first CI run of the lock bench at that setting (commit 3fc81d4) lost a
+period at 1 ms at ss_m40 (period 7) and ff_85 (period 5), from the bench's own
+starts, in both cases where t_d had come within 0.5 % of t_i. The run at ff_85
+lost the same period again when its deck was run alone. The same deck without
+device bypass, or at chgtol 1e-14 at t_i/500 or t_i/1000, or at 1e-15, kept
+every period, and their t_d agreed within 0.02 %. So chgtol 1e-13 lost periods
+at 1 ms at all three of its steps, in the study or in the bench, and it is not
+taken there. The setting of the loop benches (``ludel::loopbench::setting``)
+is therefore:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - t_i
+     - chgtol
+     - maximum step
+     - worst deviation
+     - timepoints a period
+   * - 1 us
+     - 1e-13
+     - t_i/1000
+     - 0.068 %
+     - 3,004
+   * - 10 us
+     - 1e-13
+     - t_i/500
+     - 0.072 %
+     - 2,192
+   * - 100 us
+     - 1e-13
+     - t_i/300
+     - 0.071 %
+     - 1,866
+   * - 1 ms, and 10 ms and 100 ms
+     - 1e-14
+     - t_i/500
+     - 0.012 %
+     - 4,796
+
+Its mean over the four t_i is 2,965 timepoints a period, 0.63 of the earlier
+setting. Chgtol 1e-12 was right at 10 us at t_i/500 and t_i/1000, but it lost
+periods at 100 us and 1 ms, so it is taken nowhere. At 10 us it would save about
+860 timepoints a period, about 80 core-s in CI. No setting of the grid is
+usable at 10 ms, where even chgtol 1e-14 at t_i/1000 lies 0.14 % from the
+reference at ss_m40 and t_i/500 lies 0.20 % at tt_27, and 100 ms was not
+studied. The stretch range therefore runs at the setting of 1 ms, and its
+figures carry that uncertainty, which its pending row states.
+
+The margins are thin in places. At 1 us the chosen t_i/1000 lies 0.068 % from
+the reference, and t_i/500 was 0.0996 % at ss_m40 and 0.104 % at ff_85. Why a
+larger chgtol holds at all is not known. ngspice applies chgtol to each charge
+state, and a latch node of tens of femtofarads holds only 18 to 90 fC. The
+setting is usable only at the t_i and corners where it was held, and the
+release form's twelve other corners rest on these three.
+
+The check of the predictions keeps its own setting (t_i/500, chgtol 1e-14),
+since it runs the schematic. Its three runs at chgtol 1e-13 were held against
+references from the same start (``bin/ludel loopsim ... -chgtol 1e-13``). The
+step down to 67.9 us lost period 5, where DP1 came after the next P1 edge, and
+the lock run at 100 us lay 0.22 % from its reference in period 0 and 0.15 %
+in period 9.
+
+The autozero
+~~~~~~~~~~~~
+
+Every loop bench run starts from its operating point with V_D and the latches
+set by ``.ic``, so the element needs no long autozero before the first P1
+edge. ``bin/ludel benchstudy autozero`` ran the extracted loop at the three
+corners at 1 us and 1 ms for two periods from the same start, at chgtol
+1e-13 and t_i/1000 (at 1 ms the study's first choice, before the lost periods
+above), with an autozero of 0.5, 1, 2 and 4 t_i, and held the first period
+against a run with the fixed 50 us autozero of the earlier loop runs. The
+table is ``doc/bench_autozero.tsv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - autozero
+     - 1 us, worst
+     - 1 us, timepoints a run
+     - 1 ms, worst
+     - 1 ms, timepoints a run
+   * - 50 us
+     - reference
+     - 55,946
+     - reference
+     - 6,578
+   * - 0.5 t_i
+     - 0.006 %
+     - 6,469
+     - 0.084 %
+     - 7,056
+   * - 1 t_i
+     - 0.005 %
+     - 6,977
+     - off 0.176 %
+     - 7,549
+   * - 2 t_i
+     - 0.007 %
+     - 7,991
+     - off 0.361 %
+     - 8,525
+   * - 4 t_i
+     - 0.006 %
+     - 9,961
+     - off 0.731 %
+     - 10,526
+
+At 1 us every length is right, and the 50 us autozero costs about 50,000
+timepoints a run more than 0.5 t_i, the worth of 17 periods. At 1 ms a longer
+autozero moves the first period, but not through the element. V_D leaks
+during the autozero: at tt_27 it fell from 1.21682 V at the first P1 edge
+after 50 us to 1.21661 V after 4 ms, about 0.8 pA on Cb, and the first t_d fell
+by 0.58 %, as the 27 per volt of the source's gain gives for 0.21 mV. Only
+0.5 t_i is right at both t_i and every corner, so every loop bench run takes
+an autozero of 0.5 t_i (``ludel::loopbench::autozero``). The check's runs,
+at t_i of 68 us to 126 us, keep their 50 us, which is 0.4 to 0.74 t_i.

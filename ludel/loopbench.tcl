@@ -15,9 +15,11 @@ namespace eval ludel::loopbench {
     # the autozero; the costliest run of the settings study, the reference at
     # 1 us, took about 31,000 a period beyond its maximum steps.
     variable events_allowance 50000
-    # The setting of every loop run, chosen on the extracted loop (Bench cost
-    # and the sign-off time, The setting of the loop benches)
-    variable setting {method euler chgtol 1e-13 klu 1 bypass 1 steps {1e-6 1000 1e-5 500 1e-4 300 1e-3 1000 default 1000}}
+    # The setting of every loop run, {chgtol steps} at each t_i, chosen on
+    # the extracted loop (Bench cost and the sign-off time, The setting of
+    # the loop benches); a t_i between takes its nearest
+    variable setting {method euler klu 1 bypass 1
+        points {1e-6 {1e-13 1000} 1e-5 {1e-13 500} 1e-4 {1e-13 300} 1e-3 {1e-14 500}}}
     # Autozero before the first P1 edge, in t_i
     variable autozero 0.5
     variable vdd_default 1.8
@@ -41,16 +43,17 @@ proc ludel::loopbench::seconds {text} {
     return $value
 }
 
-# Maximum steps a t_i under a setting: the first entry whose t_i is within
-# 1 % of this one, else the default
-proc ludel::loopbench::steps_for {setting ti} {
-    set steps [dict get $setting steps]
-    foreach {at count} $steps {
-        if {$at ne "default" && abs($ti - $at) <= 0.01 * $at} {
-            return $count
+# chgtol and maximum steps a t_i of a setting at a t_i: the point within 1 %
+# of it, else the nearest in log t
+proc ludel::loopbench::point_for {setting ti} {
+    set best {}
+    foreach {at point} [dict get $setting points] {
+        set distance [expr {abs(log($ti / $at))}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $point]
         }
     }
-    return [dict get $steps default]
+    return [lindex $best 1]
 }
 
 # MODELS
@@ -171,7 +174,8 @@ proc ludel::loopbench::run_deck {title header netlist vdd vd_start ti periods au
     }
     set tis [lrepeat $periods $ti]
     lassign [ludel::loopsim::pulses $tis $starts $vdd] p1 p2
-    set step [format %.6g [expr {$ti / [steps_for $setting $ti]}]]
+    lassign [point_for $setting $ti] chgtol steps
+    set step [format %.6g [expr {$ti / $steps}]]
     set stop [lindex $starts end]
     set limit [count_limit $stop $step $periods]
     dict with setting {}
@@ -561,7 +565,8 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
     if {![string is integer -strict $count] || $count < $read_periods} {
         ludel::fail "benchrun: '$count' is not a whole number of periods of $read_periods or more"
     }
-    set options [dict create method euler steps [steps_for $setting $ti] chgtol [dict get $setting chgtol] \
+    lassign [point_for $setting $ti] chgtol steps
+    set options [dict create method euler steps $steps chgtol $chgtol \
         klu [dict get $setting klu] bypass [dict get $setting bypass]]
     if {[llength $args] % 2} {
         ludel::fail "benchrun: option '[lindex $args end]' has no value"
@@ -582,8 +587,8 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
         }
         dict set options $key $value
     }
-    set run_setting [dict create method euler chgtol [dict get $options chgtol] klu [dict get $options klu] \
-        bypass [dict get $options bypass] steps [list default [dict get $options steps]]]
+    set run_setting [dict create method euler klu [dict get $options klu] bypass [dict get $options bypass] \
+        points [list $ti [list [dict get $options chgtol] [dict get $options steps]]]]
     set netlist [file join $ludel::root build signoff ludel-ci netlists ludel_loop.spice]
     if {![file readable $netlist]} {
         ludel::fail "$netlist: no extracted loop; run signoff run signoff/ludel.toml --only drawn first"
@@ -669,7 +674,8 @@ proc ludel::loopbench::study_jobs {inputs kind} {
                 }
                 continue
             }
-            set options [list -steps [steps_for $setting $ti] -chgtol [dict get $setting chgtol]]
+            lassign [point_for $setting $ti] chgtol steps
+            set options [list -steps $steps -chgtol $chgtol]
             lappend jobs [list [list $corner $ti reference $reference] \
                 [list $reference $corner $ti $vd 2 $autozero_reference {*}$options]]
             foreach length $autozero_lengths {

@@ -15,10 +15,10 @@ test loopbench-seconds-zero {a time of zero is refused} -body {
     ludel::loopbench::seconds 0u
 } -returnCodes error -result "'0u' is not a time above zero"
 
-test loopbench-steps {a t_i within 1 % of a listed one takes its steps, any other the default} -body {
-    set setting {steps {1e-6 1000 default 500}}
-    lmap ti {1e-6 1.009e-6 1.011e-6 1e-4} {ludel::loopbench::steps_for $setting $ti}
-} -result {1000 1000 500 500}
+test loopbench-point {a t_i takes its own point, one within 1 % the same, any other its nearest in log t} -body {
+    set setting {points {1e-6 {1e-13 1000} 1e-4 {1e-13 300} 1e-3 {1e-14 500}}}
+    lmap ti {1e-6 1.009e-6 9e-6 1.2e-5 1e-4 1e-2 1e-1} {ludel::loopbench::point_for $setting $ti}
+} -result {{1e-13 1000} {1e-13 1000} {1e-13 1000} {1e-13 300} {1e-13 300} {1e-14 500} {1e-14 500}}
 
 # THE LOCK READING
 # Settling sequences of t_d/t_i - 1 that shrink by 0.64 a period, from above
