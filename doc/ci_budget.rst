@@ -1010,3 +1010,72 @@ by 0.58 %, as the 27 per volt of the source's gain gives for 0.21 mV. Only
 0.5 t_i is right at both t_i and every corner, so every loop bench run takes
 an autozero of 0.5 t_i (``ludel::loopbench::autozero``). The check's runs,
 at t_i of 68 us to 126 us, keep their 50 us, which is 0.4 to 0.74 t_i.
+
+The lock bench in CI
+~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit c857435 on a clean clone, pinned to two cores
+(``taskset -c 0,1``) with an empty HOME, ended green in 2,602 s, while the
+release form ran on the other six cores. Its parts were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - part
+     - wall time
+   * - packages, unit tests (383 cases), build, the check of the predictions (34 periods, 145 s of ngspice), the guard ring, DRC, LVS and extraction
+     - 182 s
+   * - signoff's spec group: the cell benches at 15 corners and the lock bench
+     - 2,145 s
+   * - signoff's faults group (5 faults)
+     - 275 s
+   * - whole run
+     - 2,602 s
+
+The spec group took 1,670 s in the clean-clone run of commit de541d2 on this
+machine, so the lock bench added about 475 s of wall time. Its own work,
+from the cost line that every lock run prints and the times of its files,
+was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - part
+     - runs
+     - periods
+     - core-s
+   * - transients of the lock points and samples, model loads and autozeros included
+     - 30
+     - 300
+     - 1,413
+   * - DC searches, 21 operating points and a model load each
+     - 16
+     - 
+     - about 30
+   * - stretch runs at 10 ms and 100 ms, which lost a period
+     - 4
+     - 40
+     - about 240
+   * - the bench's own Tcl and signoff's work around each run
+     - 16
+     - 
+     - about 1 a run
+   * - lock bench in all
+     - 
+     - 340
+     - about 1,700
+
+Of the 300 periods, 280 are the lock points' and samples' (9 points and 5
+samples, two starts of 10 each), and 20 are the two starts placed again. A
+period cost 4.2 s at 1 us (170 periods), 3.5 s at 10 us (60) and 7.4 s at
+1 ms (70), model load and autozero included, on two busy cores. The
+autozero of 0.5 t_i adds 250 to 500 maximum steps to a run, about a tenth of
+a period, and each model load about 0.5 s. Against the plan's budget of
+30 minutes of CI for the loop benches (3,600 core-s), the lock bench used
+about 1,700 core-s for the plan's 300 periods, 5.7 core-s a period with all
+its overheads, against the plan's price of 1.9 s a period at 10 us and above
+and 3.8 s at 1 us. The gamma, step, jitter and start-up benches do not fit
+in the remaining 1,900 core-s at this cost, which is why the logic's cost a
+period comes next.

@@ -8,8 +8,8 @@ compares DP1 with P2, and the charge pump (``ludel_pump``) moves V_D on Cb by
 m I_in for the length of each LEAD or LAG pulse. Cb sits between VD and VDD,
 because V_D sets the source-gate voltage of the PMOS source. This note covers
 the loop's equations, its sizing by LUDEL, the predicted figures and the check
-of those predictions against a schematic-level run, its layout and one run of
-the extracted loop.
+of those predictions against a schematic-level run, its layout, one run of
+the extracted loop and the lock bench on the extracted loop.
 
 Ports
 -----
@@ -560,3 +560,613 @@ b76dc40, before IQ4's track moved, cost 6.64, 6.19 and 4.01 s a period for
 4,746, 4,504 and 3,778 timepoints. The schematic's deck was the same in both,
 so the wall times of the two sessions differ by about 15 % on this machine,
 and the timepoints are the firmer figure.
+
+Lock
+----
+
+The lock bench (``bin/ludel bench lock``) is a command bench of signoff. It
+runs signoff's flat extraction of ``ludel_loop`` with 50 nA into IBIAS from an
+ideal source, which stands in for the PTAT bias until ``ludel_top`` is built.
+It reads the corner, t_i and Monte Carlo sample from signoff's variables, and
+includes signoff's header and netlist in each of its decks, so every run sees
+the models, temperature and seed that signoff set. A lock point runs in four
+steps.
+
+1. **DC search.** With P1 and P2 low, V_D is swept from 0.40 V to 1.80 V in
+   70 mV steps, 21 operating points, and the drain current of the element's
+   replica of Q4 (the PMOS pair whose gate is VD and whose drain is iq4) is
+   read at each. The replica's drain sits on the pump's mirror input, as it
+   does in the loop.
+2. **Starts.** Each start asks for the current kd Ca Vdd / t_d at
+   t_d = 1.1 t_i and at 0.9 t_i, with kd from the delay-law bench at that
+   corner (``design/cell_figures.tsv``) and Ca at that corner. Its V_D is read
+   off ln I against V_D through the three sweep points nearest the target. A
+   target that the sweep does not bracket fails the run. The predicted lock
+   V_D is never used as a start.
+3. **Runs.** Each start runs 10 periods after an autozero of 0.5 t_i, with V_D
+   and the latches set by ``.ic``. When its first period does not lie at least
+   8 % of t_i on its own side, the start is placed again once, V_D moving by
+   ln(wanted t_d / measured t_d) over the slope of ln I at the start, and its
+   10 periods are run again.
+4. **Readings.** For each start the bench prints ``error_pct``, the mean of
+   abs(t_d - t_i)/t_i over periods 8 and 9, and ``vd_error_mv``, the mean of
+   V_D over those two periods less LUDEL's predicted lock V_D at that corner
+   and t_i, in absolute value. At 10 us it also prints ``idd_ua``, the mean
+   current out of the supply over the same two periods, the bench's 50 nA
+   included.
+
+From 10 ms up the bench runs the high start alone and prints no
+``vd_error_mv``, since no row reads V_D there. A lost DP1 edge, a failed
+measure or a search that does not bracket its target fails the run with a
+message that names the corner, t_i, sample and start. Each start's log line
+also gives its first period, whether it was placed again, its timepoints and
+its time, and a last line gives the cost of the search and of the transients.
+
+Under Monte Carlo the search and the two runs are three ngspice runs of the
+same netlist under the sample's seed. Each prints ``delvto`` of the first
+replica device, the threshold shift that carries its mismatch, so the log of
+every sample shows that all three saw the same sample.
+
+The tests in ``tests/loopbench.test`` hold the lock reading on settling
+sequences from both sides and just past and inside 5 %, the search against
+the delay law's hand figure at tt_27 (1.7582 nA at 110 us, and 8.07 mV
+between the two starts on a sweep whose current falls e-fold in 40 mV), the
+placing rule at 8 %
+on both sides, the V_D comparison above and below the prediction, and a
+stand-in ngspice for a whole bench, a start placed again, a lost DP1 edge and
+a missing variable.
+
+CI form
+~~~~~~~
+
+The table gives each lock point of the CI form from the ``.ci/run`` of commit
+c857435 on a clean clone, pinned to two cores: the error of each start over
+periods 8 and 9, the lock V_D of each start less the prediction, the
+prediction, and at 10 us the supply current of each start. Signoff ran each
+point once and judged rows 1 and 5 and ``acc_lock_vd`` on that one run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 20 14 28
+
+   * - corner
+     - t_i
+     - error, high / low (%)
+     - V_D less prediction, high / low (mV)
+     - predicted V_D (V)
+     - supply current, high / low (uA)
+   * - tt_27
+     - 1 us
+     - 0.89 / 1.82
+     - +1.0 / -0.4
+     - 0.9168
+     - 
+   * - tt_27
+     - 10 us
+     - 0.36 / 0.56
+     - +0.3 / -0.1
+     - 1.0363
+     - 0.428 / 0.425
+   * - tt_27
+     - 1 ms
+     - 0.61 / 0.77
+     - +0.3 / +0.3
+     - 1.2135
+     - 
+   * - ss_m40
+     - 1 us
+     - 0.67 / 1.30
+     - -0.1 / -1.0
+     - 0.7541
+     - 
+   * - ss_m40
+     - 10 us
+     - 0.35 / 0.66
+     - +1.1 / +0.7
+     - 0.8651
+     - 0.390 / 0.388
+   * - ss_m40
+     - 1 ms
+     - 0.32 / 0.37
+     - +0.5 / +0.5
+     - 1.0369
+     - 
+   * - ff_85
+     - 1 us
+     - 0.74 / 1.71
+     - +1.0 / -0.3
+     - 1.0513
+     - 
+   * - ff_85
+     - 10 us
+     - 0.43 / 0.48
+     - -0.2 / -0.6
+     - 1.1723
+     - 0.487 / 0.483
+   * - ff_85
+     - 1 ms
+     - 0.81 / 1.18
+     - +0.9 / +0.7
+     - 1.3683
+     - 
+
+Row 1 holds with 1.82 % at worst against 5 %, and ``acc_lock_vd`` with
+1.1 mV at worst against 20 mV. Every start's first period lay 8 % or more on
+its own side but one: at ff_85 and 1 ms the high start read 7.27 % and was
+placed again, 1.0 mV higher, after which it read 9.84 %.
+
+The starts below t_i settle more slowly than those above it, and 1 us more
+slowly than 10 us and 1 ms. At tt_27 and 1 us the error shrinks by about
+0.76 a period from above and 0.81 from below, so 10 periods leave 0.8 % to
+1.8 % of a 10 % start. The lock reading keeps that remainder, so it can only
+overstate the error. At 1 ms both starts settle towards the same t_d, about
+0.65 % short at tt_27 and about 1 % short at ff_85, where the sizing predicts
+a static error of 1.33 % and 1.76 % from leakage and switching charge. The
+prediction is the larger, as its leakage term counts ngspice's gmin at the
+full junction voltage.
+
+.. figure:: ludel_loop_lock.svg
+
+   Error of each period of both starts at tt_27, 1 us and 1 ms, from the same
+   CI run, drawn by ``bin/ludel lockpicture``.
+
+Under mismatch the CI form runs 5 samples at tt_27 and 1 us. The search and
+both runs of each sample printed the same ``delvto`` of the first replica
+device (sample 1: 2.916 mV in all three), so each sample's three ngspice runs
+saw one sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - sample
+     - delvto of x149 (mV)
+     - error, high / low (%)
+     - V_D less prediction, high / low (mV)
+     - placed again
+   * - 1
+     - 2.916
+     - 1.17 / 1.45
+     - +1.4 / +0.0
+     - no
+   * - 2
+     - 0.885
+     - 1.05 / 1.43
+     - -1.0 / -2.3
+     - no
+   * - 3
+     - 2.934
+     - 0.95 / 1.82
+     - +1.4 / -0.1
+     - no
+   * - 4
+     - -0.512
+     - 1.14 / 2.45
+     - +0.6 / -1.4
+     - high start
+   * - 5
+     - 1.059
+     - 0.85 / 1.89
+     - +0.9 / -0.6
+     - no
+
+Row 1 under mismatch holds with 2.45 % at worst.
+
+The supply current at 10 us is 0.39 uA to 0.49 uA with the bench's 50 nA,
+against 1.0 uA for row 5. The sizing predicts the loop without the PTAT at
+0.394 uA at tt_27, 0.322 uA at ss_m40 and 0.488 uA at ff_85 (its total less
+the PTAT's share), against measured means of 0.426 uA, 0.389 uA and 0.485 uA,
+so the prediction is 8 % and 17 % low at the first two and 0.7 % high at
+ff_85, where row 5's margin is least. Row 5 is
+signed for the loop and its bias, and the bias here is an ideal source, so
+its PTAT share is still to be measured on ``ludel_top`` (the pending row
+``unbuilt:cell:ludel_top``). Signoff drops a pending row that no longer
+fails, so row 5 is off the list of specification rows.
+
+The stretch range did not lock. At 10 ms the high start read -10.07 % in its
+first period, 8.99 ms where the law asked for 11 ms, and placed 6.7 mV higher
+by the replica's slope it took 49.7 ms, a slope of ln t_d against V_D about
+eight times the replica's, so the element's ramp there no longer follows the
+replica's current. At 100 ms the start read -66.95 %, and placed again it
+lost DP1 in period 4. Both runs fail with their messages, and signoff notes
+the stretch row as not measured.
+
+Release form
+~~~~~~~~~~~~
+
+The release form (``make release``) ran on a clean clone of commit c857435 on
+six cores (``taskset -c 2-7``) beside the CI run, in 5,024 s. Its lock bench
+ran every corner at four t_i, the stretch range at every corner and 30
+samples at four t_i, 210 runs. The table gives each corner and t_i as the CI
+form's does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 20 14 28
+
+   * - corner
+     - t_i
+     - error, high / low (%)
+     - V_D less prediction, high / low (mV)
+     - predicted V_D (V)
+     - supply current, high / low (uA)
+   * - tt_27
+     - 1 us
+     - 0.89 / 1.82
+     - +1.0 / -0.4
+     - 0.9168
+     - 
+   * - tt_27
+     - 10 us
+     - 0.36 / 0.56
+     - +0.3 / -0.1
+     - 1.0363
+     - 0.428 / 0.425
+   * - tt_27
+     - 100 us
+     - 0.06 / 0.24
+     - +0.4 / +0.3
+     - 1.1310
+     - 
+   * - tt_27
+     - 1 ms
+     - 0.61 / 0.77
+     - +0.3 / +0.3
+     - 1.2135
+     - 
+   * - tt_m40
+     - 1 us
+     - 0.58 / 1.33
+     - +1.1 / +0.2
+     - 0.7726
+     - 
+   * - tt_m40
+     - 10 us
+     - 0.32 / 0.64
+     - +1.1 / +0.7
+     - 0.8838
+     - 0.384 / 0.382
+   * - tt_m40
+     - 100 us
+     - 0.03 / 0.21
+     - +0.6 / +0.5
+     - 0.9790
+     - 
+   * - tt_m40
+     - 1 ms
+     - 0.38 / 0.44
+     - +0.6 / +0.6
+     - 1.0527
+     - 
+   * - tt_85
+     - 1 us
+     - 0.93 / 1.88
+     - +1.2 / -0.4
+     - 1.0314
+     - 
+   * - tt_85
+     - 10 us
+     - 0.46 / 0.54
+     - -0.0 / -0.4
+     - 1.1541
+     - 0.473 / 0.470
+   * - tt_85
+     - 100 us
+     - 0.17 / 0.34
+     - +0.3 / +0.2
+     - 1.2564
+     - 
+   * - tt_85
+     - 1 ms
+     - 0.67 / 1.09
+     - +1.1 / +1.0
+     - 1.3511
+     - 
+   * - ss_27
+     - 1 us
+     - 1.06 / 1.78
+     - +0.6 / -0.9
+     - 0.8966
+     - 
+   * - ss_27
+     - 10 us
+     - 0.37 / 0.63
+     - +0.7 / +0.3
+     - 1.0178
+     - 0.429 / 0.426
+   * - ss_27
+     - 100 us
+     - 0.08 / 0.25
+     - +0.5 / +0.4
+     - 1.1141
+     - 
+   * - ss_27
+     - 1 ms
+     - 0.51 / 0.68
+     - +0.4 / +0.3
+     - 1.1971
+     - 
+   * - ss_m40
+     - 1 us
+     - 0.67 / 1.30
+     - -0.1 / -1.0
+     - 0.7541
+     - 
+   * - ss_m40
+     - 10 us
+     - 0.35 / 0.66
+     - +1.1 / +0.7
+     - 0.8651
+     - 0.390 / 0.388
+   * - ss_m40
+     - 100 us
+     - 0.05 / 0.23
+     - +0.5 / +0.5
+     - 0.9620
+     - 
+   * - ss_m40
+     - 1 ms
+     - 0.32 / 0.37
+     - +0.5 / +0.5
+     - 1.0369
+     - 
+   * - ss_85
+     - 1 us
+     - 1.19 / 1.91
+     - +1.1 / -0.7
+     - 1.0112
+     - 
+   * - ss_85
+     - 10 us
+     - 0.46 / 0.62
+     - +0.4 / -0.0
+     - 1.1356
+     - 0.468 / 0.465
+   * - ss_85
+     - 100 us
+     - 0.17 / 0.37
+     - +0.7 / +0.5
+     - 1.2388
+     - 
+   * - ss_85
+     - 1 ms
+     - 0.56 / 1.01
+     - +1.2 / +1.1
+     - 1.3339
+     - 
+   * - ff_27
+     - 1 us
+     - 0.84 / 1.64
+     - +1.2 / -0.1
+     - 0.9370
+     - 
+   * - ff_27
+     - 10 us
+     - 0.32 / 0.50
+     - +0.1 / -0.2
+     - 1.0545
+     - 0.434 / 0.431
+   * - ff_27
+     - 100 us
+     - 0.04 / 0.25
+     - +0.3 / +0.2
+     - 1.1479
+     - 
+   * - ff_27
+     - 1 ms
+     - 0.72 / 0.86
+     - +0.2 / +0.1
+     - 1.2301
+     - 
+   * - ff_m40
+     - 1 us
+     - 0.52 / 1.33
+     - +1.3 / +0.4
+     - 0.7923
+     - 
+   * - ff_m40
+     - 10 us
+     - 0.27 / 0.65
+     - +1.1 / +0.7
+     - 0.9024
+     - 0.380 / 0.378
+   * - ff_m40
+     - 100 us
+     - 0.03 / 0.21
+     - +0.6 / +0.6
+     - 0.9959
+     - 
+   * - ff_m40
+     - 1 ms
+     - 0.45 / 0.51
+     - +0.6 / +0.6
+     - 1.0686
+     - 
+   * - ff_85
+     - 1 us
+     - 0.74 / 1.71
+     - +1.0 / -0.3
+     - 1.0513
+     - 
+   * - ff_85
+     - 10 us
+     - 0.43 / 0.48
+     - -0.2 / -0.6
+     - 1.1723
+     - 0.487 / 0.483
+   * - ff_85
+     - 100 us
+     - 0.11 / 0.33
+     - +0.2 / +0.0
+     - 1.2739
+     - 
+   * - ff_85
+     - 1 ms
+     - 0.81 / 1.18
+     - +0.9 / +0.7
+     - 1.3683
+     - 
+   * - sf_27
+     - 1 us
+     - 0.98 / 1.76
+     - +0.9 / -0.6
+     - 0.8732
+     - 
+   * - sf_27
+     - 10 us
+     - 0.37 / 0.64
+     - +0.6 / +0.2
+     - 0.9932
+     - 0.424 / 0.422
+   * - sf_27
+     - 100 us
+     - 0.06 / 0.26
+     - +0.5 / +0.4
+     - 1.0884
+     - 
+   * - sf_27
+     - 1 ms
+     - 0.54 / 0.71
+     - +0.4 / +0.4
+     - 1.1711
+     - 
+   * - sf_m40
+     - 1 us
+     - 0.59 / 1.35
+     - +0.8 / -0.1
+     - 0.7290
+     - 
+   * - sf_m40
+     - 10 us
+     - 0.27 / 0.69
+     - +1.0 / +0.7
+     - 0.8402
+     - 0.381 / 0.379
+   * - sf_m40
+     - 100 us
+     - 0.04 / 0.21
+     - +0.6 / +0.5
+     - 0.9358
+     - 
+   * - sf_m40
+     - 1 ms
+     - 0.31 / 0.38
+     - +0.6 / +0.5
+     - 1.0100
+     - 
+   * - sf_85
+     - 1 us
+     - 0.92 / 1.98
+     - +1.1 / -0.6
+     - 0.9883
+     - 
+   * - sf_85
+     - 10 us
+     - 0.46 / 0.59
+     - +0.4 / -0.1
+     - 1.1112
+     - 0.472 / 0.469
+   * - sf_85
+     - 100 us
+     - 0.16 / 0.38
+     - +0.6 / +0.3
+     - 1.2138
+     - 
+   * - sf_85
+     - 1 ms
+     - 0.62 / 1.02
+     - +1.3 / +1.2
+     - 1.3081
+     - 
+   * - fs_27
+     - 1 us
+     - 0.93 / 1.70
+     - +0.9 / -0.4
+     - 0.9598
+     - 
+   * - fs_27
+     - 10 us
+     - 0.37 / 0.50
+     - +0.2 / -0.2
+     - 1.0789
+     - 0.430 / 0.428
+   * - fs_27
+     - 100 us
+     - 0.04 / 0.24
+     - +0.3 / +0.2
+     - 1.1735
+     - 
+   * - fs_27
+     - 1 ms
+     - 0.67 / 0.81
+     - +0.2 / +0.2
+     - 1.2559
+     - 
+   * - fs_m40
+     - 1 us
+     - 0.60 / 1.28
+     - +0.7 / -0.2
+     - 0.8167
+     - 
+   * - fs_m40
+     - 10 us
+     - 0.37 / 0.70
+     - +1.0 / +0.6
+     - 0.9267
+     - 0.388 / 0.385
+   * - fs_m40
+     - 100 us
+     - 0.03 / 0.21
+     - +0.6 / +0.5
+     - 1.0215
+     - 
+   * - fs_m40
+     - 1 ms
+     - 0.45 / 0.50
+     - +0.4 / +0.4
+     - 1.0954
+     - 
+   * - fs_85
+     - 1 us
+     - 0.99 / 1.74
+     - +1.1 / -0.4
+     - 1.0740
+     - 
+   * - fs_85
+     - 10 us
+     - 0.44 / 0.51
+     - -0.0 / -0.4
+     - 1.1965
+     - 0.475 / 0.472
+   * - fs_85
+     - 100 us
+     - 0.11 / 0.36
+     - +0.4 / +0.2
+     - 1.2987
+     - 
+   * - fs_85
+     - 1 ms
+     - 0.74 / 1.14
+     - +1.0 / +0.9
+     - 1.3936
+     - 
+
+Row 1 holds at every corner and t_i, with 1.98 % at worst (sf_85, 1 us),
+and ``acc_lock_vd`` with 1.3 mV at worst. Row 5 reads 0.378 uA to 0.487 uA.
+Of the 120 sample runs, 115 meet row 1, the worst at 3.25 % (sample 21 at
+1 us), and ``acc_lock_vd`` holds with 3.65 mV at worst. Five runs gave no
+figure, so row 1 under mismatch is not met in the release form:
+
+- Sample 6 fails at all four t_i. A reset follows every P1 edge within about
+  10 ns, because the discriminator's QC latch sets as P1 rises although DP1
+  is low, so the element never fires. The same deck at the reference setting
+  (t_i/3000, chgtol 1e-16) does the same at 1 us, so this is a race of the
+  logic under mismatch, not of the numerics.
+- Sample 16 at 1 ms fires its first DP1 5.03 ms after the P1 edge from V_D
+  for 1.1 t_i, and at the reference setting not by 6.5 ms.
+
+The pending row ``ludel-release:spec:row1_lock_error_mc`` holds both, and the
+logic's redraw, the next step, takes both samples as its cases. The stretch
+range gave a figure in 8 of its 30 runs, each after the start was placed
+again and each past 5 % (8.4 % at fs_85 and 10 ms, 44 % to 72 % at 100 ms);
+the other 22 lost a period, as its pending row records.

@@ -700,10 +700,7 @@ proc ludel::loopbench::study {args} {
     for {set i 0} {$i < [llength $args]} {incr i} {
         set word [lindex $args $i]
         if {$word eq "-jobs"} {
-            set workers [lindex $args [incr i]]
-            if {![string is integer -strict $workers] || $workers < 1} {
-                ludel::fail "benchstudy: -jobs '$workers' is not a whole number above zero"
-            }
+            set workers [ludel::loopsim::workers benchstudy [lindex $args [incr i]]]
         } elseif {$word in {settings autozero} && $kind eq ""} {
             set kind $word
         } else {
@@ -935,8 +932,9 @@ proc ludel::loopbench::picture {svg args} {
             }
             lappend blocks [join $lines \n]
             set factor [expr {$side eq "high" ? "1.1" : "0.9"}]
+            set shown [regsub {^([0-9.]+)([munp])$} $label {\1 \2s}]
             lappend plots "data index $index with linespoints lc rgb '$colour' [dict get $styles $side] pt 7 ps 0.6\
-                title 't_i = $label, start at $factor t_i'"
+                title 't_i = $shown, start at $factor t_i'"
             incr index
         }
     }

@@ -508,6 +508,14 @@ proc ludel::loopsim::run_all {jobs {keep 0} {workers ""} {tool loopsim}} {
     return $results
 }
 
+# The value of a study's -jobs option
+proc ludel::loopsim::workers {command value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        ludel::fail "$command: -jobs '$value' is not a whole number above zero"
+    }
+    return $value
+}
+
 proc ludel::loopsim::shell_quote {word} {
     return "'[string map {' '\\''} $word]'"
 }
@@ -664,10 +672,7 @@ proc ludel::loopsim::study {args} {
     for {set i 0} {$i < [llength $args]} {incr i} {
         set word [lindex $args $i]
         if {$word eq "-jobs"} {
-            set workers [lindex $args [incr i]]
-            if {![string is integer -strict $workers] || $workers < 1} {
-                ludel::fail "loopstudy: -jobs '$workers' is not a whole number above zero"
-            }
+            set workers [workers loopstudy [lindex $args [incr i]]]
         } elseif {[ludel::files::is_number $word] && $word > 0} {
             lappend tis $word
         } else {

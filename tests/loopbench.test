@@ -291,5 +291,15 @@ test loopbench-picture {the picture is gnuplot's SVG, its first line naming its 
     set svg [file join [temporaryDirectory] lock.svg]
     ludel::loopbench::picture $svg [bench_case command_10u.txt]
     set lines [split [viewFile $svg] \n]
-    list [lindex $lines 0] [string match "<svg*" [lindex $lines 1]] [regexp -all {<title>ti = 10u, start at (1\.1|0\.9) ti</title>} [viewFile $svg]]
+    list [lindex $lines 0] [string match "<svg*" [lindex $lines 1]] [regexp -all {<title>ti = 10 us, start at (1\.1|0\.9) ti</title>} [viewFile $svg]]
 } -output "lockpicture: *" -match glob -result {{<!-- made by bin/ludel lockpicture from the lock bench's runs loopbench -->} 1 2}
+
+test loopbench-same-run {a stored run is taken again only when its corner, t_i, start, periods, autozero and options are the job's} -body {
+    set result {td {1e-6} ti 1e-06 periods 10 autozero 5e-07 corner tt_27 vd_start 0.92 options {method euler steps 1000 chgtol 1e-13 klu 1 bypass 1}}
+    set words {s_tt_27_1u_c13_s1000 tt_27 1e-6 0.92 10 5e-07 -steps 1000 -chgtol 1e-13}
+    list [ludel::loopbench::same_run $result $words] \
+        [ludel::loopbench::same_run $result [lreplace $words end end 1e-14]] \
+        [ludel::loopbench::same_run $result [lreplace $words 3 3 0.93]] \
+        [ludel::loopbench::same_run $result [lreplace $words 1 1 ss_m40]] \
+        [ludel::loopbench::same_run {td {1e-6}} $words]
+} -result {1 0 0 0 0}

@@ -106,7 +106,9 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
 Loop runs take backward Euler at a maximum step of t_i/500, KLU and device
 bypass unless told otherwise (`-steps`, `-method`, `-reltol`, `-chgtol`,
 `-trtol`, `-klu`, `-bypass`), and stop at a count of timepoints rather than a
-wall time.
+wall time. The loop benches on the extracted loop take the setting chosen on
+it, with a chgtol and a step for each t_i, and an autozero of 0.5 t_i
+(`doc/ci_budget.rst`, The setting of the loop benches).
 
 `design/cell_figures.tsv` holds kd, the pump's slopes, intercepts and off-state
 current, the discriminator's extra widths and the three cells' supply currents
