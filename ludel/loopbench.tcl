@@ -715,20 +715,20 @@ proc ludel::loopbench::study {args} {
     # A run of this build whose t_i, periods, start and options are the job's
     # is taken again, so that a study grown by a t_i runs only the new jobs
     set results [dict create]
-    set todo {}
+    set to_run {}
     foreach job $jobs {
         set words [lindex $job 1]
         set path [file join $ludel::root build run benchrun_[lindex $words 0] result.txt]
         if {[file exists $path] && ![catch {ludel::files::read_text $path} result] && [same_run $result $words]} {
             dict set results [lindex $words 0] $result
         } else {
-            lappend todo $words
+            lappend to_run $words
         }
     }
-    ludel::progress "benchstudy $kind: [llength $jobs] runs of the extracted loop, [llength $todo] to run\
-        and [expr {[llength $jobs] - [llength $todo]}] taken from this build"
-    if {[llength $todo] > 0} {
-        set results [dict merge $results [ludel::loopsim::run_all $todo 1 $workers benchrun]]
+    ludel::progress "benchstudy $kind: [llength $jobs] runs of the extracted loop, [llength $to_run] to run\
+        and [expr {[llength $jobs] - [llength $to_run]}] taken from this build"
+    if {[llength $to_run] > 0} {
+        set results [dict merge $results [ludel::loopsim::run_all $to_run 1 $workers benchrun]]
     }
     set rows [study_rows $jobs $results [expr {$kind eq "settings" ? "all" : "first"}]]
     set path [file join $ludel::root build study bench_$kind.tsv]
