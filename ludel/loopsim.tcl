@@ -133,10 +133,9 @@ proc ludel::loopsim::deck {name kit vdd vd_start settings tis starts netlists co
 
 # V_D and the latches: the element idle and the discriminator clear
 proc ludel::loopsim::ic_lines {vd_start vdd flat} {
-    set ic [list ".ic v(vd)=$vd_start v(xloop.xdelay.q)=0 v(xloop.xdelay.qb)=$vdd" \
-        "+ v(xloop.xdisc.q1)=0 v(xloop.xdisc.q1b)=$vdd v(xloop.xdisc.q2)=0 v(xloop.xdisc.q2b)=$vdd" \
-        "+ v(xloop.xdisc.qc)=0 v(xloop.xdisc.qcb)=$vdd v(xloop.xdisc.f)=0 v(xloop.xdisc.fb)=$vdd" \
-        "+ v(xloop.xdisc.m1)=0 v(xloop.xdisc.m2)=0 v(xloop.xdisc.mc)=0 v(xloop.xdisc.mf)=0"]
+    set ic [list ".ic v(vd)=$vd_start v(xloop.arm)=0 v(xloop.xdelay.qb)=$vdd v(xloop.xdelay.m)=0" \
+        "+ v(xloop.miss)=0 v(xloop.xdelay.missb)=$vdd v(xloop.xdelay.mf)=0" \
+        "+ v(xloop.xdisc.q2)=0 v(xloop.xdisc.q2b)=$vdd v(xloop.xdisc.m2)=0 v(xloop.rst)=0 v(xloop.xdisc.sn)=0"]
     # A flat extraction names the cells' nodes xdelay_q, not xdelay.q
     if {$flat} {
         set ic [string map {xloop.xdelay. xloop.xdelay_ xloop.xdisc. xloop.xdisc_} $ic]

@@ -8,12 +8,12 @@ namespace eval ludel::spec {
             tail [list dict $device] switch_n [list dict $device] steer_p [list dict $device] \
             logic_p [list dict $device] logic_n [list dict $device] \
             read_p [list dict $device] read_n [list dict $device] \
-            delay_p [list dict $device] delay_n [list dict $device]]]]
+            slow_n [list dict $device] load_n [list dict $device]]]]
     variable disc_schema [dict create \
         kit string vdd positive \
         devices [list dict [dict create \
             logic_p [list dict $device] logic_n [list dict $device] \
-            hold_p [list dict $device] hold_n [list dict $device]]]]
+            slow_p [list dict $device] load_n [list dict $device]]]]
     variable pump_schema [dict create \
         kit string vdd positive m positive ibias_na positive pullin_units positive \
         devices [list dict [dict create \
@@ -27,7 +27,7 @@ namespace eval ludel::spec {
     variable min_l 0.15
     # The loop's logic rule on leakage: an off pfet_01v8 of W 0.84 um leaks
     # 27 nA at L = 0.15 um and about 5 pA at L = 0.25 um at ff_85
-    variable logic_pmos_roles {logic_p read_p switch_p}
+    variable logic_pmos_roles {logic_p read_p switch_p slow_p}
     variable logic_pmos_min_l 0.25
     variable mim_min 2.0
     variable mim_max 30.0

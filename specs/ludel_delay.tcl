@@ -25,6 +25,6 @@ devices {
     logic_n  {w 0.42 l 0.15}
     read_p   {w 0.84 l 0.25}
     read_n   {w 0.42 l 0.15}
-    delay_p  {w 0.84 l 2}
-    delay_n  {w 0.42 l 2}
+    slow_n   {w 0.42 l 15}
+    load_n   {w 1 l 1}
 }

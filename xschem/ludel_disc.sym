@@ -6,35 +6,29 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
-T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=VDD dir=inout}
-L 7 130 -50 150 -50 {}
-T {VDD} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=VSS dir=inout}
-L 7 130 -30 150 -30 {}
-T {VSS} 125 -34 0 1 0.2 0.2 {}
-B 5 -152.5 -52.5 -147.5 -47.5 {name=P1 dir=in}
-L 4 -150 -50 -130 -50 {}
-T {P1} -125 -54 0 0 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=P2 dir=in}
-L 4 -150 -30 -130 -30 {}
-T {P2} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=DP1 dir=in}
-L 4 -150 -10 -130 -10 {}
-T {DP1} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=ARM dir=in}
-L 4 -150 10 -130 10 {}
-T {ARM} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=RST dir=out}
-L 4 130 -10 150 -10 {}
-T {RST} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=LEAD dir=out}
-L 4 130 10 150 10 {}
-T {LEAD} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=LAG dir=out}
-L 4 130 30 150 30 {}
-T {LAG} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=MISS dir=out}
-L 4 130 50 150 50 {}
-T {MISS} 125 46 0 1 0.2 0.2 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=VDD dir=inout}
+L 7 130 -40 150 -40 {}
+T {VDD} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VSS dir=inout}
+L 7 130 -20 150 -20 {}
+T {VSS} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=P2 dir=in}
+L 4 -150 -40 -130 -40 {}
+T {P2} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=DP1 dir=in}
+L 4 -150 -20 -130 -20 {}
+T {DP1} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=ARM dir=in}
+L 4 -150 0 -130 0 {}
+T {ARM} -125 -4 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=RST dir=out}
+L 4 130 0 150 0 {}
+T {RST} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=LEAD dir=out}
+L 4 130 20 150 20 {}
+T {LEAD} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=LAG dir=out}
+L 4 130 40 150 40 {}
+T {LAG} 125 36 0 1 0.2 0.2 {}
