@@ -165,8 +165,9 @@ proc ludel::loopbench::read_delvto {log} {
 # A run of the loop: P1 rises at the end of the autozero and every 2 t_i
 # after it, V_D and the latches start from .ic. After the periods the mean
 # V_D and supply current of the last READ periods go to loopbench.mean, and
-# the first replica device's delvto to the log.
-proc ludel::loopbench::run_deck {title header netlist vdd vd_start ti periods autozero setting devices read} {
+# the first replica device's delvto to the log. With RAW named, every node is
+# saved and the transient written to that binary raw file.
+proc ludel::loopbench::run_deck {title header netlist vdd vd_start ti periods autozero setting devices read {raw ""}} {
     variable edge
     set starts {}
     for {set k 0} {$k <= $periods} {incr k} {
@@ -185,8 +186,8 @@ proc ludel::loopbench::run_deck {title header netlist vdd vd_start ti periods au
         ".option chgtol=$chgtol $integration" ".option $solver bypass=$bypass" "" "* BENCH" {*}[bench_lines $vdd]]
     lappend lines {*}[ludel::loopsim::pwl Vp1 P1 $p1] {*}[ludel::loopsim::pwl Vp2 P2 $p2]
     lappend lines "Xloop VDD VSS P1 P2 DP1 VD IBIAS ludel_loop" {*}[ludel::loopsim::ic_lines $vd_start $vdd 1]
-    set control [list "save v(p1) v(dp1) v(vd) i(vdd)"]
-    foreach line [ludel::loopsim::measures $tis $starts $vdd $step $limit] {
+    set control [list [expr {$raw eq "" ? "save v(p1) v(dp1) v(vd) i(vdd)" : "save all"}]]
+    foreach line [ludel::loopsim::measures $tis $starts $vdd $step $limit $raw] {
         if {[string match "rusage*" $line]} {
             continue
         }
@@ -377,11 +378,12 @@ proc ludel::loopbench::search {folder title header netlist vdd devices} {
 }
 
 # One run of the loop in FOLDER under NAME: returns a dict of t_i, td, vd
-# (at each P1 edge), vd_mean, idd_mean, delvto, counts and seconds
-proc ludel::loopbench::transient {folder name title header netlist vdd vd_start ti periods autozero setting devices read} {
+# (at each P1 edge), vd_mean, idd_mean, delvto, counts and seconds. With RAW
+# set, the run's every node goes into NAME.raw.
+proc ludel::loopbench::transient {folder name title header netlist vdd vd_start ti periods autozero setting devices read {raw 0}} {
     variable edge
-    lassign [run_deck $title $header $netlist $vdd $vd_start $ti $periods $autozero $setting $devices $read] \
-        text starts stop limit step
+    lassign [run_deck $title $header $netlist $vdd $vd_start $ti $periods $autozero $setting $devices $read \
+        [expr {$raw ? "$name.raw" : ""}]] text starts stop limit step
     set deck [file join $folder $name.sp]
     foreach file {loopsim.dat loopsim.end loopbench.mean} {
         file delete [file join $folder $file]
@@ -549,8 +551,9 @@ proc ludel::loopbench::command {bench} {
 
 # RUNS OUTSIDE SIGNOFF
 # bin/ludel benchrun NAME CORNER TI VD_START PERIODS AUTOZERO ?-steps N
-# -chgtol C -klu 0|1 -bypass 0|1?: one run of signoff's flat extraction of
-# the loop at a corner, for the studies, into build/run/benchrun_NAME
+# -chgtol C -klu 0|1 -bypass 0|1 -raw 0|1?: one run of signoff's flat
+# extraction of the loop at a corner, for the studies, into
+# build/run/benchrun_NAME, with -raw 1 its every node into run.raw there
 proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} {
     variable setting
     variable read_periods
@@ -571,10 +574,11 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
     if {[llength $args] % 2} {
         ludel::fail "benchrun: option '[lindex $args end]' has no value"
     }
+    set raw 0
     foreach {option value} $args {
         set key [string range $option 1 end]
-        if {$key ni {steps chgtol klu bypass}} {
-            ludel::fail "benchrun: unknown option '$option' (known: -steps, -chgtol, -klu, -bypass)"
+        if {[string index $option 0] ne "-" || $key ni {steps chgtol klu bypass raw}} {
+            ludel::fail "benchrun: unknown option '$option' (known: -steps, -chgtol, -klu, -bypass, -raw)"
         }
         if {$key eq "steps" && (![string is integer -strict $value] || $value < 100)} {
             ludel::fail "benchrun: -steps '$value' must be a whole number of 100 or more"
@@ -582,8 +586,14 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
         if {$key eq "chgtol" && (![ludel::files::is_number $value] || $value <= 0)} {
             ludel::fail "benchrun: -chgtol '$value' is not a charge above zero"
         }
-        if {$key in {klu bypass} && $value ni {0 1}} {
+        if {$key in {klu bypass raw} && $value ni {0 1}} {
             ludel::fail "benchrun: $option '$value' is not 0 or 1"
+        }
+        # The raw file changes no setting of the run, so the studies' results
+        # keep the options they compare
+        if {$key eq "raw"} {
+            set raw $value
+            continue
         }
         dict set options $key $value
     }
@@ -602,13 +612,16 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
     write_spiceinit $folder
     set devices [replica_devices $netlist]
     ludel::progress "benchrun $name: $corner, t_i [ludel::loop::label $ti], $count periods from V_D $vd_start,\
-        autozero [ludel::loop::label $autozero_s], $options"
+        autozero [ludel::loop::label $autozero_s], $options[expr {$raw ? ", every node into run.raw" : ""}]"
     set run [transient $folder run "benchrun $name: ludel_loop at $corner" $header $netlist $vdd $vd_start \
-        $ti $count $autozero_s $run_setting $devices $read_periods]
+        $ti $count $autozero_s $run_setting $devices $read_periods $raw]
     dict set run periods $count
     dict set run options $options
     dict set run corner $corner
     dict set run vd_start $vd_start
+    if {$raw} {
+        dict set run raw [file join $folder run.raw]
+    }
     ludel::files::write_atomic [file join $folder result.txt] $run\n
     puts $run
 }

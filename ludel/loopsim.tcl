@@ -153,15 +153,19 @@ proc ludel::loopsim::count_limit {stop step periods} {
 
 # A failed measure keeps the -1 set before it, which the reader refuses. The
 # run stops at LIMIT accepted timepoints; the time it reached and ngspice's
-# counts go into loopsim.end.
-proc ludel::loopsim::measures {tis starts vdd step limit} {
+# counts go into loopsim.end. With RAW named, the transient's vectors go
+# into that binary raw file before any vector is added to its plot.
+proc ludel::loopsim::measures {tis starts vdd step limit {raw ""}} {
     variable edge
     set stop [lindex $starts end]
     set half [expr {$vdd / 2.0}]
     set lines [list "shell rm -f loopsim.dat loopsim.end" "stop after $limit" \
-        "tran $step [format %.12g $stop] 0 $step" \
-        "let end_time = time\[length(time) - 1\]" \
-        "echo \"end \$&end_time\" > loopsim.end"]
+        "tran $step [format %.12g $stop] 0 $step"]
+    if {$raw ne ""} {
+        lappend lines "write $raw"
+    }
+    lappend lines "let end_time = time\[length(time) - 1\]" \
+        "echo \"end \$&end_time\" > loopsim.end"
     set k 0
     foreach start [lrange $starts 0 end-1] {
         set at [format %.12g $start]
@@ -304,14 +308,15 @@ proc ludel::loopsim::simulate {run deck} {
 # t_d of every period lay within 0.1 % of the reference run (Bench cost and
 # the sign-off time, The setting of the loop runs).
 namespace eval ludel::loopsim {
-    variable defaults {steps 500 method euler reltol 1e-4 chgtol 1e-14 trtol 7 klu 1 bypass 1 view schematic}
+    variable defaults {steps 500 method euler reltol 1e-4 chgtol 1e-14 trtol 7 klu 1 bypass 1 view schematic
+        raw 0}
     variable choices {method {euler gear trap} reltol {1e-3 1e-4 1e-5} chgtol {1e-13 1e-14 1e-15 1e-16} trtol {7 20 50}
-        klu {0 1} bypass {0 1} view {schematic extracted layout}}
+        klu {0 1} bypass {0 1} view {schematic extracted layout} raw {0 1}}
 }
 
 # Options -steps N (maximum steps a t_i, 100 or more), -method, -reltol,
-# -chgtol, -trtol, -klu, -bypass and -view, each from its list of choices. Returns the
-# settings dict.
+# -chgtol, -trtol, -klu, -bypass, -view and -raw, each from its list of
+# choices. Returns the settings dict.
 proc ludel::loopsim::settings {options} {
     variable defaults
     variable choices
@@ -387,13 +392,15 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     set run [file join $ludel::root build run loopsim_$name]
     file delete -force $run
     file mkdir $run
-    set deck_settings [dict remove $settings steps view]
+    set deck_settings [dict remove $settings steps view raw]
+    set raw [expr {[dict get $settings raw] ? "loopsim.raw" : ""}]
 
     # REUSE
     # A deck whose text and netlists equal those of an earlier run in this
-    # build gives the same result, so that run's result is taken.
+    # build gives the same result, so that run's result is taken. A run asked
+    # for its raw file always runs: an earlier one's went with its folder.
     set text [deck $name $kit $vdd $vd_start $deck_settings $tis $starts $netlists \
-        [measures $tis $starts $vdd $step $limit] $flat]
+        [measures $tis $starts $vdd $step $limit $raw] $flat]
     # The key leaves out the project's folder and the netlists' comment lines,
     # which name the folder they were written in, so that a copy of the build
     # elsewhere (a fault's clean copy) finds the runs made here.
@@ -404,7 +411,7 @@ proc ludel::loopsim::run {name ti_list periods_list vd_start args} {
     }
     set key [sha2::sha256 -hex [join $parts \n]]
     set cached [file join $ludel::root build run loopsim_cache $key.txt]
-    if {[file exists $cached]} {
+    if {$raw eq "" && [file exists $cached]} {
         set result [ludel::files::read_text $cached "a cached loop result"]
         if {[catch {dict size $result}] || ![dict exists $result td] || [dict get $result periods] != [llength $tis]} {
             ludel::fail "$cached: not a result of $periods periods"

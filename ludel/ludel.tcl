@@ -14,22 +14,29 @@ namespace eval ludel {
   supply FILE        turn the raw data of the cells' supply bench into their mean currents
   loopsim NAME TI_LIST PERIODS_LIST VD_START [-steps N] [-method euler|gear|trap] [-reltol R]
           [-chgtol C] [-trtol T] [-klu 0|1] [-bypass 0|1] [-view schematic|extracted|layout]
+          [-raw 0|1]
                      simulate the loop at tt_27 from V_D = VD_START, with t_i stepping through
                      TI_LIST for PERIODS_LIST periods each, in build/run/loopsim_NAME; the cells
-                     are their schematics or signoff's extraction
+                     are their schematics or signoff's extraction; -raw 1 saves every node into
+                     loopsim.raw there
   loopstudy [-jobs N] [TI ...]
                      run the loop at tt_27 under every setting of the study's grid and against a
                      reference, into build/study/loop_settings.tsv, and name the cheapest usable
   bench lock         the lock bench of the extracted loop, as signoff's command bench: a DC search of
                      the replica current, then 10 periods from each start
   benchrun NAME CORNER TI VD_START PERIODS AUTOZERO [-steps N] [-chgtol C] [-klu 0|1] [-bypass 0|1]
+          [-raw 0|1]
                      one run of signoff's flat extraction of the loop at a corner, into
-                     build/run/benchrun_NAME
+                     build/run/benchrun_NAME; -raw 1 saves every node into run.raw there
   benchstudy [-jobs N] settings|autozero
                      the settings or the autozero of the loop benches against their references, on the
                      extracted loop at the lock bench's CI corners, into build/study/bench_KIND.tsv
   lockpicture SVG LOG ...
                      the error of each period of both starts of the lock bench's logs, drawn by gnuplot
+  transitions RAW [-period K] [-band B]
+                     the transitions of each node of a loop run's raw file in one period of P1 (the
+                     last complete one, or the K-th), by cell; a node switches when it passes through
+                     the band VDD (0.5 - B) to VDD (0.5 + B), B 0.1 unless given
   extract [--runs process|corner]
                      kappa, UT, I0 and the Id(Vgs) table of each device of specs/devices.tcl at
                      every corner, into build/design; one ngspice run a process (or a corner)
@@ -70,12 +77,13 @@ proc ludel::main {root argv} {
         disc      {1 ludel::bench::disc}
         supply    {1 ludel::bench::supply}
         extract   {{0 2} ludel::extract::run}
-        loopsim   {{4 6 8 10 12 14 16 18 20} ludel::loopsim::command}
+        loopsim   {{4 6 8 10 12 14 16 18 20 22} ludel::loopsim::command}
         loopstudy {{0 1 2 3 4 5 6} ludel::loopsim::study}
         bench     {1 ludel::loopbench::command}
-        benchrun  {{6 8 10 12 14} ludel::loopbench::benchrun}
+        benchrun  {{6 8 10 12 14 16} ludel::loopbench::benchrun}
         benchstudy {{1 2 3} ludel::loopbench::study}
         lockpicture {{2 3 4 5 6 7 8 9} ludel::loopbench::picture}
+        transitions {{1 3 5} ludel::transitions::command}
         install   {1 ludel::install}
     }
     if {$command in {"" help -h --help}} {

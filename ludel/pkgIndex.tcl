@@ -1,5 +1,5 @@
 package ifneeded ludel 0.1 [list apply {{dir} {
-    foreach file {ludel files spec schematic layout delay bench extract loop loopsim loopbench} {
+    foreach file {ludel files spec schematic layout delay bench extract loop loopsim loopbench transitions} {
         source [file join $dir $file.tcl]
     }
     package provide ludel 0.1

@@ -303,3 +303,29 @@ test loopbench-same-run {a stored run is taken again only when its corner, t_i, 
         [ludel::loopbench::same_run $result [lreplace $words 1 1 ss_m40]] \
         [ludel::loopbench::same_run {td {1e-6}} $words]
 } -result {1 0 0 0 0}
+
+# RAW FILE OF A RUN
+test loopbench-run-deck-raw {with a raw file the run saves every node and writes it right after the tran line} -body {
+    set found {}
+    foreach raw {"" run.raw} {
+        set text [lindex [ludel::loopbench::run_deck title {} loop.spice 1.8 1.1 1e-5 2 5e-6 \
+            $ludel::loopbench::setting {xq4} 2 $raw] 0]
+        set lines [split $text \n]
+        lappend found [lsearch -inline -glob $lines save*] [lindex $lines [lsearch -glob $lines "tran *"]+1]
+    }
+    set found
+} -result {{save v(p1) v(dp1) v(vd) i(vdd)} {let end_time = time[length(time) - 1]} {save all} {write run.raw}}
+
+test loopbench-benchrun-raw {benchrun takes -raw 0 or 1 and refuses 2} -body {
+    set root [file join [temporaryDirectory] benchrun_raw]
+    file mkdir $root
+    set saved $ludel::root
+    set ludel::root $root
+    set answers {}
+    foreach value {1 2} {
+        catch {ludel::loopbench::benchrun probe tt_27 10u 1.0 10 5u -raw $value} message
+        lappend answers $message
+    }
+    set ludel::root $saved
+    list [string match "*ludel_loop.spice: no extracted loop*" [lindex $answers 0]] [lindex $answers 1]
+} -result {1 {benchrun: -raw '2' is not 0 or 1}}

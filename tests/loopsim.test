@@ -299,6 +299,53 @@ test loopsim-settings-odd {an option without a value is refused} -body {
     ludel::loopsim::settings {-klu}
 } -returnCodes error -result "loopsim: option '-klu' has no value"
 
+test loopsim-settings-raw {-raw 1 is taken, -raw 2 refused, and the raw file stays out of the deck settings} -body {
+    list [dict get [ludel::loopsim::settings {-raw 1}] raw] [dict get [ludel::loopsim::settings {}] raw] \
+        [catch {ludel::loopsim::settings {-raw 2}} message] $message
+} -result {1 0 1 {loopsim: -raw '2' is not one of 0, 1}}
+
+test loopsim-deck-raw {with a raw file the deck writes it right after the tran line, and so differs from the deck without} -body {
+    lassign [ludel::loopsim::schedule {1e-6} {1}] tis starts
+    set settings {method euler reltol 1e-4 chgtol 1e-14 trtol 7 klu 1 bypass 1}
+    set texts {}
+    foreach raw {"" loopsim.raw} {
+        lappend texts [ludel::loopsim::deck probe sky130A 1.8 1.0 $settings $tis $starts {} \
+            [ludel::loopsim::measures $tis $starts 1.8 2e-9 1000 $raw]]
+    }
+    set lines [split [lindex $texts 1] \n]
+    set at [lsearch -glob $lines "tran *"]
+    list [lindex $lines $at+1] [llength [lsearch -all -glob [split [lindex $texts 0] \n] write*]] \
+        [expr {[lindex $texts 0] ne [lindex $texts 1]}] [llength [lsearch -all -glob $lines save*]]
+} -result {{write loopsim.raw} 0 1 0}
+
+# A stand-in that writes two right periods, and the raw file when the deck asks
+proc loop_raw_ngspice {root} {
+    set calls [file join $root calls]
+    return [loop_fake_ngspice $root [string map [list CALLS $calls] {case "$2" in loopsim.sp)
+    printf 'period 0 p1 5.0005e-05 dp1 1.4e-04 td 8.9995e-05 vd 1.13\nperiod 1 p1 2.44005e-04 dp1 3.3e-04 td 8.5995e-05 vd 1.131\n' > loopsim.dat
+    echo "end 4.38E-04" > loopsim.end
+    if grep -q '^write loopsim.raw$' loopsim.sp; then echo raw > loopsim.raw; fi
+    echo "$2" >> CALLS;;
+esac
+echo "Transient timepoints = 1200"; echo "Transient iterations = 3400"; exit 0}]]
+}
+
+test loopsim-run-raw-cache {a run asked for its raw file runs again where the same run without it is taken from the cache} -body {
+    # Runs without, without, with, with the raw file: the second is taken
+    # from the cache, both runs with the raw file call ngspice
+    set root [loop_scratch run_raw sizing_good.sizing]
+    loop_cells $root
+    close [open [file join $root build spice ludel_loop.spice] w]
+    set bin [loop_raw_ngspice $root]
+    set reused {}
+    foreach raw {0 0 1 1} {
+        set result [loop_with_path $bin {loop_in_root $root {ludel::loopsim::run probe 97e-6 2 1.13 -raw $raw}}]
+        lappend reused [expr {[dict exists $result reused] ? 1 : 0}]
+    }
+    list $reused [llength [split [string trim [viewFile [file join $root calls]]] \n]] \
+        [file exists [file join $root build run loopsim_probe loopsim.raw]]
+} -errorOutput * -match glob -result {{0 1 0 0} 3 1}
+
 test loopsim-deck-options {the deck carries the integration, chgtol, solver and bypass, and trtol only off 7} -body {
     lassign [ludel::loopsim::schedule {1e-6} {1}] tis starts
     set lines {}

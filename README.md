@@ -87,12 +87,15 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
                                       # the same with signoff's extraction of the three cells
     bin/ludel loopsim NAME 1e-4 10 VD_START -view layout
                                       # the same on signoff's flat extraction of the whole loop
+    bin/ludel loopsim NAME 1e-4 10 VD_START -raw 1
+                                      # the same run with every node saved into loopsim.raw in its folder
     bin/ludel loopstudy -jobs 6       # every run setting of the study against its reference,
                                       # into build/study/loop_settings.tsv (about an hour on six cores)
     bin/ludel bench lock              # the lock bench, as signoff's command bench (it reads
                                       # SIGNOFF_CORNER, SIGNOFF_TI, SIGNOFF_SEED and the others)
-    bin/ludel benchrun NAME CORNER TI VD_START PERIODS AUTOZERO [-steps N] [-chgtol C] [-klu 0|1] [-bypass 0|1]
+    bin/ludel benchrun NAME CORNER TI VD_START PERIODS AUTOZERO [-steps N] [-chgtol C] [-klu 0|1] [-bypass 0|1] [-raw 0|1]
                                       # one run of signoff's flat extraction of the loop at a corner
+                                      # (-raw 1: every node into run.raw in its folder)
     bin/ludel benchstudy -jobs 7 settings
                                       # the settings of the loop benches on the extracted loop,
                                       # into build/study/bench_settings.tsv
@@ -100,6 +103,9 @@ The same commands take `ludel_disc` and `ludel_pump`. The loop has its own:
                                       # the autozero before the first P1 edge, into build/study/bench_autozero.tsv
     bin/ludel lockpicture SVG LOG ... # the error of each period of both starts, from the lock
                                       # bench's logs (signoff's command.log of each run)
+    bin/ludel transitions RAW [-period K] [-band B]
+                                      # each node's transitions in the last (or K-th) complete P1
+                                      # period of a run's raw file, by cell (doc/transitions_base_*.txt)
     bin/ludel cellfigures             # the cell benches' figures of the last signoff run
     bin/ludel install cellfigures     # ... over design/cell_figures.tsv, which the sizing reads
 
