@@ -1,35 +1,15 @@
-# Two row pairs. The clock buffers and the flip-flops of DP1 and P2 lie in the
-# lower pair; QC, the missing-edge flag, the reset and the outputs in the upper.
-# Both rows of a pair keep the order of the gate list, so each NMOS device
-# starts under its PMOS partner and nets of one gate can share tracks.
-
-set row_pairs {
-    {
-        pmos {
-            XDBP XDBBP XDAPA XDAPB XPBP XPBBP XPAPA XPAPB XCBP XCBBP XCAPA XCAPB
-            XABP XMB1PA XMB1PB XM1PA XM1PB XS1PA XS1PB XQ1PA XQ1PB XQ1BPA XQ1BPB XMB2PA
-            XMB2PB XM2PA XM2PB XM2PC XS2PA XS2PB XQ2PA XQ2PB XQ2BPA XQ2BPB XMBCPA XMBCPB
-            XMCPA XMCPB XMCPC XSCPA XSCPB XQCPA XQCPB XQCBPA XQCBPB
-        }
-        nmos {
-            XDBN XDBBN XDANA XDANB XPBN XPBBN XPANA XPANB XCBN XCBBN XCANA XCANB
-            XABN XMB1NA XMB1NB XM1NA XM1NB XS1NA XS1NB XQ1NA XQ1NB XQ1BNA XQ1BNB XMB2NA
-            XMB2NB XM2NA XM2NB XM2NC XS2NA XS2NB XQ2NA XQ2NB XQ2BNA XQ2BNB XMBCNA XMBCNB
-            XMCNA XMCNB XMCNC XSCNA XSCNB XQCNA XQCNB XQCBNA XQCBNB
-        }
-    }
-    {
-        pmos {
-            XQLBPA XQLBPB XMBFPA XMBFPB XMFPA XMFPB XMFPC XSFPA XSFPB XFPA XFPB XFBPA
-            XFBPB XRBPA XRBPB XRBPC XRSP XH1P XH2P XRDP XRDBP XLDBPA XLDBPB XLDBPC
-            XLDBPD XLDP XLGBPA XLGBPD XLGBPB XLGBPC XLGP XMSP
-        }
-        nmos {
-            XQLBNA XQLBNB XMBFNA XMBFNB XMFNA XMFNB XMFNC XSFNA XSFNB XFNA XFNB XFBNA
-            XFBNB XRBNA XRBNB XRBNC XRSN XH1N XH2N XRDN XRDBN XLDBNA XLDBNB XLDBNC
-            XLDBND XLDN XLGBNA XLGBNB XLGBNC XLGBND XLGN XMSN
-        }
-    }
+# One row pair in the order of the gate list, so each NMOS device starts
+# under its PMOS partner and nets of one gate can share tracks.
+set pmos_row {
+    XPBP XPBBP XPAPA XPAPB XMB2PA XMB2PB XMB2PC XM2PA XM2PB XQ2BPA XQ2BPB XQ2BPC
+    XQ2PA XQ2PB XRBPA XRBPB XRBPC XRSP XH1P XLDBPA XLDBPB XLDP XLGPA XLGPB XLGPC
 }
+set nmos_row {
+    XPBN XPBBN XPANA XPANB XMB2NA XMB2NB XMB2NC XM2NA XM2NB XQ2BNA XQ2BNB XQ2BNC
+    XQ2NA XQ2NB XRBNC XRBNA XRBNB XRSN XH1N XH1C XLDBNA XLDBNB XLDN XLGNA XLGNB XLGNC
+}
+set matched_groups {}
+set cap_left {}
+set cap_tracks {}
 set share_tracks 1
 set align_partners 1

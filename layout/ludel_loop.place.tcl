@@ -1,7 +1,7 @@
 # CELLS
 # Stacked from the bottom up with their left edges aligned. The pump sits next
 # to the delay element, so VD and IQ4 run only between neighbours.
-set stack {XPUMP XDELAY XDISC}
+set stack {XDISC XPUMP XDELAY}
 
 # CHANNEL
 # One met1 column a net, left of the cells, listed from the cells outwards. VD
