@@ -69,7 +69,7 @@ test flow-layout-unplaced {an instance missing from the placement stops the layo
     set root [scratch_root layout_unplaced]
     file mkdir [file join $root build spice]
     file copy [built_netlist] [file join $root build spice ludel_delay.spice]
-    edit_file [file join $root layout ludel_delay.place.tcl] {XTC1 XA1 XB1 XB2 XA2 XTC2\n\}} "XTC1 XB1 XB2 XA2 XTC2\n\}"
+    edit_file [file join $root layout ludel_delay.place.tcl] {XSWD XTC1 XA1 XB1} "XSWD XTC1 XB1"
     set status [catch {with_root $root {ludel::layout::run ludel_delay}} message]
     list $status [string match "*instance XA1 is not placed*" $message] \
         [file exists [file join $root build gds ludel_delay.gds]]

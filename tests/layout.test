@@ -305,7 +305,7 @@ test layout-loop-built {the loop as built draws clean, with its Cb array of the 
     lassign [layout_in $root ludel_loop] status message gds
     set log [viewFile [file join $root build run layout_ludel_loop.out]]
     list $status $gds [regexp {ludel_loop parts: cells [0-9]+ um2, Cb array 11089 um2 \(9 units of 28.76 um in 4 x 3 slots, 123.38 x 89.88 um\)} $log] \
-        [string match "guard ring of ludel_loop: closed p-tap, li and met1 ring on VSS around 272 devices (261 MOS, 11 MIM)*" [loop_ring_check $root]]
+        [string match "guard ring of ludel_loop: closed p-tap, li and met1 ring on VSS around 178 devices (167 MOS, 11 MIM)*" [loop_ring_check $root]]
 } -output {layout ludel_loop: ludel_loop: * um x * um, 0 DRC errors*} -match glob -result {0 1 1 1}
 
 test layout-loop-follows-sizing {a sizing of six 20 um units redraws the array with six, clean and inside the ring} -body {
@@ -315,7 +315,7 @@ test layout-loop-follows-sizing {a sizing of six 20 um units redraws the array w
     lassign [layout_in $root ludel_loop] status message gds
     set log [viewFile [file join $root build run layout_ludel_loop.out]]
     list $status $gds [regexp {Cb array [0-9]+ um2 \(6 units of 20 um} $log] \
-        [string match "guard ring of ludel_loop: * around 269 devices (261 MOS, 8 MIM)*" [loop_ring_check $root]]
+        [string match "guard ring of ludel_loop: * around 175 devices (167 MOS, 8 MIM)*" [loop_ring_check $root]]
 } -output {layout ludel_loop: ludel_loop: * um x * um, 0 DRC errors*} -match glob -result {0 1 1 1}
 
 test layout-loop-count-differs {a netlist with more Cb units than the sizing stops the layout and leaves no GDS} -body {

@@ -230,7 +230,7 @@ test loopsim-deck-flat {a flat extraction's latches are set by their flat names,
         lappend counts [regexp -all {xloop\.xd(?:elay|isc)\.} $text] [regexp -all {xloop\.xd(?:elay|isc)_} $text]
     }
     set counts
-} -result {14 0 0 14}
+} -result {8 0 0 8}
 
 # COUNT LIMIT AND END OF A RUN
 test loopsim-count-limit {one timepoint a maximum step and the allowance for each period and the autozero} -body {
