@@ -19,7 +19,7 @@ namespace eval ludel::loopbench {
     # the extracted loop (Bench cost and the sign-off time, The setting of
     # the loop benches); a t_i between takes its nearest
     variable setting {method euler klu 1 bypass 1
-        points {1e-6 {1e-13 1000} 1e-5 {1e-13 500} 1e-4 {1e-13 300} 1e-3 {1e-14 500}}}
+        points {1e-6 {1e-13 1000} 1e-5 {1e-13 500} 1e-4 {1e-13 300} 1e-3 {1e-14 300} 1e-2 {1e-14 1000}}}
     # Autozero before the first P1 edge, in t_i
     variable autozero 0.5
     variable vdd_default 1.8
