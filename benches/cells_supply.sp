@@ -26,14 +26,12 @@ Vp2 P2 0 PULSE(0 {vdd} {t0+ti} 10n 10n {ti-10n} {2*ti})
 Vvd VD 0 1.0
 * Q4 into the pump
 Viq IQ4 IQ4P 0
-Xel VDEL VSS P1 RST VD IBIAS IQ4 DP1 ARM ludel_delay
-Xdisc VDISC VSS P1 P2 DP1 ARM RST LEAD LAG MISS ludel_disc
+Xel VDEL VSS P1 RST VD IBIAS IQ4 DP1 ARM MISS ludel_delay
+Xdisc VDISC VSS P2 DP1 ARM RST LEAD LAG ludel_disc
 Xpump VPUMP VSS IQ4P VD LEAD LAG MISS IBIAS ludel_pump
-* element idle, discriminator clear
-.ic v(xel.q)=0 v(xel.qb)={vdd}
-+ v(xdisc.q1)=0 v(xdisc.q1b)={vdd} v(xdisc.q2)=0 v(xdisc.q2b)={vdd}
-+ v(xdisc.qc)=0 v(xdisc.qcb)={vdd} v(xdisc.f)=0 v(xdisc.fb)={vdd}
-+ v(xdisc.m1)=0 v(xdisc.m2)=0 v(xdisc.mc)=0 v(xdisc.mf)=0
+* element idle with its flag clear, discriminator clear
+.ic v(arm)=0 v(xel.qb)={vdd} v(miss)=0 v(xel.missb)={vdd} v(xel.mf)=0
++ v(xdisc.q2)=0 v(xdisc.q2b)={vdd} v(xdisc.m2)=0
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ Vp1 P1 0 PULSE(0 {vdd} 2u 10n 10n {2*duty*tt} {2*tt})
 Vr0 R0 0 PULSE(0 {vdd} 0.5u 10n 10n 20n 1)
 Vr1 R1 0 PULSE(0 {vdd} {2u+1.3*tt} 10n 10n 20n 1)
 Brst RST 0 V=max(v(R0), v(R1))
-Xdut VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM ludel_delay
+Xdut VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM MISS ludel_delay
 
 .control
 set num_threads=1

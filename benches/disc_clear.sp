@@ -4,19 +4,19 @@ lead-lag discriminator and delay element: clearing from set latch states
 * states set by .ic, states that a supply ramp cannot be relied on to avoid,
 * and runs three P1 periods; the third must be an ordinary LEAD cycle. States:
 * 1 element fired (DP1 high), discriminator clear
-* 2 element fired, P2 and missing-edge latches set
-* 3 element armed, V_I low, DP1 and reset latches set
-* 4 element idle, DP1 and missing-edge latches set
-* 5 element armed, P2 and missing-edge latches set
-* 6 element idle, the four masters set and the slaves clear
+* 2 element fired, Q2 of the discriminator and the element's MISS set
+* 3 element armed with V_I at 0 V, Q2 and RST set
+* 4 element idle, MISS and its master MF set
+* 5 element armed with V_I at 0 V, Q2 and MISS set
+* 6 element idle, the masters M, MF and M2 set and the slaves clear
 * Each state runs at P1 duties of 10 %, 50 % and 90 %.
 
 * KLU and device bypass cut the cost at tt_27 by a third. With them at 5 ns
-* every run stayed right, and every edge interval lay within 0.06 ns of a
-* 0.5 ns run at tt_27, ff_85, sf_m40 and ss_m40.
+* every run is right, and every edge interval lies within 0.2 ns of a 0.5 ns
+* run at tt_27, ff_85, sf_m40 and ss_m40 (DP1 to LEAD at ss_m40 the worst).
 .option klu bypass=1
 .param ti=1u duty=0.5 t0=0.5u
-.param eq=0 eqb=1.8 evi=0 q1=0 q2=0 qc=0 f=0 m=0
+.param arm=1.8 dp1=1.8 vi=1.5 m=0 mf=0 miss=0 q2=0 m2=0 rst=0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vp1 P1 0 PULSE(0 {vdd} {t0} 10n 10n {2*ti*duty-10n} {2*ti})
@@ -24,12 +24,15 @@ Vp2 P2 0 PULSE(0 {vdd} {t0+ti} 10n 10n {2*ti*duty-10n} {2*ti})
 Vvd VD 0 1.0
 Ibias VDD IBIAS 50n
 Viq IQ4 0 0.5
-Xel VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM ludel_delay
-Xdisc VDD VSS P1 P2 DP1 ARM RST LEAD LAG MISS ludel_disc
-.ic v(xel.q)={eq} v(xel.qb)={eqb} v(xel.vi)={evi}
-+ v(xdisc.q1)={q1} v(xdisc.q1b)={vdd-q1} v(xdisc.q2)={q2} v(xdisc.q2b)={vdd-q2}
-+ v(xdisc.qc)={qc} v(xdisc.qcb)={vdd-qc} v(xdisc.f)={f} v(xdisc.fb)={vdd-f}
-+ v(xdisc.m1)={m} v(xdisc.m2)={m} v(xdisc.mc)={m} v(xdisc.mf)={m}
+Xel VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM MISS ludel_delay
+Xdisc VDD VSS P2 DP1 ARM RST LEAD LAG ludel_disc
+* Each latch is set on both sides. SN starts low, as the discharged node of
+* power-up, so a reset set here lasts as long as one set by DP1.
+.ic v(arm)={arm} v(xel.qb)={vdd-arm} v(dp1)={dp1} v(xel.vi)={vi}
++ v(xel.m)={m} v(xel.mb)={vdd-m} v(xel.mf)={mf} v(xel.mfb)={vdd-mf}
++ v(miss)={miss} v(xel.missb)={vdd-miss}
++ v(xdisc.q2)={q2} v(xdisc.q2b)={vdd-q2} v(xdisc.m2)={m2} v(xdisc.mb2)={vdd-m2}
++ v(rst)={rst} v(xdisc.rstb)={vdd-rst} v(xdisc.sn)=0
 
 .control
 set num_threads=1
@@ -45,45 +48,54 @@ alter vvd dc = $vd
 foreach state 1 2 3 4 5 6
   foreach duty 0.1 0.5 0.9
     alterparam duty = $duty
-    alterparam eq = 1.8
-    alterparam eqb = 0
-    alterparam evi = 1.5
-    alterparam q1 = 0
-    alterparam q2 = 0
-    alterparam qc = 0
-    alterparam f = 0
+    * element fired, everything else clear
+    alterparam arm = 1.8
+    alterparam dp1 = 1.8
+    alterparam vi = 1.5
     alterparam m = 0
+    alterparam mf = 0
+    alterparam miss = 0
+    alterparam q2 = 0
+    alterparam m2 = 0
+    alterparam rst = 0
+    * Q2 and DP1 high set RST through its gate, so RST is set with them
     if $state = 2
       alterparam q2 = 1.8
-      alterparam f = 1.8
+      alterparam miss = 1.8
+      alterparam rst = 1.8
     end
     if $state = 3
-      alterparam evi = 0
-      alterparam q1 = 1.8
-      alterparam qc = 1.8
+      alterparam dp1 = 0
+      alterparam vi = 0
+      alterparam q2 = 1.8
+      alterparam rst = 1.8
     end
     if $state = 4
-      alterparam eq = 0
-      alterparam eqb = 1.8
-      alterparam evi = 0
-      alterparam q1 = 1.8
-      alterparam f = 1.8
+      alterparam arm = 0
+      alterparam dp1 = 0
+      alterparam vi = 0
+      alterparam mf = 1.8
+      alterparam miss = 1.8
     end
     if $state = 5
-      alterparam evi = 0
+      alterparam dp1 = 0
+      alterparam vi = 0
       alterparam q2 = 1.8
-      alterparam f = 1.8
+      alterparam miss = 1.8
     end
     if $state = 6
-      alterparam eq = 0
-      alterparam eqb = 1.8
-      alterparam evi = 0
+      alterparam arm = 0
+      alterparam dp1 = 0
+      alterparam vi = 0
       alterparam m = 1.8
+      alterparam mf = 1.8
+      alterparam m2 = 1.8
     end
     reset
     alter vvd dc = $vd
-    * The maximum step stays at 5 ns on the redrawn cells. At 10 ns one run at
-    * ff_85 lost DP1 in the third period, and at 20 ns DP1 moved by up to 20 ns.
+    * The maximum step stays at 5 ns. At 7 ns and 10 ns every run was right,
+    * but DP1 to LEAD moved by up to 0.27 ns and 0.4 ns from the 5 ns run, and
+    * at 20 ns 13 runs of 270 did not clear.
     tran 5n 6.45u 0 5n
     * the third period runs from 4.5 us to 6.5 us, with P2 at 5.5 us
     let half = v(vdd)[0] / 2

@@ -241,8 +241,8 @@ proc disc_lag {lag_f {rst_f 3.1082e-05}} {
 }
 
 # A swallowed P1 edge at 7.005 us, DP1 at 8.0005 us, the flag falling 9.5 ns later
-proc disc_swallow {miss_r {rst_r 8.02e-06}} {
-    return "swallow 0.5 7.005e-06 8.0005e-06 $miss_r 8.01e-06 1.79 1.79 0.001 $rst_r 0.001 0"
+proc disc_swallow {miss_r {rst_r 8.02e-06} {miss_f 8.01e-06}} {
+    return "swallow 0.5 7.005e-06 8.0005e-06 $miss_r $miss_f 1.79 1.79 0.001 $rst_r 0.001 0"
 }
 
 # The third period: DP1 at 5.005 us, P2 at 5.505 us, LEAD from 5.006 us
@@ -313,6 +313,23 @@ test disc-flag-before {the flag rising before the swallowed edge reads flag_set 
 
 test disc-flag-reset {a reset before DP1 reads flag_set 0} -body {
     dict get [disc_figures [list [disc_swallow 7.024e-06 7.5e-06]] flag_reset.dat] flag_set
+} -result 0
+
+test disc-flag-falls-after {the flag falling 19 ns after DP1 reads flag_set 1, 21 ns after reads 0} -body {
+    list [dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 8.0195e-06]] fall19.dat] flag_set] \
+        [dict get [disc_figures [list [disc_swallow 7.024e-06 8.03e-06 8.0215e-06]] fall21.dat] flag_set]
+} -result {1 0}
+
+# DP1 of the element creeps up before it snaps, so the flag may fall just before
+# its mid-rail crossing
+test disc-flag-falls-before {the flag falling 19 ns before DP1 reads flag_set 1, 21 ns before reads 0} -body {
+    list [dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 7.9815e-06]] before19.dat] flag_set] \
+        [dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 7.9795e-06]] before21.dat] flag_set]
+} -result {1 0}
+
+test disc-flag-set-again {the flag high again 100 ns after DP1 reads flag_set 0} -body {
+    set line [string map {" 1.79 1.79 0.001 " " 1.79 1.79 1.8 "} [disc_swallow 7.024e-06]]
+    dict get [disc_figures [list $line] set_again.dat] flag_set
 } -result 0
 
 test disc-flag-drops {the flag dropping below Vdd/2 before DP1 reads flag_holds 0} -body {
@@ -417,15 +434,15 @@ test pump-spec-width-below {a pump switch just under the kit's 0.42 um is refuse
 
 test disc-spec-project {the project's discriminator spec is read} -body {
     set spec [ludel::spec::read_disc [file join $ludel::root specs ludel_disc.tcl]]
-    list [dict get $spec vdd] [dict get $spec devices hold_n]
-} -result {1.8 {w 0.42 l 5.5}}
+    list [dict get $spec vdd] [dict get $spec devices slow_p] [dict get $spec devices load_n]
+} -result {1.8 {w 0.42 l 6} {w 4 l 4}}
 
-test disc-spec-width-below {a device of the reset chain just under the kit's 0.42 um is refused} -body {
-    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_w.tcl {^(\s*hold_n\s+.w) 0.42} {\1 0.419}]}
-} -match glob -result "LUDEL: *disc_w.tcl: devices.hold_n.w: 0.419 um is below the kit's 0.42 um"
+test disc-spec-width-below {the slow PMOS of the reset just under the kit's 0.42 um is refused} -body {
+    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_w.tcl {^(\s*slow_p\s+.w) 0.42} {\1 0.419}]}
+} -match glob -result "LUDEL: *disc_w.tcl: devices.slow_p.w: 0.419 um is below the kit's 0.42 um"
 
 test disc-spec-unknown-key {an unknown device role in the discriminator spec is refused} -body {
-    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_key.tcl {^(\s*hold_n .*)$} "\\1\n    reset_n {w 0.42 l 1}"]}
+    ludel_error {ludel::spec::read_disc [cell_spec_variant ludel_disc disc_key.tcl {^(\s*load_n .*)$} "\\1\n    reset_n {w 0.42 l 1}"]}
 } -match glob -result "LUDEL: *disc_key.tcl: devices.reset_n: unknown key"
 
 # PUMP UNIT COUNTS
