@@ -224,9 +224,7 @@ namespace eval ludel::bench {
         swallow {duty p1_r dp1_r miss_r miss_f miss_min lag_min miss_after rst_r early overlap} \
         clear {state duty dp1_edges lead_edges rst_edges lag_max miss_max p2_r dp1_r lead_r lead_f rst_r overlap}]
     # Times within which the missing-edge flag must follow its edges, and the
-    # largest width error of LEAD in the cycle after clearing. The element's DP1
-    # creeps up before it snaps, and the flag's gate trips below mid-rail, so
-    # the flag may fall that long before DP1 crosses mid-rail as well as after.
+    # largest width error of LEAD in the cycle after clearing
     variable flag_window 20e-9
     variable clear_width 10e-9
 }
@@ -266,7 +264,7 @@ proc ludel::bench::disc_data {path vdd} {
             }
             swallow {
                 set set_in_time [expr {$miss_r >= $p1_r && $miss_r <= $p1_r + $flag_window}]
-                set cleared [expr {abs($miss_f - $dp1_r) <= $flag_window && $miss_after < $half}]
+                set cleared [expr {$miss_f >= $dp1_r && $miss_f <= $dp1_r + $flag_window && $miss_after < $half}]
                 set no_reset [expr {$rst_r >= $dp1_r}]
                 dict lappend result flag_set [expr {$set_in_time && $cleared && $no_reset}]
                 dict lappend result flag_holds [expr {$miss_min > $half && $lag_min > $half}]

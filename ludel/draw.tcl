@@ -9,7 +9,7 @@ namespace eval ludel::draw {
         nand2 {{PA p y a VDD} {PB p y b VDD} {NA n y a 1} {NB n 1 b VSS}}
         aoi21 {{PA p 1 a VDD} {PB p 1 b VDD} {PC p y c 1} {NA n y a 2} {NB n 2 b VSS} {NC n y c VSS}}
         oai21 {{PA p 1 a VDD} {PB p y b 1} {PC p y c VDD} {NC n y c 2} {NA n 2 a VSS} {NB n 2 b VSS}}
-        slowrise {{P p y a VDD slow_p} {N n y a VSS} {C n VSS y VSS load_n}}
+        slowrise {{P p y a VDD slow_p} {N n y a VSS drop_n} {C n VSS y VSS load_n}}
         slowfall {{P p y a VDD} {N n y a VSS slow_n} {C n VSS y VSS load_n}}
     }
 }

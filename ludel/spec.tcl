@@ -13,7 +13,7 @@ namespace eval ludel::spec {
         kit string vdd positive \
         devices [list dict [dict create \
             logic_p [list dict $device] logic_n [list dict $device] \
-            slow_p [list dict $device] load_n [list dict $device]]]]
+            slow_p [list dict $device] drop_n [list dict $device] load_n [list dict $device]]]]
     variable pump_schema [dict create \
         kit string vdd positive m positive ibias_na positive pullin_units positive \
         devices [list dict [dict create \

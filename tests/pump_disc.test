@@ -320,12 +320,9 @@ test disc-flag-falls-after {the flag falling 19 ns after DP1 reads flag_set 1, 2
         [dict get [disc_figures [list [disc_swallow 7.024e-06 8.03e-06 8.0215e-06]] fall21.dat] flag_set]
 } -result {1 0}
 
-# DP1 of the element creeps up before it snaps, so the flag may fall just before
-# its mid-rail crossing
-test disc-flag-falls-before {the flag falling 19 ns before DP1 reads flag_set 1, 21 ns before reads 0} -body {
-    list [dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 7.9815e-06]] before19.dat] flag_set] \
-        [dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 7.9795e-06]] before21.dat] flag_set]
-} -result {1 0}
+test disc-flag-falls-before {the flag falling 0.5 ns before DP1 reads flag_set 0} -body {
+    dict get [disc_figures [list [disc_swallow 7.024e-06 8.02e-06 8.0e-06]] before.dat] flag_set
+} -result 0
 
 test disc-flag-set-again {the flag high again 100 ns after DP1 reads flag_set 0} -body {
     set line [string map {" 1.79 1.79 0.001 " " 1.79 1.79 1.8 "} [disc_swallow 7.024e-06]]

@@ -21,17 +21,19 @@ set gates {
 
     {W1  slowfall {ARM}          QBD   logic}
 
-    {N6  fire     {S1 CH QBD}    DP1   logic}
-    {N7  nor2     {QB DP1}       CH    logic}
+    {N6  fire     {S1 CH QBD}    F     logic}
+    {N7  nor2     {QB F}         CH    logic}
     {I2  inv      {CH}           X     logic}
+    {I3  inv      {F}            DPB   logic}
+    {I4  inv      {DPB}          DP1   logic}
 
     {F1  aoi21    {P1BD CH MF}   MFB   logic}
     {F2  nor2     {X MFB}        MF    logic}
     {F3  aoi21    {P1BB MF MISS} MISSB logic}
-    {F4  nor2     {DP1 MISSB}    MISS  logic}
+    {F4  nor2     {X MISSB}      MISS  logic}
 }
 
-# The gate that reads S1: DP1 = not (S1 and CH, or QBD), with its S1 devices
+# The gate that reads S1: F = not (S1 and CH, or QBD), with its S1 devices
 # drawn in roles of their own
 set kinds {
     fire {{PA p 1 c VDD} {PB p y a 1 read_p} {PC p y b 1} {NA n y a 2 read_n} {NB n 2 b VSS} {NC n y c VSS}}
@@ -74,8 +76,8 @@ set titles {
     I1     {clock of P1: P1B = not P1, P1BD high once P1 has been low for two gate delays}
     N1     {P1 flip-flop: master M armed while P1BD, slave ARM set by P1BB and M, both cleared by RST}
     W1     {enable of the gate that reads S1: QBD falls slowly once ARM is set}
-    N6     {fired: DP1 = not (S1 and CH, or QBD); charging CH = NOR(QB, DP1); X = not CH drives Ca}
-    F1     {missing-edge flag: master MF armed while P1 is low and the element charges, MISS set by the next P1 edge, cleared by DP1}
+    N6     {fired: F = not (S1 and CH, or QBD); charging CH = NOR(QB, F); X = not CH drives Ca; DP1 = F through two inverters}
+    F1     {missing-edge flag: master MF armed while P1 is low and the element charges, MISS set by the next P1 edge, both cleared by X once the element has fired}
     stage  {first stage, starved by a tail that copies I_in, with a floor from IBIAS}
     switch {autozero switch and reset of V_I}
     steer  {steering of the source current}

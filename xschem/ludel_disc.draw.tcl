@@ -15,7 +15,7 @@ set gates {
     {PA   nor2     {P2 PBB}      PA    logic}
 
     {MB2  aoi21    {PA ARM M2}   MB2   logic}
-    {M2   nor2     {SN MB2}      M2    logic}
+    {M2   nor2     {RST MB2}     M2    logic}
     {Q2B  aoi21    {PBB M2 Q2}   Q2B   logic}
     {Q2   nor2     {SN Q2B}      Q2    logic}
 
@@ -34,8 +34,8 @@ set ports {{VDD iopin} {VSS iopin} {P2 ipin} {DP1 ipin} {ARM ipin}
 # Titles of the schematic's rows, by the first gate of each
 set titles {
     PB  {clock of P2: PB = not P2, PA high once P2 has been low for two gate delays}
-    MB2 {P2 flip-flop: master M2 armed while PA and ARM, slave Q2 set by PBB and M2, both cleared by SN}
-    RB  {reset: RST set by DP1 while Q2, held until Q2 clears; SN rises slowly from RSTB and clears the P2 flip-flop}
+    MB2 {P2 flip-flop: master M2 armed while PA and ARM and cleared by RST, slave Q2 set by PBB and M2 and cleared by SN}
+    RB  {reset: RST set by DP1 while Q2, held until Q2 clears; SN rises slowly from RSTB and clears Q2}
     LDB {outputs: LEAD = DP1 and not Q2; LAG = Q2 and not DP1, held off by RST}
 }
 

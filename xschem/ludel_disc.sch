@@ -7,8 +7,8 @@ V {}
 S {}
 E {}
 T {clock of P2: PB = not P2, PA high once P2 has been low for two gate delays} -120 -95 0 0 0.4 0.4 {}
-T {P2 flip-flop: master M2 armed while PA and ARM, slave Q2 set by PBB and M2, both cleared by SN} -120 145 0 0 0.4 0.4 {}
-T {reset: RST set by DP1 while Q2, held until Q2 clears; SN rises slowly from RSTB and clears the P2 flip-flop} -120 505 0 0 0.4 0.4 {}
+T {P2 flip-flop: master M2 armed while PA and ARM and cleared by RST, slave Q2 set by PBB and M2 and cleared by SN} -120 145 0 0 0.4 0.4 {}
+T {reset: RST set by DP1 while Q2, held until Q2 clears; SN rises slowly from RSTB and clears Q2} -120 505 0 0 0.4 0.4 {}
 T {outputs: LEAD = DP1 and not Q2; LAG = Q2 and not DP1, held off by RST} -120 745 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=PBP
 W=0.84
@@ -278,7 +278,7 @@ spiceprefix=X
 ludel_role=logic_p}
 C {lab_pin.sym} 1580 210 0 1 {name=l_57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 270 0 1 {name=l_58 sig_type=std_logic lab=m2_1}
-C {lab_pin.sym} 1540 240 0 0 {name=l_59 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1540 240 0 0 {name=l_59 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1580 240 0 1 {name=l_60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 240 0 0 {name=M2PB
 W=0.84
@@ -314,7 +314,7 @@ spiceprefix=X
 ludel_role=logic_n}
 C {lab_pin.sym} 2100 210 0 1 {name=l_65 sig_type=std_logic lab=M2}
 C {lab_pin.sym} 2100 270 0 1 {name=l_66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2060 240 0 0 {name=l_67 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2060 240 0 0 {name=l_67 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2100 240 0 1 {name=l_68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 240 0 0 {name=M2NB
 W=0.42
@@ -678,7 +678,7 @@ C {lab_pin.sym} 2060 600 0 0 {name=l_147 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2100 600 0 1 {name=l_148 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=H1N
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -689,7 +689,7 @@ nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-ludel_role=logic_n}
+ludel_role=drop_n}
 C {lab_pin.sym} 2360 570 0 1 {name=l_149 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 2360 630 0 1 {name=l_150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 600 0 0 {name=l_151 sig_type=std_logic lab=RSTB}
