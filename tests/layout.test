@@ -288,7 +288,7 @@ proc loop_ring_check {root} {
     return $output
 }
 
-# Six units of 20 um in place of the sizing's nine of 28.76 um
+# Six units of 20 um in place of the sizing's nine of 28.7 um
 proc six_units {} {
     set lines {}
     foreach k {1 2 3 4 5 6} {
@@ -297,41 +297,41 @@ proc six_units {} {
     return [join $lines \n]
 }
 
-# The generator's unit of 28.76 um is 30.62 x 29.16 um with its bottom plate
-# contact, so four columns at 30.92 um and three rows at 30.36 um, less one
-# gap each, span 123.38 x 89.88 um, 11,089 um2.
+# The generator's unit of 28.7 um is 30.56 x 29.10 um with its bottom plate
+# contact, so four columns at 30.86 um and three rows at 30.30 um, less one
+# gap each, span 123.14 x 89.70 um, 11,046 um2.
 test layout-loop-built {the loop as built draws clean, with its Cb array of the hand figure, and its ring passes the rule script} -body {
     set root [loop_scratch layout_loop]
     lassign [layout_in $root ludel_loop] status message gds
     set log [viewFile [file join $root build run layout_ludel_loop.out]]
-    list $status $gds [regexp {ludel_loop parts: cells [0-9]+ um2, Cb array 11089 um2 \(9 units of 28.76 um in 4 x 3 slots, 123.38 x 89.88 um\)} $log] \
-        [string match "guard ring of ludel_loop: closed p-tap, li and met1 ring on VSS around 178 devices (167 MOS, 11 MIM)*" [loop_ring_check $root]]
+    list $status $gds [regexp {ludel_loop parts: cells [0-9]+ um2, Cb array 11046 um2 \(9 units of 28.7 um in 4 x 3 slots, 123.14 x 89.70 um\)} $log] \
+        [string match "guard ring of ludel_loop: closed p-tap, li and met1 ring on VSS around 182 devices (171 MOS, 11 MIM)*" [loop_ring_check $root]]
 } -output {layout ludel_loop: ludel_loop: * um x * um, 0 DRC errors*} -match glob -result {0 1 1 1}
 
 test layout-loop-follows-sizing {a sizing of six 20 um units redraws the array with six, clean and inside the ring} -body {
     set netlist [viewFile [file join $ludel::root build spice ludel_loop.spice]]
     regexp {(?:XCB\[[0-9]+\][^\n]*\n)+} $netlist units
-    set root [loop_scratch layout_loop_six {{cb {units 9 side 28.76}} {cb {units 6 side 20}}} [list $units "[six_units]\n"]]
+    set root [loop_scratch layout_loop_six {{cb {units 9 side 28.7}} {cb {units 6 side 20}}} [list $units "[six_units]\n"]]
     lassign [layout_in $root ludel_loop] status message gds
     set log [viewFile [file join $root build run layout_ludel_loop.out]]
     list $status $gds [regexp {Cb array [0-9]+ um2 \(6 units of 20 um} $log] \
-        [string match "guard ring of ludel_loop: * around 175 devices (167 MOS, 8 MIM)*" [loop_ring_check $root]]
+        [string match "guard ring of ludel_loop: * around 179 devices (171 MOS, 8 MIM)*" [loop_ring_check $root]]
 } -output {layout ludel_loop: ludel_loop: * um x * um, 0 DRC errors*} -match glob -result {0 1 1 1}
 
 test layout-loop-count-differs {a netlist with more Cb units than the sizing stops the layout and leaves no GDS} -body {
-    set root [loop_scratch layout_loop_count {{cb {units 9 side 28.76}} {cb {units 8 side 28.76}}}]
+    set root [loop_scratch layout_loop_count {{cb {units 9 side 28.7}} {cb {units 8 side 28.7}}}]
     lassign [layout_in $root ludel_loop] status message gds
     list $status [string match "*ludel_loop.spice has 9 Cb units, the sizing 8*" $message] $gds
 } -result {1 1 0}
 
 test layout-loop-side-differs {a Cb unit of another size than the sizing's stops the layout} -body {
-    set root [loop_scratch layout_loop_side {{cb {units 9 side 28.76}} {cb {units 9 side 28.75}}}]
+    set root [loop_scratch layout_loop_side {{cb {units 9 side 28.7}} {cb {units 9 side 28.69}}}]
     lassign [layout_in $root ludel_loop] status message gds
-    list $status [string match "*XCB\\\[9\\\] is 28.76 x 28.76 um, the sizing's Cb unit 28.75 um*" $message] $gds
+    list $status [string match "*XCB\\\[9\\\] is 28.7 x 28.7 um, the sizing's Cb unit 28.69 um*" $message] $gds
 } -result {1 1 0}
 
 test layout-loop-no-sizing {a sizing without its Cb line stops the layout} -body {
-    set root [loop_scratch layout_loop_no_cb {{cb {units 9 side 28.76}} {}}]
+    set root [loop_scratch layout_loop_no_cb {{cb {units 9 side 28.7}} {}}]
     lassign [layout_in $root ludel_loop] status message gds
     list $status [string match "*ludel_loop.sizing: no line 'cb {units N side S}'*" $message] $gds
 } -result {1 1 0}

@@ -70,10 +70,10 @@ test loopbench-vd-prediction {the bench's prediction is the sizing's V_D at that
 
 # THE START SEARCH
 test loopbench-law-current {the target current is kd Ca Vdd / t_d from the delay law at the corner} -body {
-    # tt_27, t_d = 110 us: kd 1.076 + (1.062 - 1.076) log10(1.1) = 1.07542,
-    # Ca 99.913 fF, so 1.07542 x 99.913 fF x 1.8 V / 110 us = 1.7582 nA
+    # tt_27, t_d = 110 us: kd 1.070 + (1.054 - 1.070) log10(1.1) = 1.06934,
+    # Ca 99.913 fF, so 1.06934 x 99.913 fF x 1.8 V / 110 us = 1.7483 nA
     format %.4e [ludel::loopbench::law_current [ludel::loop::inputs] tt_27 1.1e-4]
-} -result 1.7583e-09
+} -result 1.7483e-09
 
 test loopbench-search-exponential {on I = 1 uA exp(-(V_D - 0.4 V)/40 mV) the search finds V_D and the slope} -body {
     set pairs [ludel::loopbench::read_search [bench_case search_good.dat]]
@@ -82,22 +82,22 @@ test loopbench-search-exponential {on I = 1 uA exp(-(V_D - 0.4 V)/40 mV) the sea
     list [format %.5f $vd] [format %.3f $slope]
 } -result {1.02000 -25.000}
 
-test loopbench-search-sides {the 1.1 t_i start lies 8.03 mV above the 0.9 t_i start, the currents 1.1/0.9 apart} -body {
+test loopbench-search-sides {the 1.1 t_i start lies 8.12 mV above the 0.9 t_i start, the currents 1.1/0.9 apart} -body {
     set pairs [ludel::loopbench::read_search [bench_case search_good.dat]]
     set inputs [ludel::loop::inputs]
     set high [lindex [ludel::loopbench::vd_at_current $pairs [ludel::loopbench::law_current $inputs tt_27 1.1e-5]] 0]
     set low [lindex [ludel::loopbench::vd_at_current $pairs [ludel::loopbench::law_current $inputs tt_27 0.9e-5]] 0]
-    # 40 mV x ln(1.1/0.9) = 8.027 mV, and kd falls 0.11 % from 9 to 11 us
-    # (0.025 a decade over log10(11/9) = 0.087), which adds 40 mV x 0.0011
+    # 40 mV x ln(1.1/0.9) = 8.027 mV, and kd falls 0.23 % from 9 to 11 us
+    # (0.0295 a decade over log10(11/9) = 0.087), which adds 40 mV x 0.0023
     format %.2f [expr {1000 * ($high - $low)}]
-} -result 8.07
+} -result 8.12
 
-test loopbench-search-hand {the 100 us start at tt_27 lands where the exponential gives 1.7582 nA} -body {
+test loopbench-search-hand {the 100 us start at tt_27 lands where the exponential gives 1.7483 nA} -body {
     set pairs [ludel::loopbench::read_search [bench_case search_good.dat]]
     set current [ludel::loopbench::law_current [ludel::loop::inputs] tt_27 1.1e-4]
-    # 0.4 V + 40 mV ln(1 uA / 1.7582 nA) = 0.4 V + 40 mV x 6.3434 = 0.65374 V
+    # 0.4 V + 40 mV ln(1 uA / 1.7483 nA) = 0.4 V + 40 mV x 6.3491 = 0.65396 V
     format %.4f [lindex [ludel::loopbench::vd_at_current $pairs $current] 0]
-} -result 0.6537
+} -result 0.6540
 
 test loopbench-search-no-bracket {a target beyond the sweep's currents fails} -body {
     set pairs [ludel::loopbench::read_search [bench_case search_good.dat]]

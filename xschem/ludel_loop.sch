@@ -39,7 +39,7 @@ C {lab_pin.sym} 1050 40 0 0 {name=l_24 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1350 -40 0 1 {name=l_25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1350 -20 0 1 {name=l_26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1350 0 0 1 {name=l_27 sig_type=std_logic lab=VD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CB[9:1] model=cap_mim_m3_1 W=28.76 L=28.76 MF=1 spiceprefix=X ludel_role=cb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CB[9:1] model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X ludel_role=cb}
 C {lab_pin.sym} 1600 -30 0 0 {name=l_28 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1600 30 0 0 {name=l_29 sig_type=std_logic lab=VDD}
 C {iopin.sym} -450 0 0 0 {name=p1 lab=VDD}
