@@ -635,9 +635,10 @@ proc ludel::loopbench::benchrun {name corner ti vd_start count autozero_s args} 
 # reference's.
 namespace eval ludel::loopbench {
     variable study_corners {tt_27 ss_m40 ff_85}
-    variable study_tis {1e-6 1e-5 1e-4 1e-3 1e-2}
-    # The setting is chosen over the lock rows' t_i; the stretch range's
-    # 10 ms is studied and reported beside them
+    # The lock rows' t_i. The stretch range's 10 ms was studied on the first
+    # redrawn loop (Bench cost and the sign-off time, The redrawn logic).
+    variable study_tis {1e-6 1e-5 1e-4 1e-3}
+    # The setting is chosen over the lock rows' t_i
     variable choice_tis {1e-6 1e-5 1e-4 1e-3}
     variable study_periods 10
     variable study_start 1.1
