@@ -10,10 +10,10 @@ lead-lag discriminator: pulse widths, exclusion and the missing edge
 * while the other one runs. The first P2 edge of every run comes before any
 * P1 edge.
 
-* KLU and device bypass cut the cost. With them every edge interval stayed
-* within 0.1 ns of the run without them at all 15 corners, but the width of
-* RST, within 0.6 ns (tt_85); at tt_85 and ss_27 both lie within 0.5 ns of a
-* run at a maximum step of 1 ns.
+* KLU and device bypass cut the cost at tt_27 from 26 s to 20 s. With them
+* every edge interval stayed within 0.1 ns of the run without them at all 15
+* corners, and those of the spacing runs within 0.2 ns of a run at a maximum
+* step of 1 ns at tt_85, ss_27 and ff_m40.
 .option klu bypass=1
 .param ti=10u duty=0.5 td=9.95u swallow=0
 .param t0={ti+1u} period={td > 2*ti ? 4*ti : 2*ti}
@@ -50,8 +50,16 @@ shell rm -f disc.dat
 
 * V_D FOR t_d NEAR 2.5 t_i
 * kd Ca Vdd / 5 us with Ca = 100 fF and kd = 1.14, the element's at this
-* current at tt_27; t_d then lies between 2.1 t_i and 2.9 t_i at every corner
-dc Vvd 0.3 1.7 0.002
+* current at tt_27; t_d then lies between 2.1 t_i and 2.9 t_i at every corner.
+* A point of the sweep costs about 14 ms with both groups, so a sweep at
+* 10 mV finds V_D (0.81 V to 1.17 V over the corners) and one at 2 mV about
+* it places it.
+dc Vvd 0.6 1.5 0.01
+let iq4 = i(viq)
+meas dc vd_coarse when iq4=41n
+let from = vd_coarse - 0.01
+let to = vd_coarse + 0.01
+dc Vvd $&from $&to 0.002
 let iq4 = i(viq)
 meas dc vd_swallow when iq4=41n
 set vd = $&vd_swallow
@@ -102,8 +110,8 @@ foreach duty 0.1 0.5 0.9
   reset
   alter vvd dc = $vd
   * At 20 ns the step spanned the short DP1 pulse, which then went unmeasured.
-  * At 5 ns every edge interval lay within 0.1 ns of a 0.5 ns run at all 15
-  * corners, and t_d within 50 ns.
+  * At 5 ns every edge interval lay within 0.02 ns of a 0.5 ns run at all 15
+  * corners, and t_d within 45 ns.
   tran 5n 12u 0 5n
   let half = v(vdd)[0] / 2
   let first = 3u
@@ -116,11 +124,11 @@ foreach duty 0.1 0.5 0.9
   meas tran dp1_r when v(dp1_swallow)=$&half rise=1 td=$&first
   meas tran miss_r when v(miss_swallow)=$&half rise=1 td=$&first
   meas tran miss_f when v(miss_swallow)=$&half fall=1 td=$&first
-  * DP1 of the element creeps up for tens of nanoseconds before it snaps, and
-  * the flag and LAG fall as it passes about 0.8 V, so each hold ends 20 ns
-  * before DP1 crosses mid-rail, as it starts 20 ns after its edge
+  * each hold ends as DP1 starts to rise, at a tenth of VDD
+  let low = v(vdd)[0] / 10
+  meas tran dp1_start when v(dp1_swallow)=$&low rise=1 td=$&first
   let hold_from = p1_r + 20n
-  let hold_to = dp1_r - 20n
+  let hold_to = dp1_start
   meas tran miss_min min v(miss_swallow) from=$&hold_from to=$&hold_to
   let lag_from = p2_r + 20n
   meas tran lag_min min v(lag_swallow) from=$&lag_from to=$&hold_to

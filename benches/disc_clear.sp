@@ -11,9 +11,9 @@ lead-lag discriminator and delay element: clearing from set latch states
 * 6 element idle, the masters M, MF and M2 set and the slaves clear
 * Each state runs at P1 duties of 10 %, 50 % and 90 %.
 
-* KLU and device bypass cut the cost at tt_27 by a third. With them at 5 ns
-* every run is right, and every edge interval lies within 0.2 ns of a 0.5 ns
-* run at tt_27, ff_85, sf_m40 and ss_m40 (DP1 to LEAD at ss_m40 the worst).
+* KLU and device bypass cut the cost at tt_27 from 52 s to 47 s. With them
+* at 5 ns every edge interval lay within 0.1 ns or 1 % of a 0.5 ns run at
+* tt_27, ff_85, sf_m40 and ss_m40.
 .option klu bypass=1
 .param ti=1u duty=0.5 t0=0.5u
 .param arm=1.8 dp1=1.8 vi=1.5 m=0 mf=0 miss=0 q2=0 m2=0 rst=0
@@ -28,7 +28,9 @@ Xel VDD VSS P1 RST VD IBIAS IQ4 DP1 ARM MISS ludel_delay
 Xdisc VDD VSS P2 DP1 ARM RST LEAD LAG ludel_disc
 * Each latch is set on both sides. SN starts low, as the discharged node of
 * power-up, so a reset set here lasts as long as one set by DP1.
-.ic v(arm)={arm} v(xel.qb)={vdd-arm} v(dp1)={dp1} v(xel.vi)={vi}
+* F, the gate that reads S1, latches through CH, and DP1 follows it through
+* two inverters.
+.ic v(arm)={arm} v(xel.qb)={vdd-arm} v(xel.f)={dp1} v(dp1)={dp1} v(xel.vi)={vi}
 + v(xel.m)={m} v(xel.mb)={vdd-m} v(xel.mf)={mf} v(xel.mfb)={vdd-mf}
 + v(miss)={miss} v(xel.missb)={vdd-miss}
 + v(xdisc.q2)={q2} v(xdisc.q2b)={vdd-q2} v(xdisc.m2)={m2} v(xdisc.mb2)={vdd-m2}
@@ -39,7 +41,14 @@ set num_threads=1
 shell rm -f disc_clear.dat
 
 * V_D FOR 360 nA
-dc Vvd 0.3 1.7 0.002
+* A point of the sweep costs about 13 ms, so a sweep at 10 mV finds V_D (0.70 V
+* to 1.04 V over the corners) and one at 2 mV about it places it.
+dc Vvd 0.6 1.5 0.01
+let iq4 = i(viq)
+meas dc vd_coarse when iq4=360n
+let from = vd_coarse - 0.01
+let to = vd_coarse + 0.01
+dc Vvd $&from $&to 0.002
 let iq4 = i(viq)
 meas dc vd_half when iq4=360n
 set vd = $&vd_half
@@ -93,9 +102,10 @@ foreach state 1 2 3 4 5 6
     end
     reset
     alter vvd dc = $vd
-    * The maximum step stays at 5 ns. At 7 ns and 10 ns every run was right,
-    * but DP1 to LEAD moved by up to 0.27 ns and 0.4 ns from the 5 ns run, and
-    * at 20 ns 13 runs of 270 did not clear.
+    * The maximum step stays at 5 ns. At 10 ns a latch of the discriminator
+    * settled the wrong way in one run of 270 (sf_m40, state 6 at 90 % duty),
+    * which then gave LAG in the third period, and at 20 ns one run did not
+    * clear (ss_27).
     tran 5n 6.45u 0 5n
     * the third period runs from 4.5 us to 6.5 us, with P2 at 5.5 us
     let half = v(vdd)[0] / 2
