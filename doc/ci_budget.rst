@@ -1079,3 +1079,190 @@ its overheads, against the plan's price of 1.9 s a period at 10 us and above
 and 3.8 s at 1 us. The gamma, step, jitter and start-up benches do not fit
 in the remaining 1,900 core-s at this cost, which is why the logic's cost a
 period comes next.
+
+The redrawn logic
+-----------------
+
+The logic of the delay element and the discriminator was redrawn to switch
+as few nodes a period as its function needs (the two cells' notes and The
+adaptive delay loop, ludel_loop, Transitions a period). On signoff's flat
+extraction at tt_27 and 100 us the loop went from 136 node transitions a
+period to 74 (periods that end in LEAD) and 76 (LAG), within the 80 of the
+plan, and the loop from 261 MOS devices to 171.
+
+Cost a period
+~~~~~~~~~~~~~
+
+Each loop ran 10 periods at tt_27 from the same V_D (the study's start for
+t_d = 1.1 t_i) with an autozero of 0.5 t_i, through ``bin/ludel benchrun`` at
+the same setting, the loop before the redraw (the build of commit 137ae2c,
+whose cells are those of commit de541d2) beside the redrawn one (the build of
+commit 09171a4). The six runs of the first three rows ran at once, one a core
+on cores 2 to 7, and the 1 ms runs four at once, after the settings study
+had ended. The seconds are ngspice's for the
+transient, and the timepoints its count with the rejected steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - t_i
+     - setting
+     - before: timepoints, seconds a period
+     - redrawn: timepoints, seconds a period
+   * - 1 us
+     - chgtol 1e-13, t_i/1000
+     - 3,010, 4.9 s
+     - 2,843, 2.4 s
+   * - 10 us
+     - chgtol 1e-13, t_i/500
+     - 2,194, 3.9 s
+     - 2,070, 2.2 s
+   * - 100 us
+     - chgtol 1e-13, t_i/300
+     - 1,879, 3.6 s
+     - 1,740, 2.2 s
+   * - 1 ms
+     - chgtol 1e-14, t_i/500
+     - 4,798, 7.6 s
+     - 3,926, 3.5 s
+   * - 1 ms
+     - chgtol 1e-14, t_i/300
+     - lost period 0
+     - 3,534, 3.3 s
+
+A period takes 5 % to 18 % fewer timepoints and about half the seconds. The
+timepoints fall little because most of them go to each event's cluster of
+short steps, whatever the number of nodes that switch in it, while a
+timepoint costs about half as much on the smaller netlist. In the CI run below
+the lock bench's runs at 1 us took 47.1 s and 35.5 s for ten periods against
+54.8 s and 54.0 s in the CI run of commit 137ae2c, both beside other runs on
+the machine's other cores, so the saving there was smaller than on the
+dedicated cores above.
+
+The setting again
+~~~~~~~~~~~~~~~~~
+
+``bin/ludel benchstudy settings`` ran again on the redrawn extracted loop,
+with the grid, corners, start and reference of The setting of the loop
+benches above, at the four t_i of the lock rows. Its 120 runs, on the loop of
+commit 731242c, are in ``doc/bench_settings.tsv``. An earlier study on the
+first redrawn loop (commit 57c01b6, before the changes of commit 731242c to
+the P2 flip-flop, SN and DP1's buffer) also ran 10 ms, and its table is the
+same file at commit 500e962. The cheapest usable points at each t_i (mean
+timepoints a period over the three corners, worst deviation from the
+reference):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - t_i
+     - cheapest usable
+     - next
+     - taken
+   * - 1 us
+     - chgtol 1e-13, t_i/1000: 2,836, 0.059 %
+     - chgtol 1e-14, t_i/300: 3,313, 0.086 %
+     - chgtol 1e-13, t_i/1000, as before
+   * - 10 us
+     - chgtol 1e-12, t_i/500: 1,314, 0.093 %
+     - chgtol 1e-13, t_i/500: 2,061, 0.071 %
+     - chgtol 1e-13, t_i/500, as before
+   * - 100 us
+     - chgtol 1e-13, t_i/300: 1,732, 0.069 %
+     - chgtol 1e-13, t_i/500: 2,134, 0.041 %
+     - chgtol 1e-13, t_i/300, as before
+   * - 1 ms
+     - chgtol 1e-14, t_i/300: 3,567, 0.009 %
+     - chgtol 1e-14, t_i/500: 3,973, 0.011 %
+     - chgtol 1e-14, t_i/300, was t_i/500
+   * - 10 ms (first redrawn loop)
+     - chgtol 1e-14, t_i/1000: 4,959, 0.033 %
+     - none
+     - chgtol 1e-14, t_i/1000, was that of 1 ms
+
+The point of 1 ms moves to t_i/300, which the loop before the redraw lost a
+period at (the last row of the cost table), and 10 ms takes a point of its
+own, usable at all three corners on the first redrawn loop, where before no
+setting of the grid held at 10 ms. Chgtol 1e-12 at t_i/500 held at 10 us at
+the three corners, as it did on the loop before the redraw, but it lost
+periods at 100 us and 1 ms at every step, and chgtol 1e-13 lost periods in the
+lock bench's own runs at 1 ms where the study had held it (commit 3fc81d4), so
+it is not taken at 10 us. It would save about 750 timepoints a period there,
+and it stays to be tried in the lock bench's runs. What the study prints as
+its cheapest (one chgtol for every t_i, 1e-14 at t_i/300) is dearer than the
+points taken.
+
+The rest of CI
+~~~~~~~~~~~~~~
+
+The ``.ci/run`` of commit 09171a4 on a clean clone, pinned to two cores with an
+empty HOME, took 2,600 s, while the settings study and other runs used the
+other six cores. It ended red, because the first form of one fault's patch
+could not be drawn (The lead-lag discriminator, ludel_disc, Figures); the
+times of its parts are these, from its logs and the times of signoff's files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - part
+     - commit 09171a4
+     - commit 137ae2c
+   * - packages, unit tests (423 cases), build, the check of the predictions, the guard ring
+     - 204 s
+     - 263 s
+   * - DRC, LVS and extraction
+     - about 30 s
+     - about 30 s
+   * - the lock bench, 16 runs
+     - 937 s
+     -
+   * - the cell benches at 15 corners
+     - 1,288 s
+     -
+   * - the faults group (5 faults)
+     - 181 s
+     - 294 s
+   * - whole run
+     - 2,600 s
+     - 3,246 s
+
+The rest of CI, everything but the lock bench, took about 1,700 s, or 28
+minutes, against the plan's 25 (``miss:ci_rest_time``). The cell benches' runs,
+summed over the corners, took (in core-s, against the CI run of commit
+137ae2c):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - bench
+     - redrawn cells
+     - before
+   * - ``delay_law``
+     - 323
+     - 133
+   * - ``disc``
+     - 879
+     - 185
+   * - ``disc_clear``
+     - 1,062
+     - 2,399
+   * - ``pump``
+     - 121
+     - 182
+   * - ``cells_supply``
+     - 142
+     - 435
+   * - all five
+     - 2,527
+     - 3,334
+
+``disc_clear`` fell to less than half, but ``disc`` grew almost five times,
+because its swallow runs now carry the delay element, whose flag they read,
+at a maximum step of 5 ns, and both groups of the deck are simulated in every
+run. The swallow runs in a deck of their own, and a step for them and for
+``disc_clear`` chosen under the rule of the loop runs' setting study, are the
+next levers. No cell bench's step was changed in this redraw.

@@ -41,11 +41,15 @@ Ports
      - drain of the replica Q4, which sources I_in into the pump's mirror
    * - ``DP1``
      - out
-     - P1's rising edge delayed by t_d, high until RST
+     - P1's rising edge delayed by t_d, high until a few gate delays after RST
    * - ``ARM``
      - out
      - high from an accepted P1 edge until RST, so the discriminator can count
        P2 only after a P1 edge
+   * - ``MISS``
+     - out
+     - missing-edge flag, to the pump's ``PULLIN``; high from a P1 edge that
+       finds the element still charging (t_d > 2 t_i) until it has fired
 
 Operation
 ---------
@@ -84,8 +88,9 @@ Three details came from simulation of the first draft.
   charged, and the reset pull-down is two such devices in series.
 - At -40 C the trip point V_M lies below the threshold of the gate that reads the
   first stage, so the element fired at once when the latch was set. That gate is
-  now enabled by QB delayed through two long-channel inverters, which gives V_I
-  time to step down first.
+  now enabled by QBD, which falls slowly once ARM is set (it was QB delayed
+  through two long-channel inverters until the logic was redrawn), and this
+  gives V_I time to step down first.
 - The first stage was starved by a fixed tail mirrored from IBIAS. With four
   tail units kd at 1 us was 1.157 on the extracted cell at tt_27, because the
   stage lags a fast ramp. Eight units (400 nA while the element is reset or near
@@ -405,6 +410,72 @@ stays in the check of the predictions: ``bin/ludel check ludel_loop`` fails
 unless the 90 % duty run of the element's schematic gives one DP1 and one ARM
 edge at each P1 rising edge (the bench's ``single_fire``).
 
+Logic at few transitions a period
+---------------------------------
+
+Every node of the logic that switches in a period costs the loop benches
+time, so the element's logic was redrawn to switch only the nodes its
+function needs. The schematic is now drawn by ``xschem/ludel_delay.draw.tcl``
+from a gate list and a list of the analog parts, with the gate kinds of
+``ludel/draw.tcl`` that the discriminator's drawing shares. The changes are
+these.
+
+- The slave of the P1 flip-flop is set inside the complex gate that holds it,
+  QB = not (P1BB and M, or ARM), and its other node is the port ARM itself.
+  The slave's set node SS and the inverter that drove ARM are gone. The
+  slave is set by P1BB, P1 twice inverted, which falls when P1 falls before
+  P1BD arms the master, as SS did.
+- The gate that reads S1 is enabled by QBD, one slow node: a long NMOS
+  (0.42 / 15 um) lowers it into a small MOS capacitor once ARM is set, and a
+  logic PMOS raises it at once when ARM falls. The gate that reads S1 is a
+  latch with CH and regenerates by itself, so QBD needs no stage after it.
+  The two inverters of L = 2 um that delayed QB switched twice each in a
+  period, slowly. On a chain of the stage alone QBD crossed mid-rail 2.9 ns
+  after ARM at ff_m40 and 6.5 ns at ss_85, against 2.4 ns and 3.2 ns through
+  the two inverters.
+- DP1 is the gate that reads S1 (F) through two inverters, and the gate that
+  lowered DP1 with QB is gone, so DP1 falls two gate delays after QBD rises.
+  A first redraw took DP1 from F directly. The port's load then slowed F
+  while S1 fell, DP1 crept up before F regenerated, and kd at 1 us rose by
+  0.03 to 0.05 at every corner (1.176 at ff_85 in the sign-off run at
+  commit 50a413d), so the inverters came back at four transitions a period.
+- The missing-edge flag moved here from the discriminator, which then needs
+  no P1 at all. Its master MF is armed while P1BD is high and the element
+  charges (CH). The next P1 edge sets MISS through P1BB, and X clears both
+  once the element has fired. In lock the master switches only
+  in periods whose P1 falls before DP1 (those that end in LAG), because P1
+  falls at t_i.
+
+Transitions a period, counted by ``bin/ludel transitions`` on signoff's flat
+extraction of the loop at tt_27 and t_i = 100 us (the discriminator's note,
+Transitions a period, gives the runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - nodes of the element that switch
+     - before (commit 137ae2c), 40 transitions
+     - redrawn, 36 (LEAD) or 40 (LAG) transitions
+   * - P1 buffer
+     - P1B, P1BB, P1BD
+     - P1B, P1BB, P1BD
+   * - P1 flip-flop
+     - M, SS, Q, QB and four inner nodes
+     - M, QB and two inner nodes (ARM counts at the loop's level)
+   * - enable of the gate that reads S1
+     - QBM, QBD
+     - QBD
+   * - firing, charge and outputs (DP1 counts at the loop's level)
+     - F, CH, X, DPB and three inner nodes
+     - F, CH, X, DPB and two inner nodes
+   * - first stage
+     - S1, V_I
+     - S1, V_I, and TAIL in the LEAD run
+   * - missing-edge flag
+     - in the discriminator
+     - one inner node; in LAG periods also MF, MFB and a second inner node
+
 Sizing
 ------
 
@@ -440,9 +511,12 @@ instances differ from those counts or that has other than two TC units.
    * - ``steer_p``
      - 0.42 / 0.15
      - the two steering switches of the source current
-   * - ``delay_p``, ``delay_n``
-     - 0.84 / 2, 0.42 / 2
-     - the two inverters that delay QB
+   * - ``slow_n``
+     - 0.42 / 15
+     - the NMOS that lowers QBD once ARM is set
+   * - ``load_n``
+     - 1 / 1
+     - the MOS capacitor on QBD
    * - ``logic_p``, ``logic_n``
      - 0.84 / 0.25, 0.42 / 0.15
      - latches and gates
@@ -465,19 +539,16 @@ Layout
 ``layout/ludel_delay.tcl`` runs the placing and routing that every cell shares,
 ``layout/cell.tcl``. It reads the sized netlist and
 ``layout/ludel_delay.place.tcl``, draws every device with Magic's generators and
-routes on li1, met1 and met2. The GDS and the extracted netlist of the element
-were compared before and after the routines moved into the shared file: the
-flattened layers were equal under KLayout's XOR, and the extracted netlist was
-byte-identical. The PMOS devices sit in one n-well row, the NMOS
-devices in a row below, and each net has a met2 track in the channel between
-them. The two MIMs sit over the channel. X and V_I are kept apart by the VSS
-track between them. The copy units of the tail sit at the ends of the source
-group, where the dummies were, and the NMOS row ends with the floor stack around
-the IBIAS diode and the four tail units around their diode. TB, the gate of the
-tail mirror, settles slowly at small I_in, so its track lies between the quiet
-tracks of the floor stack's middle node and IBIAS, away from S1 and TAIL. The
-NMOS row of W 1 L 4 units sets the width. The cell is 110.3 um by 32.9 um with
-the devices of the logic rules (106.7 um by 31.4 um before).
+routes on li1, met1 and met2. The cell has two row pairs. The lower holds the
+logic, in the order of the gate list. The upper holds the first stage, the
+switches, the current source group and the two MIMs over its channel, with X
+and V_I kept apart by the VSS track between them. The copy units of the tail
+sit at the ends of the source group, and the NMOS row ends with the floor stack
+around the IBIAS diode and the four tail units around their diode. With the
+redrawn logic in one row pair, the cell was 127.8 um wide, which made the loop
+wider than its Cb array, so the logic took a row pair of its own. The cell is
+81.94 um by 43.64 um (3,590 um2 in signoff's ``ludel_delay.area_um2``), against
+110.3 um by 32.9 um in one row pair before the redraw.
 
 Figures
 -------
@@ -623,6 +694,42 @@ The fires-late and single-fire rows held at all 15 corners in that run.
      - 1.117
      - 1.127
      - 1.116
+
+With the redrawn logic
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run ``--only drawn,spec`` at commit 731242c, on the cell in two
+row pairs, passed DRC, LVS and extraction, and the fires-late and single-fire
+rows held at all 15 corners. kd moved against commit df8c3c9 as below (least
+and greatest over the 15 corners, the corner of the greatest in parentheses).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - kd at t_d near
+     - commit df8c3c9
+     - redrawn, commit 731242c
+   * - 1 us
+     - 1.095 to 1.135 (sf_m40)
+     - 1.128 to 1.175 (ff_85)
+   * - 100 us
+     - 1.045 to 1.131 (ff_85)
+     - 1.034 to 1.118 (ff_85)
+   * - 1 ms
+     - 1.016 to 1.128 (ff_85)
+     - 0.992 to 1.113 (ff_85)
+
+kd at 1 us rose by 0.03 to 0.05 at every corner, and it lies above 1.1 at all
+15 (``miss:delay_law``). The first redraw, with DP1 taken from F directly, gave
+1.176 at ff_85 and the final one with the two inverters 1.175, so DP1's drive
+is not the cause. What else moved it (the cell's new floorplan, the new
+enable, the load of the flag's gates on CH and X) was not separated. The
+loop takes kd from the delay-law bench at every corner, so its predictions
+follow. The element draws 198 nA (ss_m40) to 345 nA (ff_85) on the cells'
+supply bench at 10 us in that run, against 174.6 nA (ss_m40) to 292.1 nA (ff_85) before
+(tt_27: 258.9 nA against 227.4 nA), and the three cells together 0.270 uA to
+0.421 uA.
 
 Supply current
 --------------

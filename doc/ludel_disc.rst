@@ -21,131 +21,150 @@ Ports
    * - ``VDD``, ``VSS``
      - supply
      - 1.8 V and ground
-   * - ``P1``
-     - in
-     - leading pulse; only its rising edge is used, to sample the state of
-       the delay element and of the discriminator
    * - ``P2``
      - in
      - trailing pulse; its rising edge counts only while ``ARM`` is high
    * - ``DP1``
      - in
-     - delayed edge from the delay element, high until ``RST``
+     - delayed edge from the delay element, high from the element's firing
+       until a few gate delays after ``RST``
    * - ``ARM``
      - in
      - from the delay element, high from an accepted P1 edge until ``RST``
    * - ``RST``
      - out
-     - active high, to the delay element's ``RST``; a pulse of about 25 ns
-       (see Figures) once both edges are in, or when a P1 edge finds DP1 high
+     - active high, to the delay element's ``RST``; a pulse of about 30 ns
+       (see Figures) once both edges are in
    * - ``LEAD``
      - out
      - high from DP1 to P2 when DP1 comes first; raises V_D in the pump
    * - ``LAG``
      - out
-     - high from P2 to DP1 when P2 comes first, and while ``MISS`` is high;
-       lowers V_D in the pump
-   * - ``MISS``
-     - out
-     - missing-edge flag, to the pump's ``PULLIN``; high from a P1 edge that
-       finds P2 counted and DP1 not yet come, until DP1 arrives
+     - high from P2 to DP1 when P2 comes first; lowers V_D in the pump
+
+The discriminator takes no P1. The missing-edge flag, which needs the P1 edge,
+is in the delay element (its port ``MISS``), and DP1 is a level that the
+element holds until it is reset, so the discriminator needs no flip-flop of
+its own for DP1.
 
 Operation
 ---------
 
-Every edge is taken by an edge-triggered flip-flop of the kind that the delay
-element uses for P1: a master NOR latch that is armed while the clock is low,
-a slave NOR latch that the master sets while the clock is high, and a clear
-that acts on both. The master of a flip-flop is also cleared whenever its
-qualifier is false, so it is armed only while the clock is low and the
-qualifier holds. Four flip-flops hold the state.
+One edge-triggered flip-flop takes the P2 edge, of the kind that the delay
+element uses for P1: a master NOR latch M2 that is armed while P2 is low, and
+a slave NOR latch Q2 that the master sets while P2 is high. P2 has a buffer of
+its own. PB is P2 inverted, PBB is P2 twice inverted, and PA = NOR(P2, PBB)
+rises two gate delays after P2 has fallen and falls one gate delay after it
+rises. The master is armed while PA and ARM are both high. The slave is set
+by PBB and M2 in the same complex gate that holds it (Q2B = not (PBB and M2,
+or Q2)), so no separate set node switches. When P2 falls, PBB holds off the
+slave's set before PA arms the master, so a slow P2 edge cannot set the slave.
+When P2 rises, PA falls before PBB can set anything.
+
+The reset is a latch. RST rises once DP1 and Q2 are both high and then holds
+itself while Q2 stays high (RSTB = not (Q2 and (DP1 or RST)), RST = not RSTB).
+RST drives the delay element, which lowers ARM at once and DP1 a few gate
+delays later, and it clears the master M2, which Q2 no longer needs. RSTB
+also drives SN through a weak PMOS (0.42 / 6 um) into a MOS capacitor, so SN
+rises slowly after RST rises. SN clears Q2, which regenerates on its own once
+SN passes its trip. With Q2 clear RST ends, and SN is pulled down again
+through an NMOS of L = 1 um, slowly enough that Q2 has regenerated first.
+RST therefore lasts the rise of SN plus three gate delays, and every latch is
+cleared by a level that holds until it has regenerated. A P2 that is still
+high when the clear ends sets nothing, because the master was cleared before
+Q2 and is armed again only once ARM has risen and P2 has been low.
+
+A first redraw cleared M2 with SN as well. Under mismatch (the lock bench's
+sample 2 at 1 us, tt_27) Q2 tripped first, SN fell before M2 had cleared, and
+the master, still set while P2 was high, set Q2 again 2.6 ns later. LAG then
+held until the next DP1 in every period, and the loop ran to V_D = 0.65 V with
+a lock error of 97 %. With M2 cleared by RST the same sample locked at 2.1 %.
+
+LEAD is DP1 and not Q2 (LEADB = NAND(Q2B, DP1) and an inverter). LAG is Q2
+and not DP1 and not RST, one NOR of three inputs. The two read Q2 and DP1 in
+opposite senses, so they are never high together. When Q2 is set, Q2B falls
+before Q2 rises, and LAG needs DP1 low while LEAD needs it high. After the
+reset, DP1 falls while Q2 is still set, and RST holds LAG off until Q2 has
+cleared. LEAD needs no such term, because DP1 falls within a few gate delays
+of RST and Q2 clears only after the rise of SN, about 30 ns later. LEAD and
+LAG end on the edge that completes the pair, so each pulse differs from its
+edge spacing only by the difference of the two paths' delays.
+
+The missing edge (t_d > 2 t_i) is seen by the delay element, whose flag MISS
+is set by a P1 edge that finds the element still charging. The discriminator
+holds LAG through it anyway. Q2 was set by the P2 edge in between, and the
+reset needs DP1, so LAG lasts from that P2 edge until DP1 comes, with the
+pump's pull-in from the element's flag.
+
+Every power-up state clears within two P1 periods:
+
+- DP1 high with no reset: the element raises DP1 only while ARM is high, so
+  the next P2 edge is counted, and RST follows at once. A stale LEAD lasts
+  until that edge.
+- Q2 set alone (a stale LAG): LAG lasts until the next DP1, which the next
+  accepted P1 edge brings.
+- RST high: it holds only while Q2 is high, and SN clears Q2.
+- The master M2 set with ARM low: the next P2 edge sets Q2, a stale LAG that
+  clears as above.
+
+Transitions a period
+--------------------
+
+Every gate that switches in a period costs the loop benches time, so the
+logic was redrawn to switch as few nodes as its function needs. The count is
+``bin/ludel transitions`` on a loop run at tt_27 and t_i = 100 us: each node
+that passes from below 0.4 VDD to above 0.6 VDD, or back, in the last complete
+P1 period of a run of ten periods from V_D = 1.131 V, counts once. The flip-flop
+discriminator was counted at commit 137ae2c
+(``doc/transitions_base_extracted.txt``), the redrawn one at commit 731242c
+(``doc/transitions_redrawn_extracted.txt``, and ``_lag`` from V_D = 1.139 V,
+whose periods end in LAG pulses), both on signoff's flat extraction of the loop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 36 42
+   :widths: 40 30 30
 
-   * - output
-     - clock
-     - master armed while the clock is low and
-     - cleared by
-   * - Q1
-     - DP1
-     - always
-     - RD
-   * - Q2
-     - P2
-     - ARM is high
-     - RD
-   * - QC
-     - P1
-     - DP1 is high
-     - RD
-   * - F
-     - P1
-     - Q2 is set and Q1 is clear
-     - DP1
+   * - nodes of the discriminator that switch
+     - flip-flop discriminator, 84 transitions
+     - redrawn, 26 transitions
+   * - P1 buffer and the flip-flops of P1 (QC and the flag)
+     - CB, CBB, CA, MBC, MC, MBF and six inner nodes
+     - none (the discriminator takes no P1)
+   * - DP1 buffer and the flip-flop of DP1 (Q1)
+     - DB, DBB, DA, M1, S1, Q1, Q1B and three inner nodes
+     - none
+   * - P2 buffer and flip-flop
+     - PB, PBB, PA, MB2, M2, S2, Q2, Q2B, ARMB and one inner node
+     - PB, PBB, PA, MB2, M2, Q2, Q2B and one inner node
+   * - reset (RST counts at the loop's level)
+     - RB, RX, RXB, RD, RDB and two inner nodes
+     - RSTB, and in LAG periods one inner node (SN rises to about half the
+       supply and falls again, which the band of the count does not see)
+   * - outputs (LEAD and LAG count at the loop's level)
+     - LEADB and two inner nodes
+     - LEADB in LEAD periods, its inner node, and two inner nodes of the LAG
+       gate
 
-Each clock has its own buffer: an inverter gives the clock's complement,
-which lets the slave be set, and a NOR of the clock and its twice-inverted
-copy arms the master. That arming signal rises two gate delays after the
-clock has fallen and falls one gate delay after the clock rises. When the
-clock falls, the slave's set is held off before the master arms, so a clock
-that falls slowly cannot set the slave. When the clock rises, arming ends
-before anything that the same edge causes can reach a master.
-
-RST is Q1 and Q2, or QC. It drives the delay element directly. The same
-signal runs through two inverters of L = 7 um and is squared up into RD,
-which clears Q1, Q2 and QC together with their masters. Once Q1, Q2 and QC
-have cleared, RST ends and RD follows one chain delay later. RST therefore
-lasts for one delay of the chain plus the clearing, and each latch is cleared
-by a level that holds until it has regenerated. A clock that is still high
-when the clear ends sets nothing, because its master was cleared too and
-arms again only once the clock has been low.
-
-LEAD is Q1 and not Q2 and not F; LAG is Q2 and not Q1, or F. Both are held
-off while RD is high. Each slave latch drops its complement before it raises
-its output when it is set, and drops its output first when it is cleared, so
-the two output gates break before they make and LEAD and LAG are never high
-together. LEAD and LAG end on the edge that completes the pair, not on the
-reset, so each pulse differs from its edge spacing only by the difference of
-the two flip-flops' delays.
-
-The missing-edge flag F is set by a P1 edge that finds Q2 set and Q1 clear,
-that is, a P2 counted while the element was armed and no DP1 since. This is
-the case of the architecture's missing edge (t_d > 2 t_i). Its master reads
-the state that Q1 and Q2 held before the P1 edge, and not ARM, because the
-element raises ARM a few gate delays after the same P1 edge. F holds LAG and
-the pull-in until DP1 arrives and clears it; no reset comes before DP1,
-because RST needs Q1 or QC, and both need DP1. A P1 edge that finds the
-element armed but no P2 counted yet, which only a power-up state can give,
-sets the flag one period later, once P2 has come.
-
-A P1 edge does not reset the discriminator in the ordinary case, where both
-edges of the previous period have come and the reset is long over. Every
-other state clears within two P1 periods:
-
-- DP1 high with no reset: the next P1 edge sets QC and resets the element.
-  That P1 edge is lost, and the next one starts a clean period.
-- Q1 set alone (a stale LEAD): LEAD lasts until the next P2 that follows an
-  accepted P1 edge.
-- Q2 set alone (a stale LAG): LAG lasts until the next DP1.
-- F set: the flag holds LAG and the pull-in until DP1 arrives.
-- A master set at power-up: the masters of Q2, QC and F clear at once
-  unless their qualifier holds, and the master of Q1 is armed in the ordinary
-  case anyway.
+The whole loop went from 136 transitions a period on 68 nodes to 74 (LEAD) and
+76 (LAG) on the extraction, and from 136 to 74 and 76 on the schematic (The
+adaptive delay loop, ludel_loop, Transitions a period). Most of what is left
+in the discriminator is the P2 flip-flop, which any edge-triggered capture of
+P2 needs, and the inner nodes of the stacked gates. Reordering the stack of
+the reset's gate (Q2 next to the output) moved its inner node from the LEAD
+periods to the LAG periods on the schematic, but did not remove it.
 
 Schematic
 ---------
 
 ``xschem/ludel_disc.sch`` is drawn by ``xschem/ludel_disc.draw.tcl`` from a
-gate list, one kit transistor symbol for each device, with each gate's
-devices side by side and one titled row for each clock buffer, flip-flop, the
-reset and the outputs. Instances are named by their gate, the device's side
-and its input (``MCPB`` is the PMOS of gate MC on its second input).
-``bin/ludel schematic ludel_disc`` then writes the sizes of the spec, as for
-every cell. The cell has 154 devices: three clock buffers of 8, four
-flip-flops of 20 to 22, the complement of ARM and the gate that reads Q2 and
-Q1, the reset of 16 and the outputs of 22.
+gate list, one kit transistor symbol for each device, with each gate's devices
+side by side and one titled row for the P2 buffer, the flip-flop, the reset and
+the outputs. The kinds of gate (inverter, NAND, NOR, AOI, OAI and the slow
+stage) are shared with the delay element's drawing in ``ludel/draw.tcl``.
+Instances are named by their gate, the device's side and its input
+(``MB2PB`` is the PMOS of gate MB2 on its second input). ``bin/ludel schematic
+ludel_disc`` then writes the sizes of the spec, as for every cell. The cell
+has 51 devices, against 154 in the flip-flop discriminator.
 
 Sizes
 -----
@@ -162,83 +181,58 @@ The sizes come from ``specs/ludel_disc.tcl`` through ``bin/ludel schematic``.
    * - ``logic_p``, ``logic_n``
      - 0.84 / 0.25, 0.42 / 0.15
      - gates, latches and output inverters
-   * - ``hold_p``, ``hold_n``
-     - 0.42 / 5.5, 0.42 / 5.5
-     - the two inverters of the reset chain
+   * - ``slow_p``
+     - 0.42 / 6
+     - the PMOS that raises SN
+   * - ``drop_n``
+     - 0.42 / 1
+     - the NMOS that lowers SN once Q2 has cleared
+   * - ``load_n``
+     - 4 / 4
+     - the MOS capacitor on SN
 
 The logic PMOS devices are 0.25 um long. An off ``pfet_01v8`` of W = 0.84 um
-leaks 27 nA at L = 0.15 um at ff_85 and about 5 pA at L = 0.25 um, and the
-first discriminator drew 380 nA at ff_85 between events, almost all of it
-that leakage.
+leaks 27 nA at L = 0.15 um at ff_85 and about 5 pA at L = 0.25 um.
 
-The chain's length was chosen on the extracted cell, because the wiring of
-the layout slows it. On the schematic at tt_27 the two inverters of L = 4 um
-gave RST of 10 ns at ff_m40 and L = 6 um gave 21 ns. On the extracted cell in
-two row pairs, ``signoff sim signoff/ludel.toml disc`` at all 15 corners gave
-42.2 ns to 60.2 ns at L = 7 um, 27.7 ns to 39.8 ns at L = 5.5 um and 23.7 ns
-to 33.9 ns at L = 5 um, the least at ff_m40 each time. We kept L = 5.5 um,
-which leaves about 40 % above the 20 ns that the element needs at its fastest
-corner, for the supply's crossings and for mismatch.
+The reset's length was set on a chain of the slow stage and a NOR latch alone,
+at ff_m40, the fastest corner. The rise of SN to the latch's trip took 17.6 ns
+with the PMOS at L = 4 um, 27.0 ns at 6 um and 36.8 ns at 8 um (46.0 ns at
+ss_85 at 6 um). We kept L = 6 um, which with the gates after it and the
+wiring of the layout gives the RST of the Figures, above the 20 ns that the
+element needs.
 
 Layout
 ------
 
 ``layout/ludel_disc.tcl`` draws the cell through the shared placing and
-routing of ``layout/cell.tcl`` in two row pairs, with shared tracks and
-aligned partners (the cell layout note). The lower pair holds the three clock
-buffers and the flip-flops of DP1 and P2, the upper pair QC, the flag, the
-reset and the outputs. Both rows of each pair keep the order of the gate
-list, so each NMOS device starts under its PMOS partner. Two and three pairs
-and four pairs were drawn. Two gave the least area, 85.47 um by 24.32 um
-(2,079 um2 as Magic's box); three gave 68.27 um by 34.54 um and four
-52.47 um by 42.16 um.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - figure
-     - first discriminator
-     - flip-flop discriminator
-   * - devices
-     - 132
-     - 154
-   * - row pairs
-     - 1
-     - 2
-   * - size
-     - 197.4 um x 40.7 um
-     - 85.5 um x 24.3 um
-   * - area (signoff's ``ludel_disc.area_um2``)
-     - 8,054 um2
-     - 2,094 um2
-   * - wiring capacitance
-     - 858 fF
-     - 472 fF
+routing of ``layout/cell.tcl`` in one row pair, both rows in the order of the
+gate list, so each NMOS device starts under its PMOS partner, with shared
+tracks and aligned partners (the cell layout note). The cell is 54.56 um by
+15.28 um, 839 um2 in signoff's ``ludel_disc.area_um2`` against 2,094 um2 for the
+flip-flop discriminator.
 
 Benches
 -------
 
-Two plain decks run on the extracted cell at every corner.
+Two plain decks run on the extracted cells at every corner.
 
-``benches/disc.sp`` drives the discriminator alone with ideal P1, P2, DP1 and
-ARM. DP1 and ARM fall 30 ns after the reset that the discriminator should
-give, as the element's would. The first P2 edge of every run comes before any
-P1 edge. Every run starts with the masters and slaves of the flip-flops
-cleared by ``.ic``.
+``benches/disc.sp`` holds two groups, each held low while the other runs. The
+first is the discriminator alone with ideal P2, DP1 and ARM. DP1 and ARM fall
+30 ns after the reset that the discriminator should give, as the element's
+would. The second is the delay element under a discriminator of its own,
+because the missing-edge flag is now the element's. The first P2 edge of every
+run comes before any P1 edge, and every run starts with the flip-flops clear
+by ``.ic``.
 
-- Runs 1 to 4 place DP1 50 ns and 5 us before and after P2 at t_i = 10 us and
-  measure the second period. The extra width of each pulse is its width less
-  the spacing of the 50 % points of the two edges that made it.
-- Runs 5 to 7 swallow a P1 edge (t_d = 2.5 t_i at t_i = 2 us) at P1 duties of
+- Runs 1 to 4 (first group) place DP1 50 ns and 5 us before and after P2 at
+  t_i = 10 us and measure the second period. The extra width of each pulse is
+  its width less the spacing of the 50 % points of the two edges that made it.
+- Runs 5 to 7 (second group) swallow a P1 edge at t_i = 2 us, with V_D set by
+  a DC search for the Q4 current that gives t_d near 2.5 t_i, at P1 duties of
   10 %, 50 % and 90 %. The flag must rise within 20 ns of the swallowed edge
-  and fall within 20 ns of DP1, no reset may come before DP1, and the flag
-  and LAG must stay high from the swallowed edge and from P2 until DP1.
-
-The bench's ARM rises 2 ns after P1 starts to rise, while P1 is still below
-mid-rail. The element raises ARM several gate delays after P1 crosses its
-first inverter, so the bench is harder on the flag than the loop is. This is
-why the flag's master reads Q1 and Q2 and not ARM.
+  and fall within 20 ns after DP1, no reset may come before DP1, and the flag
+  and LAG must stay high from the swallowed edge and from P2 until DP1 starts
+  to rise.
 
 ``benches/disc_clear.sp`` puts the extracted delay element under the
 discriminator at t_i = 1 us, with V_D set for a Q4 current of 360 nA
@@ -258,31 +252,31 @@ within 10 ns, one reset after P2, and neither LAG nor the flag.
      - fired, DP1 high
      - clear
    * - 2
-     - fired, DP1 high
-     - Q2 and F set
+     - fired, DP1 high, MISS set
+     - Q2 set
    * - 3
      - armed, V_I at 0 V
-     - Q1 and QC set
+     - Q2 and RST set
    * - 4
-     - idle
-     - Q1 and F set
+     - idle, MISS and its master MF set
+     - clear
    * - 5
-     - armed, V_I at 0 V
-     - Q2 and F set
+     - armed, V_I at 0 V, MISS set
+     - Q2 set
    * - 6
-     - idle
-     - the four masters set, the slaves clear
+     - idle, the masters M and MF set
+     - the master M2 set
 
-The clearing runs keep the maximum time step at 5 ns, which the first
-discriminator needed. ``bin/ludel disc`` turns the measured edges into the
-figures. Its evaluation is held against hand values in
-``tests/pump_disc.test``.
+The clearing runs keep the maximum time step at 5 ns. ``bin/ludel disc`` turns
+the measured edges into the figures. Its evaluation is held against hand
+values in ``tests/pump_disc.test``.
 
 Numerics
 --------
 
-On the schematic, the bench ``benches/disc.sp`` at ngspice's default chgtol
-(1e-14 C) let master latches of the flip-flops flip with no edge near: at
+With the flip-flop discriminator, on the schematic, the bench
+``benches/disc.sp`` at ngspice's default chgtol (1e-14 C) let master latches
+of the flip-flops flip with no edge near: at
 tt_27 the flag's master set as P1 began to fall in the 90 % duty run, and at
 ss_85 at a P2 edge. With chgtol 1e-16 C every run was right at tt_27, ff_m40,
 ss_85 and ss_m40. The nodes of a schematic latch hold about 1 fF, so their
@@ -297,54 +291,71 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/ludel.toml --only
-drawn,spec`` at commit df8c3c9, on the extracted cells of the two-pair layout,
-at all 15 corners. Each is a binding row of our own.
+drawn,spec`` at commit 731242c, on the extracted cells, at all 15 corners,
+beside those of the flip-flop discriminator at commit df8c3c9. Each is a
+binding row of our own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 40 22 22 16
 
    * - figure
-     - value
+     - flip-flop discriminator
+     - redrawn
      - limit
    * - DRC, LVS, extraction
+     - clean
      - clean
      -
    * - extra width of LEAD at 50 ns and 5 us
      - 0.9 to 2.2 ns (sf_27)
+     - 0.2 to 1.5 ns (ss_m40)
      - at most 10 ns
    * - extra width of LAG at 50 ns and 5 us
      - 1.1 to 2.7 ns (ss_m40)
+     - 1.0 to 2.4 ns (ss_m40)
      - at most 10 ns
    * - width of RST
      - 27.7 ns (ff_m40) to 39.8 ns (ss_85)
+     - 36.5 ns (ff_m40) to 58.6 ns (ss_85)
      - at least 20 ns
    * - LEAD and LAG never high together
+     - 1 at every corner
      - 1 at every corner
      - 1
    * - a P2 edge with no P1 edge before it gives no LAG
      - 1 at every corner
+     - 1 at every corner
      - 1
    * - a swallowed P1 edge sets the flag and resets nothing, and DP1 clears it
+     - 1 at every corner
      - 1 at every corner
      - 1
    * - the flag and LAG hold from the swallowed edge until DP1
      - 1 at every corner
+     - 1 at every corner
      - 1
    * - discriminator and element clear within two P1 periods
      - 1 at every corner, 18 runs each
+     - 1 at every corner, 18 runs each
      - 1
    * - supply current on the cells' supply bench at 10 us
-     - 70.5 nA (ff_m40) to 82.9 nA (ss_85); 81.9 nA at ff_85
+     - 70.5 nA (ff_m40) to 82.9 nA (ss_85)
+     - 27.2 nA (ff_m40) to 38.3 nA (ss_85)
+     -
+   * - area (signoff's ``ludel_disc.area_um2``)
+     - 2,094 um2
+     - 839 um2
      -
 
-The first discriminator gave 0 to 1.9 ns of extra width, an RST of 154 ns to
-228 ns, and drew 164 nA to 571 nA on the supply bench. The fault
-``reset_on_every_p1`` takes the DP1 condition out of the master of QC by
-removing the two devices of gate MC that DB drives. On the two-pair layout at
-tt_27, ff_m40 and ss_85 it read 0 for both ``disc_flag_set`` and
-``disc_flag_holds``, and its fault entry expects ``disc_flag_set`` to fail. A
-first form of the patch tied those gates to VSS instead. The shared tracks
-then drew a VSS track whose strap shorted three nets to VSS, which LVS found,
-so ``layout/cell.tcl`` now refuses a track of VDD or VSS when tracks are
-shared.
+The swallow runs of the flip-flop discriminator drove it alone with ideal P1,
+DP1 and ARM. Those of the redrawn one run the element under it, whose flag
+they read. The fault ``lag_not_held_by_rst`` takes the two devices on RST
+out of the LAG gate, so LAG = NOR(Q2B, DP1) pulses after every reset while Q2
+clears, and its fault entry expects ``disc_clears`` to fail. In a copy with
+the patch, ``signoff sim`` of the two benches at tt_27 and ff_m40 read 0 for
+``disc_clears`` and met every other row. It replaces ``reset_on_every_p1``,
+whose flip-flop QC the redraw removed. A first choice, the master of Q2
+armed without ARM, could not be drawn: tying its ARM gates to VDD drew a VDD
+track that the shared tracks refuse, and taking them out left ARM connected
+to nothing in the cell.

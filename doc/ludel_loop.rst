@@ -316,17 +316,21 @@ draws it in about 2 s, with no DRC error in its full rules.
 .. figure:: ludel_loop_layout.png
    :width: 100%
 
-   The loop at commit 92a7396, drawn by ``layout/picture`` from
-   ``build/gds/ludel_loop.gds``. The discriminator is at the top, the delay
-   element with Ca and C1 in the middle and the pump at the bottom. The nine
-   Cb units cover them, with the channel on the left and the guard ring
-   around.
+   The loop at commit 731242c, with the redrawn logic, drawn by
+   ``layout/picture`` from ``build/gds/ludel_loop.gds``. The discriminator is
+   at the bottom, the pump above it and the delay element at the top, with Ca
+   and C1 in its upper row pair. The nine Cb units cover them, with the
+   channel on the left and the guard ring around.
 
 The floorplan is as follows.
 
-- The pump, the delay element and the discriminator are stacked from the
+- The discriminator, the pump and the delay element are stacked from the
   bottom up with their left edges aligned, 2 um apart. The pump lies next to
-  the element, so VD and IQ4 run only between neighbours.
+  the element, so VD and IQ4 run only between neighbours. The redrawn
+  element's MIMs sit in its upper row pair, and with the pump at the bottom
+  they straddled two rows and two columns of Cb slots, which took a fourth
+  row of units (129.7 x 103.6 um). With the discriminator at the bottom they
+  block two slots of the top row.
 - Every signal port of a cell runs on its met2 track to the cell's left edge
   (Cell layout in row pairs, Ports at the left edge). Left of the cells each
   of the 11 nets between cells and ports has a met1 column at a pitch of
@@ -340,8 +344,8 @@ The floorplan is as follows.
   30.92 um across (the generator's unit is 30.62 um wide with its bottom
   plate contact) and 30.36 um up. A slot that comes within 1.4 um of a cell's
   MIM, met3 or met4 is skipped, and rows are added until the units fit. Ca and
-  C1 of the delay element block two slots of the middle row, so nine units
-  take twelve slots in three rows.
+  C1 of the delay element block two slots, so nine units take twelve slots
+  in three rows.
 - The bottom plates (met3) of neighbouring units are joined, and each row's
   rightmost unit reaches the VDD column through a met3 tongue and via2. The
   met3 covers the cells under the units, so VD's top plates see VDD and not
@@ -375,8 +379,8 @@ The floorplan is as follows.
      - foot of the net's column in the channel
 
 Area by part, from the layout log and the sign-off run ``--only drawn`` on
-the layout of commit 92a7396 (the same as at b76dc40, where it was first
-drawn):
+the layout of commit 09171a4, with the redrawn logic (the area from the CI
+run at that commit):
 
 .. list-table::
    :header-rows: 1
@@ -386,27 +390,33 @@ drawn):
      - size
      - area
    * - delay element, discriminator and pump (their bounding boxes)
-     - 110.3 x 32.9, 85.5 x 25.8 and 101.3 x 19.6 um
-     - 7,831 um2
+     - 81.9 x 43.6, 54.6 x 15.3 and 101.3 x 19.6 um
+     - 6,400 um2
    * - the stack of the three cells
-     - 110.3 x 82.4 um
-     - 9,090 um2
-   * - Cb array (twelve slots)
-     - 123.4 x 89.9 um
-     - 11,089 um2
+     - 101.3 x 82.6 um
+     - 8,367 um2
+   * - Cb array (twelve slots of 28.7 um units)
+     - 123.1 x 89.7 um
+     - 11,046 um2
    * - guard ring
      - 0.6 um wide
      - 267 um2
    * - loop (row 6, figure ``ludel_loop.area_um2``)
-     - 129.7 x 94.0 um
-     - 12,226 um2
+     - 129.5 x 93.8 um
+     - 12,180 um2
+
+Before the redraw the cells took 7,831 um2, the stack 110.3 x 82.4 um, the
+array of 28.76 um units 123.4 x 89.9 um and the loop 12,226 um2 (commit
+92a7396). The sizing now draws Cb's units at 28.7 um, from the cells' new
+figures, and the loop's box is still the array's.
 
 Row 6 asks for at most 15,000 um2 and holds. Our goal of 10,000 um2 is not
-met, and ``miss:loop_area_goal`` holds it. The sizing predicted 9,789 um2, the
-cells' area with a routing factor of 1.25. Its estimate of the array (8,035
-um2, three by three at a pitch of the side plus 0.84 um) leaves out the
-generator's contact strip, the bus gap and the two slots that Ca and C1 block.
-We drew six floorplans, each in about 2 s:
+met, and ``miss:loop_area_goal`` holds it. The sizing predicted 9,789 um2
+before the redraw, the cells' area with a routing factor of 1.25, and now
+predicts 8,003 um2, its estimate of the array (three by three at a pitch of
+the side plus 0.84 um), which leaves out the generator's contact strip, the
+bus gap and the two slots that Ca and C1 block. We drew nine floorplans, each
+in about 2 s:
 
 .. list-table::
    :header-rows: 1
@@ -440,12 +450,85 @@ We drew six floorplans, each in about 2 s:
      - 5
      - 5 x 3
      - 160.7 x 94.0 um
+   * - discriminator, pump, element (redrawn cells)
+     - 3
+     - 3 x 5
+     - 111.6 x 118.8 um
+   * - pump, element, discriminator (redrawn cells)
+     - 3
+     - 3 x 4
+     - 111.6 x 124.3 um
+   * - element, pump, discriminator (redrawn cells)
+     - 3
+     - 3 x 5
+     - 111.6 x 124.3 um
 
-Three columns of units span 92.5 um, less than the delay element's 110.3 um
-and the pump's 101.3 um, and the delay element's own MIM blocks slots in every
-order. The goal needs the element and the pump folded into two row pairs each,
-with Ca and C1 at the element's edge, so that a three-by-three array (about
-9,200 um2 with the channel and the ring) covers all three cells.
+Three columns of units span 92.5 um, less than the pump's 101.3 um (and,
+before the redraw, the delay element's 110.3 um), and the delay element's own
+MIM blocks slots in every order. The first six floorplans were drawn at
+commit 92a7396, the last three with the first redrawn cells at commit 57c01b6. The
+goal needs the pump folded into two row pairs as well, with Ca and C1 at the
+element's edge, so that a three-by-three array (about 9,200 um2 with the
+channel and the ring) covers all three cells.
+
+Transitions a period
+--------------------
+
+``bin/ludel transitions RAW`` counts, in a P1 period of a loop run, the
+transitions of every node of the loop: a node passes from below 0.4 VDD to
+above 0.6 VDD, or back, and each such excursion counts once, so a node that
+hovers about mid-rail inside that band counts nothing. The supplies, the
+bench's P1 and P2 and the inner nodes of device models are left out. Each
+node belongs to the cell whose instance it is in, and the nets between the
+cells and the loop's ports count as the loop's. The run must have every node
+saved, which ``bin/ludel loopsim ... -raw 1`` and ``bin/ludel benchrun ...
+-raw 1`` give. Its tests are in ``tests/transitions.test``.
+
+The counts below are of the last complete P1 period of ten-period runs at
+tt_27 and t_i = 100 us, from V_D = 1.131 V (periods that end in LEAD) and
+1.139 V (LAG), before the redraw of the logic (commit 137ae2c) and after
+(commit 731242c). The count files are ``doc/transitions_base_*.txt`` and
+``doc/transitions_redrawn_*.txt``, each naming its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - view
+     - before
+     - redrawn, LEAD
+     - redrawn, LAG
+     - limit
+   * - schematic: transitions (nodes)
+     - 136 (68)
+     - 74 (37)
+     - 76 (38)
+     - at most 80
+   * - schematic: accepted timepoints of the period
+     - 2,542
+     - 2,300
+     - 2,232
+     -
+   * - signoff's flat extraction: transitions (nodes)
+     - 136 (68)
+     - 74 (37)
+     - 76 (38)
+     - at most 80
+   * - extraction: accepted timepoints of the period
+     - 1,336
+     - 1,285
+     - 1,242
+     -
+
+By cell on the extraction, the element went from 40 to 36 or 40, the
+discriminator from 84 to 26, and the pump (4 or 2) and the nets between the
+cells (8) stayed. The timepoints of a period fell far less than the
+transitions, by 4 % to 7 % on the extraction, because most of a period's
+timepoints go to each event's cluster of short steps, where ngspice cuts its
+step from the maximum to picoseconds and grows it back, whatever the number
+of nodes that switch in it. A timepoint costs about half as much, though,
+since the loop has 171 MOS devices in place of 261 (Bench cost and the
+sign-off time, The redrawn logic).
 
 Sign-off and faults
 -------------------
