@@ -1,5 +1,16 @@
+# CASES
+# Raw files are waveforms, so none is committed. ngspice writes pulses.raw and
+# pulses_ascii.raw from pulses.sp, and make_cases.tcl writes the hand-made
+# cases and cuts its two binary ones from pulses.raw, into this run's folder.
+set transitions_folder [file join [temporaryDirectory] transitions_cases]
+file delete -force $transitions_folder
+file mkdir $transitions_folder
+file copy [file join $ludel::root tests cases transitions pulses.sp] $transitions_folder
+exec sh -c "cd '$transitions_folder' && ngspice -b pulses.sp > pulses.out 2>&1"
+exec [info nameofexecutable] [file join $ludel::root tests cases transitions make_cases.tcl] $transitions_folder
+
 proc transitions_case {name} {
-    return [file join $ludel::root tests cases transitions $name]
+    return [file join $::transitions_folder $name]
 }
 
 proc transitions_report {name args} {
@@ -115,25 +126,9 @@ test transitions-ngspice-ascii {the binary raw reads as ngspice's ASCII raw of t
         && [transitions_report pulses.raw -period 1] eq [transitions_report pulses_ascii.raw -period 1]}
 } -result 1
 
-test transitions-cases-current {the committed cases are those make_cases.tcl writes} -body {
-    set folder [file join [temporaryDirectory] transitions_cases]
-    file delete -force $folder
-    file mkdir $folder
-    exec [info nameofexecutable] [transitions_case make_cases.tcl] $folder
-    set differ {}
-    foreach path [lsort [glob -directory $folder *.raw]] {
-        set written [open $path r]
-        set committed [open [transitions_case [file tail $path]] r]
-        fconfigure $written -translation binary
-        fconfigure $committed -translation binary
-        if {[read $written] ne [read $committed]} {
-            lappend differ [file tail $path]
-        }
-        close $written
-        close $committed
-    }
-    list [llength [glob -directory $folder *.raw]] $differ
-} -result {17 {}}
+test transitions-cases-written {the run's folder holds the 17 cases of make_cases.tcl and ngspice's two files} -body {
+    llength [glob -directory $::transitions_folder *.raw]
+} -result 19
 
 # FAILURES
 test transitions-missing {a missing raw file is named} -body {

@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
-# Into this folder, or into the folder given
-set here [file dirname [file normalize [info script]]]
-set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : $here}]
+# Into the folder given, where ngspice -b pulses.sp has written pulses.raw
+if {[llength $argv] != 1} {
+    puts stderr "usage: make_cases.tcl FOLDER"
+    exit 2
+}
+set folder [lindex $argv 0]
 
 # GRID
 # Every case has 61 points, 0.1 us apart, VDD 1.8 V. P1 reaches VDD/2 at
@@ -132,7 +135,7 @@ write_case one_rise "p1 rises once" [list {v(vdd) voltage {0 1.8}} {v(p1) voltag
 
 # ngspice's binary raw file with its data cut to 100 points, its header
 # unchanged but for the title
-set channel [open [file join $here pulses.raw] r]
+set channel [open [file join $folder pulses.raw] r]
 fconfigure $channel -translation binary
 set data [read $channel]
 close $channel
