@@ -408,3 +408,10 @@ review of the loop benches' plan and the CI form, each with its severity.
        with a noise-free jitter run; the bench is priced from a measured run.
      - Waits on the jitter bench (``ludel:spec:row4_jitter``,
        ``ludel:spec:acc_jitter_match``, ``unbuilt:step:noise_budget``).
+   * - R26
+     - No note named the lock rows' P1 period, and V_D per e-fold was given
+       per decade.
+     - moderate
+     - The loop's note and README give the period, 2 t_i, and the leakage
+       term for any period.
+     - None; documents only.

@@ -125,8 +125,9 @@ of those runs wrote the same files.
      - 47 to 105
 
 At tt_27 the source gives kappa 0.7318 and UT 25.48 mV, so UT/kappa is
-34.8 mV. The delay-law bench of the delay element reads about 35.6 mV from V_D
-per decade of current (tool notes), at currents closer to those of the loop.
+34.8 mV. The delay-law bench of the delay element reads about 35.6 mV of V_D
+per e-fold of current (about 82 mV per decade), at currents closer to those of
+the loop (Tool notes, ngspice, where the figure is labelled per decade).
 
 kappa hardly moves with process, since the corners shift the threshold and
 leave the slope. It moves with temperature by up to 0.08 for the lvt device.

@@ -26,10 +26,12 @@ Ports
      - 1.8 V and ground
    * - ``P1``
      - in
-     - leading pulse, rising edge active
+     - leading pulse, rising edge active; the rows are met with a square wave
+       of period 2 t_i, high for t_i
    * - ``P2``
      - in
-     - trailing pulse, rising edge active
+     - trailing pulse, rising edge active; the rows are met with a square wave
+       of P1's period, half a period after P1, so P2 rises as P1 falls
    * - ``DP1``
      - out
      - P1's rising edge delayed by t_d
@@ -40,8 +42,13 @@ Ports
      - in
      - bias current (50 nA), sunk into the delay element's NMOS diode
 
-The schematic ``xschem/ludel_loop.sch`` places the three cells and Cb. The
-discriminator's ``MISS`` drives the pump's ``PULLIN``, and ``RST``, ``ARM``,
+The specification holds its rows at this P1 period of 2 t_i (LUDEL
+architecture, Specification), and every loop bench drives P1 and P2 so. Cb
+leaks between two P1 edges, so the lock error grows with the time between
+them (Budgets).
+
+The schematic ``xschem/ludel_loop.sch`` places the three cells and Cb. The delay
+element's ``MISS`` drives the pump's ``PULLIN``, and ``RST``, ``ARM``,
 ``DP1``, ``IQ4``, ``LEAD`` and ``LAG`` run between the cells. Cb is one
 instance array of ``cap_mim_m3_1`` units, each with its top plate on VD and
 its bottom plate (met3) on VDD. ``bin/ludel schematic ludel_loop`` writes the
@@ -118,10 +125,15 @@ Budgets
 The sizing computes at every corner and at every t_i of the spec the static
 lock error from three terms:
 
-- leakage, 2 I_leak t_i / (m kd Ca Vdd), with I_leak the pump bench's
-  off-state current into VD at 1.8 nA, taken at the predicted V_D;
+- leakage, I_leak T / (m kd Ca Vdd) for a P1 period T, taken at the
+  specification's T = 2 t_i, with I_leak the pump bench's off-state current
+  into VD at 1.8 nA, taken at the predicted V_D;
 - switching charge, the pump bench's largest intercept over m kd Ca Vdd;
 - discriminator skew, the discriminator bench's largest extra width over t_i.
+
+The leakage term grows in proportion to the P1 period. It is the largest term
+at ff_85 and 1 ms, 1.36 % of the 1.76 % of Predictions at T = 2 t_i, and at
+that corner and t_i a P1 period of 20 t_i fails row 1.
 
 The supply current at 10 us is the sum of the terms below. The sizing also
 writes, for the record, the static parts of the element and the pump (the
@@ -176,7 +188,7 @@ at L = 0.25 um).
    * - V_D in lock, 1 us to 1 ms
      -
      - 0.729 V (sf_m40, 1 us) to 1.394 V (fs_85, 1 ms)
-   * - static lock error (row 1)
+   * - static lock error (row 1), at a P1 period of 2 t_i
      - 5 % max
      - 1.76 % at most (ff_85, 1 ms), of which leakage 1.36 %
    * - error in the 40th period after either step (row 3)

@@ -733,6 +733,8 @@ proc ludel::loop::predict {inputs context corner row} {
         set leak [pump_off $figures $corner $vd]
         set q0 [expr {($current >= 1.8e-8 ? [dict get $cell q0_180n_fc] : [dict get $cell q0_1n8_fc]) * 1e-15}]
         set loop_charge [expr {$m * $kd * $ca * $vdd}]
+        # Leakage off Cb over a P1 period T, I_leak T / (m kd Ca Vdd), at the
+        # specification's T = 2 t_i
         set leakage [expr {2 * abs($leak) * $seconds / $loop_charge}]
         set switching [expr {abs($q0) / $loop_charge}]
         set timing [expr {$skew / $seconds}]
