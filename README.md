@@ -47,9 +47,10 @@ stands in `signoff/pending` as a row narrowed to `ludel-release`.
 
 In both forms the loop rows are met with P1 and P2 driven as square waves of
 period 2 t_i, P2 half a period after P1, the period that the specification
-gives. Cb leaks between two P1 edges, so the lock error grows in proportion to
-the P1 period; at ff_85 and t_i = 1 ms a P1 period of 20 t_i fails row 1 (The
-adaptive delay loop, ludel_loop, Budgets).
+gives. Cb leaks between two P1 edges, so the leakage part of the lock error
+grows in proportion to the P1 period; at ff_85 and t_i = 1 ms, where that part
+is largest, a P1 period of 20 t_i fails row 1 (The adaptive delay loop,
+ludel_loop, Budgets).
 
 ## Use
 
