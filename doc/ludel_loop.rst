@@ -26,12 +26,13 @@ Ports
      - 1.8 V and ground
    * - ``P1``
      - in
-     - leading pulse, rising edge active; the rows are met with a square wave
-       of period 2 t_i, high for t_i
+     - leading pulse, rising edge active; the rows are specified and measured
+       with a square wave of period 2 t_i, high for t_i
    * - ``P2``
      - in
-     - trailing pulse, rising edge active; the rows are met with a square wave
-       of P1's period, half a period after P1, so P2 rises as P1 falls
+     - trailing pulse, rising edge active; the rows are specified and measured
+       with a square wave of P1's period, half a period after P1, so P2 rises
+       as P1 falls
    * - ``DP1``
      - out
      - P1's rising edge delayed by t_d

@@ -45,9 +45,9 @@ by `signoff run signoff/ludel.toml -D form=release --release` ending in
 `SIGNOFF PASS`, never from the CI form. A miss that only the release form shows
 stands in `signoff/pending` as a row narrowed to `ludel-release`.
 
-In both forms the loop rows are met with P1 and P2 driven as square waves of
-period 2 t_i, P2 half a period after P1, the period that the specification
-gives. Cb leaks between two P1 edges, so the leakage part of the lock error
+In both forms the loop rows are specified and measured with P1 and P2 driven
+as square waves of period 2 t_i, P2 half a period after P1, the period that
+the specification gives. Cb leaks between two P1 edges, so the leakage part of the lock error
 grows in proportion to the P1 period; at ff_85 and t_i = 1 ms, where that part
 is largest, a P1 period of 20 t_i fails row 1 (The adaptive delay loop,
 ludel_loop, Budgets).
